@@ -123,7 +123,8 @@ print cap_a cap_b
     values = dict(re.findall(r"^(cap_[ab]) = (\S+)$", output, re.M))
     assert set(values) == {"cap_a", "cap_b"}, output[-2000:]
 
+    # in fF, because approx would let anything pass under its 1e-12 absolute floor
     hand = (table["units"] * AREA_CAP
             * (table["unit_w"] + EDGE_GROWTH) * (table["unit_l"] + EDGE_GROWTH))
-    assert float(values["cap_a"]) == pytest.approx(hand, rel=0.02)
-    assert float(values["cap_b"]) == pytest.approx(hand, rel=0.02)
+    for name in ("cap_a", "cap_b"):
+        assert 1e15 * float(values[name]) == pytest.approx(1e15 * hand, rel=0.02, abs=0)

@@ -142,7 +142,7 @@ def test_mim_follows_area_capacitance(runs, corner):
     # cmim_core takes its lengths in um, so cap_carea is per um2
     carea = section_value("cornerCAP.lib", f"cap_{CORNERS[corner][2]}", "cap_carea")
     capacitance = abs(runs[corner]["imag(i(vc))"][0]) / (2 * math.pi * 1e6)
-    assert capacitance == pytest.approx(carea * CAP_W * CAP_L, rel=0.02)
+    assert 1e15 * capacitance == pytest.approx(1e15 * carea * CAP_W * CAP_L, rel=0.02, abs=0)
 
 
 def mismatch_parameters(folder):
