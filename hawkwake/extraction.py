@@ -1,6 +1,7 @@
 """Compare a primitive's own subcircuit with Magic's extraction of its layout."""
 
 import re
+import shlex
 from dataclasses import dataclass
 
 
@@ -64,6 +65,58 @@ def parse(text, cell):
         raise NetlistError(f"no subcircuit {cell} in the netlist")
     if not devices:
         raise NetlistError(f"subcircuit {cell} has no devices")
+    return devices
+
+
+def ext_widths(text):
+    """Width of every resistor in a Magic .ext file, keyed by model and its two end nets.
+
+    ext2spice writes no w for a kit resistor of fixed width, so the width is
+    read from the lengths of the resistor's two terminal edges in the .ext
+    file.  An end shorted to the other is written as one edge of twice the
+    length, so the width is half their sum.
+    """
+    scale = re.search(r"^scale \S+ \S+ (\S+)$", text, re.M)
+    if scale is None:
+        raise NetlistError("no scale line in the .ext file")
+    # magic 8.3 writes lengths in units of lscale / 1e8 um (5 nm on sky130A)
+    unit = float(scale[1]) * 1e-8
+    widths = {}
+    for line in text.splitlines():
+        if not line.startswith("device rsubckt ") and not line.startswith("device resistor "):
+            continue
+        try:
+            words = shlex.split(line)
+        except ValueError:
+            raise NetlistError(f"unreadable .ext line: {line}") from None
+        model = words[2]
+        rest = [word for word in words[7:] if "=" not in word]
+        # substrate, then (net, edge length, attributes) for the body and both ends
+        if len(rest) < 10 or (len(rest) - 1) % 3:
+            raise NetlistError(f"unexpected terminal list in .ext line: {line}")
+        ends = rest[-6:]
+        try:
+            edges = [int(ends[1]), int(ends[4])]
+        except ValueError:
+            raise NetlistError(f"edge length is not a whole number in: {line}") from None
+        key = (model, tuple(sorted((ends[0], ends[3]))))
+        widths.setdefault(key, []).append(round(sum(edges) / 2 * unit, 6))
+    return widths
+
+
+def fill_widths(devices, widths):
+    """Give every extracted resistor without a w the width read from the .ext file."""
+    remaining = {key: list(values) for key, values in widths.items()}
+    for dev in devices:
+        if len(dev.nets) != 3 or "w" in dev.params:
+            continue
+        key = (dev.model, tuple(sorted(dev.nets[:2])))
+        if not remaining.get(key):
+            raise NetlistError(f"no .ext width for {dev.model} on {dev.nets[:2]}")
+        dev.params["w"] = remaining[key].pop()
+    left = [key for key, values in remaining.items() if values]
+    if left:
+        raise NetlistError(f"resistors in the .ext file but not in the netlist: {left}")
     return devices
 
 

@@ -191,12 +191,12 @@ def build(kit, spec):
             return "left" if unit.column == 0 else "right"
         return "below" if unit.row == 0 else "above"
 
-    # units, each written as drawn
+    # units written at the table's size, so the extraction test holds the drawing to it
     for unit in placement(columns, rows, ring):
         box = body(unit.column, unit.row)
-        drawn = drawing.rect(device.body_layer, *box)
+        drawing.rect(device.body_layer, *box)
         # magic writes w across x and l along y
-        cell.add(device.model, (unit.net, COMMON), w=drawn.width / 1000, l=drawn.height / 1000)
+        cell.add(device.model, (unit.net, COMMON), w=spec.unit_w, l=spec.unit_l)
 
         # one row of cuts only, because magic counts a metal4 pad over the
         # whole body as wiring capacitance to the bottom plate

@@ -132,9 +132,9 @@ def build(kit, spec):
         active = index - spec.dummies
         if 0 <= active < spec.strips:
             strip = ends[active]
-            cell.add(device.model, (strip["top"], strip["bottom"], body), l=l)
+            cell.add(device.model, (strip["top"], strip["bottom"], body), w=w, l=l)
         else:
-            cell.add(device.model, (body, body, body), l=l)
+            cell.add(device.model, (body, body, body), w=w, l=l)
     return cell
 
 
