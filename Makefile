@@ -23,7 +23,7 @@ build/%/built: $(VENV)/installed $(SOURCES) design/%/sizes.toml
 	touch $@
 
 sizes: $(VENV)/installed
-	for kit in $(SIZED); do $(PYTHON) -m hawkwake.sizing $$kit || exit 1; done
+	for kit in $(SIZED); do $(PYTHON) -m hawkwake.sizing $$kit --cases tests/cases/sizing/$$kit || exit 1; done
 
 sizes-check: $(VENV)/installed
 	for kit in $(SIZED); do $(PYTHON) -m hawkwake.sizing $$kit --check || exit 1; done

@@ -134,9 +134,10 @@ def run_sweeps(kit, inputs, limits, folder, workers=None):
             jobs.append((sweep.cap, (kit, role, process, passive, entry["sizes"],
                                      folder / "runs" / f"cap_{role}_{process}_{passive}"), {}))
     results = sweep.run_jobs(jobs, workers)
-    sweep.write_csv(results["mos"], sweep.MOS_FIELDS, folder / "mos.csv")
-    sweep.write_csv(results["res"], sweep.RES_FIELDS, folder / "res.csv")
-    sweep.write_csv(results["cap"], sweep.CAP_FIELDS, folder / "cap.csv")
+    generator = f"python -m hawkwake.sizing {kit.name}"
+    sweep.write_csv(results["mos"], sweep.MOS_FIELDS, folder / "mos.csv", generator)
+    sweep.write_csv(results["res"], sweep.RES_FIELDS, folder / "res.csv", generator)
+    sweep.write_csv(results["cap"], sweep.CAP_FIELDS, folder / "cap.csv", generator)
     return results
 
 
