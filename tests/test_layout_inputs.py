@@ -85,16 +85,17 @@ def test_mirror_missing_key_fails(kit):
 def test_mirror_long_device_is_split_into_series_gates(kit):
     cell = mirror.from_table(kit, "long", MIRROR)
     assert {inst.params["l"] for inst in cell.instances} == {20.0}
-    # two gates for the input and the output; a dummy's two gates both run
-    # from its inner node to VDD, so each dummy is one device of two fingers
-    assert len(cell.instances) == 2 + 2 + 2
-    assert sorted(inst.params["nf"] for inst in cell.instances) == [1, 1, 1, 1, 2, 2]
+    # the odd counts draw each unit as two fingers of two gates; a dummy's two
+    # gates both run from its inner node to VDD, so each dummy is one device
+    # of two fingers
+    assert len(cell.instances) == 2 * 2 + 2 * 2 + 2
+    assert sorted(inst.params["nf"] for inst in cell.instances) == [1] * 8 + [2, 2]
 
 
 def test_placement_is_symmetric():
     order = mirror.placement([("IN", 2), ("A", 2), ("B", 1)])
     assert order == order[::-1]
-    assert sorted(order) == ["A", "A", "B", "IN", "IN"]
+    assert sorted(order) == ["A"] * 4 + ["B"] * 2 + ["IN"] * 4
 
 
 def test_missing_or_garbled_cell_table_fails(tmp_path):

@@ -20,6 +20,8 @@ class Cell:
     instances: list = field(default_factory=list)
     # inner nets with a point on their diffusion, for the extraction test
     probes: list = field(default_factory=list)
+    # active fingers as drawn, (net, x, y) at the diffusion centre in um
+    fingers: list = field(default_factory=list)
 
     @property
     def ports(self):
