@@ -127,3 +127,53 @@ These figures are from ``PYTHONPATH=. python3 studies/sky130_review_cases.py``, 
      - 22.6 / 23.3 / 24.7
 
 Note that res_high_po has about 320 ohm/sq, so the 8.5 Mohm of the plan would need about 365 strips of 100 um of the 1.41 um wide device. The sizing code lowers the resistance by running four mirror units in the resistor leg and takes the 0.69 um wide device, whose libraries still agree within 4 %.
+
+Checks that could not fail
+--------------------------
+
+A read of the landed code tried mutations on a copy of the project and found the cases C1 to C7, where a check passed on a broken design or on no input. Each fix comes with a test that fails on the named mutation, and every mutation was tried once more on a copy after the fix. The mutations were applied with a small script outside the repository and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and the mutation it fails on
+   * - C1
+     - ``pytest.approx(x, rel=r)`` without ``abs`` allows an absolute error of 1e-12, so every comparison of a capacitance in farads passed, zero included.
+     - high
+     - Capacitances are compared in fF with ``abs=0``. No other comparison of a value under 1e-12 was found in the tests.
+     - ``tests/test_caparray.py::test_timing_cap_simulates_to_hand_value`` fails with the area capacitance raised by 50 %, ``tests/test_sizing.py::test_fits_against_fresh_operating_points`` with the fitted capacitance halved, and ``tests/test_kit_sg13g2.py::test_mim_follows_area_capacitance`` with the expected SG13G2 capacitance halved.
+   * - C2
+     - With the extraction cases missing, the parametrised extraction test collected nothing and pytest passed.
+     - high
+     - An empty parameter set fails at collection (``empty_parameter_set_mark`` in ``pyproject.toml``), and the case reader raises when it finds no case.
+     - ``tests/test_extraction.py::test_missing_cases_fail``. With ``tests/cases/extraction`` renamed, pytest stops with a collection error, also with the reader's own check removed.
+   * - C3
+     - Magic writes no ``w`` for a kit resistor of fixed width, and the resistor array wrote none either, so a strip drawn 0.01 um narrow compared clean. The capacitor array wrote ``w`` and ``l`` back from the rectangle it drew, so a unit drawn off its table size was invisible.
+     - high
+     - The resistor array writes the kit's width, and the extraction test reads the drawn width of every resistor from the lengths of its terminal edges in Magic's ``.ext`` file. The capacitor array writes the table's unit size, and extraction holds the drawing to it.
+     - ``tests/test_extraction.py::test_own_subcircuit_matches_extraction`` fails on ``resarray_short`` with its strips drawn 0.01 um or 0.005 um narrow, and on both capacitor cases with the unit drawn 3 % wider. A 0.01 um loss on the 1.41 um strip of ``resarray_wide`` is 0.7 %, inside the test's 1 % tolerance, and passes.
+   * - C4
+     - The test of the committed sizing report found no gate rows when the table format changed, and passed. ``--check`` did not compare the report, and the committed sweep cases did not name their generator.
+     - medium
+     - The test reads all four gate rows by name and fails when any is missing. ``--check`` also compares ``doc/sizing_KIT.rst``, words exactly and figures within 0.5 % or one unit of their last printed digit. Each generated CSV begins with a line that names its command.
+     - ``tests/test_sizing.py``: the committed-report test fails with the result column indented by one more space, ``test_committed_cases_name_their_generator`` fails with the first line of a case removed, and ``python -m hawkwake.sizing sky130 --check`` exits 1 with a headroom figure of the committed report changed from 84 to 94 mV.
+   * - C5
+     - The sweeps started one ngspice process per core of the machine, eight on a CI run pinned to two cores.
+     - medium
+     - One worker per core in the process's CPU affinity.
+     - ``tests/test_sizing.py::test_sweeps_use_the_cores_they_may_run_on`` fails with ``os.cpu_count()`` back in place.
+   * - C6
+     - ``.ci/run`` fell back to a fixed kit folder when ``PDK_ROOT`` was unset.
+     - low
+     - ``.ci/run`` stops with a message when ``PDK_ROOT`` is unset or holds no sky130A or ihp-sg13g2.
+     - ``tests/test_ci.py`` fails with the fallback put back.
+   * - C7
+     - The bias mirror put odd unit counts in the middle in list order and each group's contacted gap off centre, so output centroids sat up to 9.21 um from the input's (IM1 -9.21, ITH -6.94, ICHA and ICHB -4.67 and +4.67, ITAILA +2.31 um). Dummies stood 0.57 um from the active units, which are 0.27 um apart.
+     - high
+     - When any count is odd every unit is drawn as two parallel fingers of half its width (on the grid and at least the model's minimum width, or the build fails). Fingers are dealt in mirrored pairs from the row ends inward, groups between tap columns are even and mirrored, and a dummy stands at each end of every group at the active gap, its gate on the shared poly band. On the committed sizes every output's centroid lies on the input's.
+     - ``tests/test_mirror.py``: the centroid test on the committed bias mirror and on cases with several odd counts, over two and three groups, fails with the old placement rule put back; the dummy-pitch test holds every diffusion gap at 0.27 um; Magic DRC is clean on the committed and the odd case.
