@@ -60,6 +60,47 @@ def test_least_picks_the_smallest_in_either_order(values, key):
     assert solve.least(values)[0] == key
 
 
+LIMITS = {"corner": [{"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8},
+                    {"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.8},
+                    {"name": "ff_hot", "process": "ff", "temp": 125, "vdd": 1.8}]}
+
+
+def test_headroom_gate_reads_every_corner():
+    table = {"tt": {"pair": 0.39, "M1 leg": 0.28},
+             "ss_cold": {"pair": 0.63, "M1 leg": 0.084},
+             "ff_hot": {"pair": 0.0499, "M1 leg": 0.58}}
+    gate = solve.headroom_gate(table, 0.05, LIMITS)
+    assert not gate.passed
+    assert gate.where == "pair, ff_hot at 1.62 V"
+    table["ff_hot"]["pair"] = 0.0501
+    gate = solve.headroom_gate(table, 0.05, LIMITS)
+    assert gate.passed and gate.where.startswith("pair, ff_hot")
+
+
+@pytest.mark.parametrize("first,second,corner", [
+    (0.065, 0.084, "ff_hot"),
+    (0.084, 0.065, "ss_cold"),
+])
+def test_least_margin_over_corners_in_either_order(first, second, corner):
+    table = {"ss_cold": {"M1 leg": second}, "ff_hot": {"pair": first}}
+    assert solve.least_margin(table)[0] == corner
+    reversed_table = dict(reversed(list(table.items())))
+    assert solve.least_margin(reversed_table)[0] == corner
+
+
+def test_no_margin_fails():
+    with pytest.raises(solve.SizingError):
+        solve.least_margin({"tt": {}})
+
+
+def test_a_figure_under_gates_must_gate(tmp_path):
+    inputs = {"gates": {"headroom": 0.05, "delay_fraction": 0.1}, "aims": {"delay_fraction": 0.1}}
+    with pytest.raises(solve.SizingError, match="delay_fraction, which gate nothing"):
+        solve.size(load("sky130"), inputs, LIMITS, None)
+    with pytest.raises(solve.SizingError, match="no delay_fraction"):
+        solve.size(load("sky130"), {"gates": {"headroom": 0.05}}, LIMITS, None)
+
+
 def test_nothing_to_pick_fails():
     with pytest.raises(solve.SizingError):
         solve.worst({})
@@ -239,3 +280,46 @@ def test_fit_refuses_a_poor_match():
                for p in points]
     with pytest.raises(fit.FitError, match="misses a swept point"):
         fit.fit_mos(spoiled, 6.0)
+
+
+# the threshold diode's density against the resistor's drift
+
+@pytest.mark.parametrize("ratio,tc,direction,opposes", [
+    (0.25, 503e-6, "lower", True),
+    (4.0, 503e-6, "higher", False),
+    (4.0, -2300e-6, "higher", True),
+    (0.25, -2300e-6, "lower", False),
+])
+def test_density_direction(ratio, tc, direction, opposes):
+    assert solve.density_direction(ratio, tc) == (direction, opposes)
+
+
+@pytest.mark.parametrize("ratio,tc", [(0.0, 5e-4), (float("nan"), 5e-4), (0.5, float("nan"))])
+def test_density_direction_without_figures_fails(ratio, tc):
+    with pytest.raises(solve.SizingError):
+        solve.density_direction(ratio, tc)
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_m2_density_opposes_the_resistor(kit):
+    sizes = solve.read_toml(ROOT / "design" / kit / "sizes.toml", "sizes")["device"]
+    m1, m2 = sizes["m1"], sizes["m2"]
+    ratio = (m1["nf"] * m1["w"] / m1["l"]) / (m2["nf"] * m2["w"] / m2["l"])
+    text = (ROOT / "doc" / f"sizing_{kit}.rst").read_text()
+    tc = float(re.search(r"temperature coefficient is ([-+]\d+) ppm/K", text).group(1)) * 1e-6
+    direction, opposes = solve.density_direction(ratio, tc)
+    assert opposes
+    assert f"a {direction} density" in text
+
+
+# the strip is sized as drawn
+
+def test_sized_strip_is_the_extracted_strip():
+    from hawkwake.primitives import resarray
+    kit = load("sky130")
+    body = solve.read_toml(ROOT / "design" / "sky130" / "sizes.toml", "sizes")["cell"]["timing_res"]["l"]
+    text = (ROOT / "doc" / "sizing_sky130.rst").read_text()
+    model = float(re.search(r"with a model length of ([\d.]+) um, drawn as a body of ([\d.]+) um",
+                            text).group(1))
+    assert resarray.extracted_length(kit, body) == pytest.approx(model, abs=1e-6)
+    assert solve.cut_borders(kit) == pytest.approx(0.16, abs=1e-9)

@@ -119,6 +119,9 @@ def main(argv=None):
         for gate in result.gates:
             print(f"{'holds' if gate.passed else 'FAILS'} {gate.name}: {gate.value:.4g} "
                   f"({gate.sense} {gate.bound:.4g} {gate.unit}) at {gate.where}")
+        corner, fraction, aim = solve.delay_aim(result)
+        print(f"{'meets' if fraction <= aim else 'misses'} aim delay_fraction: {fraction:.3g} "
+              f"(max {aim:g}) at {corner}, reported and not gated")
         return 0 if result.passed else 1
     except (KitError, solve.SizingError, sweep.SweepError, fit.FitError, DesignError) as error:
         print(f"error: {error}", file=sys.stderr)

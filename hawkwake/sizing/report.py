@@ -3,6 +3,7 @@
 import math
 
 from hawkwake.sizing import design as equations
+from hawkwake.sizing import solve
 
 
 def _number(value):
@@ -32,7 +33,8 @@ def sizes(result, command):
              f"inputs = {d.reference_units}",
              "outputs = {" + ", ".join(f"{name} = {units}" for name, units in outputs.items()) + "}",
              "", "[cell.timing_res]", 'primitive = "resarray"', f'device = "{d.resistor}"',
-             f"strips = {d.strips}", f"l = {_number(d.strip_length)}", "",
+             f"strips = {d.strips}",
+             f"l = {_number(round(d.strip_length - solve.cut_borders(kit), 6))}", "",
              "[cell.timing_cap]", 'primitive = "caparray"', f'device = "{d.capacitor}"',
              f"unit_w = {_number(d.cap_unit)}", f"unit_l = {_number(d.cap_unit)}",
              f"units = {d.cap_units}", ""]
@@ -113,11 +115,15 @@ def report(result, command, title):
         size_rows.append([name, kit.device(part.role).model, f"{part.w:g} / {part.l:g}",
                           str(part.segments), str(part.fingers)])
     lines += _table(["Device", "Model", "W / L (um)", "Gates in series", "Fingers"], size_rows)
+    drawn = round(d.strip_length - solve.cut_borders(kit), 6)
+    body = (f"drawn as a body of {drawn:g} um" if "poly_res_cut_border" in kit.rules else
+            "drawn at that length because the kit's resistor array is not drawn yet")
     lines += [f"The timing resistor is {d.strips} strips of {kit.device(d.resistor).model} "
-              f"{d.strip_length:g} um long, {1e-6 * float(tt.ohms):.3f} Mohm at tt and 27 C. "
+              f"with a model length of {d.strip_length:g} um, {body}, "
+              f"{1e-6 * float(tt.ohms):.3f} Mohm at tt and 27 C. "
               f"Each timing capacitor is {d.cap_units} units of {kit.device(d.capacitor).model} "
               f"{d.cap_unit:g} um square, {1e15 * tt.farads:.1f} fF. The resistor leg carries "
-              f"{d.reference_units} mirror units, so I_R = {1e9 * float(tt.i_ref):.1f} nA and "
+              f"{d.reference_units} mirror unit{'s' if d.reference_units != 1 else ''}, so I_R = {1e9 * float(tt.i_ref):.1f} nA and "
               f"the mirror unit is {1e9 * float(tt.unit):.1f} nA. V_GS1 is "
               f"{1e3 * float(tt.vgs1):.1f} mV and V_TH is {1e3 * float(tt.vth):.1f} mV.", ""]
 
@@ -143,6 +149,15 @@ def report(result, command, title):
             f" With M2 a copy of M1 the largest shift would be {100 * result.copy_drift:.2f} %.")
     lines += [f"The search tried {result.search['tried']} sizes and finger counts of M1 and M2 "
               f"and kept the one with the least largest shift, {100 * drift:.2f} %.{copy}", ""]
+    ratio = solve.density_ratio(d)
+    tc = next(row["tc"] for row in result.resistor_table if row["role"] == d.resistor)
+    direction, opposes = solve.density_direction(ratio, tc)
+    lines += [f"M2 runs at {ratio:.3g} times the current density of M1, a {direction} density. "
+              f"The timing resistor's temperature coefficient is {1e6 * tc:+.0f} ppm/K, which "
+              + ("a lower density of M2 opposes, because V_TH then falls faster than V_GS1."
+                 if tc > 0 else
+                 "a higher density of M2 opposes, because V_TH then falls slower than V_GS1.")
+              + ("" if opposes else " The chosen sizes do not oppose it."), ""]
     shown = [temp for temp in result.temps if temp in (-40, 0, 25, 85, 125)]
     drift_rows = []
     for temp in shown:
@@ -167,14 +182,14 @@ def report(result, command, title):
                             f"{1e6 * float(point.t_d):.3f} us ({100 * fraction:.1f} % of T/2)",
                             f"{1e9 * float(point.i_ref):.1f} nA",
                             f"{1e3 * float(point.vth):.0f} mV"])
-    bound = result.inputs.get("gates", {}).get("delay_fraction", 0.1)
+    bound = result.aims["delay_fraction"]
     over = [row[0] for row, (_, _, point, _) in zip(corner_rows, result.corners.values())
             if float(point.t_d / point.half_period) > bound]
     lines += _table(["Corner", "Conditions", "Frequency", "t_d", "I_R", "V_TH"], corner_rows)
     if over:
         lines += [f"The delay budget of {100 * bound:g} % of the half period is exceeded at "
-                  f"{', '.join(over)}. It is not a gate of this command, and the item is listed "
-                  "in signoff/pending.", ""]
+                  f"{', '.join(over)}. It is an aim of the plan, not a gate of this command, and "
+                  "the miss is listed in signoff/pending.", ""]
     else:
         lines += [f"The delay stays within {100 * bound:g} % of the half period at every corner.", ""]
 

@@ -226,6 +226,16 @@ def _grid(kit, value):
     return round(round(value / step) * step, 3)
 
 
+def cut_borders(kit):
+    """Model length of a strip less its drawn body (um).
+
+    Magic extracts each head up to its contact cut as body.  A kit whose
+    resistor array is not drawn yet has no such rule, and its strip is sized
+    as drawn.
+    """
+    return 2 * kit.rules.get("poly_res_cut_border", 0.0)
+
+
 def centre(kit, design, models, period):
     """Strips, strip length and capacitor unit that put the typical period on target.
 
@@ -242,8 +252,9 @@ def centre(kit, design, models, period):
     strips = max(1, math.ceil(target / per_strip))
     head = float(resistor.ohms(0.0, 27.0))
     body = float(resistor.ohms(1.0, 27.0)) - head
-    length = _grid(kit, (target / strips - head) / body)
-    design = replace(design, strips=strips, strip_length=length)
+    border = cut_borders(kit)
+    drawn = _grid(kit, (target / strips - head) / body - border)
+    design = replace(design, strips=strips, strip_length=round(drawn + border, 6))
 
     # the delay depends on the unit only weakly, so two passes settle it
     side = design.cap_unit
@@ -298,10 +309,28 @@ class Result:
     delay_drift: float    # t_d at 125 C less t_d at -40 C, tt
     fits_tt: object = None
     gates: list = field(default_factory=list)
+    aims: dict = field(default_factory=dict)
 
     @property
     def passed(self):
         return all(gate.passed for gate in self.gates)
+
+
+def least_margin(table):
+    """The smallest margin of any stack at any corner: (corner, stack, margin)."""
+    found = [(margin, corner, stack) for corner, stacks in table.items()
+             for stack, margin in stacks.items()]
+    if not found:
+        raise SizingError("no headroom margin to pick the least from")
+    margin, corner, stack = min(found, key=lambda entry: entry[0])
+    return corner, stack, margin
+
+
+def headroom_gate(table, bound, limits):
+    corner, stack, margin = least_margin(table)
+    supply = {entry.name: entry.vdd for entry in corners(limits)}[corner]
+    return check("headroom", margin, bound, "min", "V",
+                 f"{stack}, {corner} at {0.9 * supply:.3g} V")
 
 
 def headroom_table(kit, fits, design, resistor, limits):
@@ -317,18 +346,22 @@ def headroom_table(kit, fits, design, resistor, limits):
 
 def size(kit, inputs, limits, fits):
     """The whole sizing: resistor, drift search, corners, budgets and gates."""
-    settings = inputs["design"]
     gates_in = inputs.get("gates", {})
+    unknown = set(gates_in) - {"headroom"}
+    if unknown:
+        raise SizingError(f"[gates] holds {', '.join(sorted(unknown))}, which gate nothing; "
+                          "a figure that is only reported goes under [aims]")
+    bound = gates_in.get("headroom", 0.05)
+    aims = inputs.get("aims", {})
+    if "delay_fraction" not in aims:
+        raise SizingError("[aims] has no delay_fraction")
+    settings = inputs["design"]
     resistor, resistor_table = choose_resistor(fits, inputs)
     temps = sweep.temperatures(*inputs["sweep"]["temps"])
-    bound = gates_in.get("headroom", 0.05)
-    cold = [corner for corner in corners(limits) if corner.process == "ss"]
-    if not cold:
-        raise SizingError("the limits file has no ss corner for the headroom gate")
 
     def acceptable(candidate):
         table = headroom_table(kit, fits, candidate, resistor, limits)
-        return all(margin >= bound for margin in table[cold[0].name].values())
+        return headroom_gate(table, bound, limits).passed
 
     design, found = search(kit, inputs, fits, resistor, temps, acceptable)
     typical = fits.models("tt", "typ", "typ", resistor)
@@ -379,11 +412,9 @@ def size(kit, inputs, limits, fits):
     spec_temp = spec_limit(limits, "temp") / 100
     spec_mc = spec_limit(limits, "mc")
     spec_idd = spec_limit(limits, "idd") * 1e-6
-    worst_stack, worst_margin = least(margins[cold[0].name])
     worst_temp, worst_shift = worst({temp: abs(value) for temp, value in zip(temps, shift)})
     gates = [
-        check("headroom", worst_margin, bound, "min", "V",
-              f"{worst_stack}, {cold[0].name} at {0.9 * cold[0].vdd:.3g} V"),
+        headroom_gate(margins, bound, limits),
         check("mismatch", total, spec_mc, "max", "sigma/mean", "tt, 27 C"),
         check("drift", worst_shift, spec_temp, "max", "fraction", f"{worst_temp:g} C against 27 C"),
         check("supply current", sum(points["tt"][3].values()), spec_idd, "max", "A", "tt, 27 C"),
@@ -391,7 +422,40 @@ def size(kit, inputs, limits, fits):
     return Result(kit, inputs, design, resistor_table, found, temps, shift, copy_drift, points,
                   margins, (total, groups, one_unit), equations.area(kit, design),
                   {"charge": charge, "crowbar": crowbar}, startup, line, delay_drift, typical,
-                  gates)
+                  gates, dict(aims))
+
+
+def density_ratio(design):
+    """Current density of M2 over that of M1, per square of each finger.
+
+    Both carry one mirror unit, so only the drawn W/L and the finger counts
+    differ.
+    """
+    return (design.m1.fingers * design.m1.w / design.m1.l) / \
+        (design.m2.fingers * design.m2.w / design.m2.l)
+
+
+def density_direction(ratio, resistor_tc):
+    """'lower' or 'higher' for M2 against M1, and whether it opposes the resistor's drift.
+
+    A resistor that rises with temperature needs V_TH to fall faster than
+    V_GS1, which a lower density gives in weak inversion, and the other way
+    round.
+    """
+    if not (math.isfinite(ratio) and ratio > 0) or not math.isfinite(resistor_tc):
+        raise SizingError(f"no direction from a density ratio of {ratio} and a TC of {resistor_tc}")
+    if ratio == 1:
+        return "equal", resistor_tc == 0
+    direction = "lower" if ratio < 1 else "higher"
+    return direction, (direction == "lower") == (resistor_tc > 0)
+
+
+def delay_aim(result):
+    """The corner with the largest t_d against its half period: (corner, fraction, aim)."""
+    fractions = {name: float(point.t_d / point.half_period)
+                 for name, (_, _, point, _) in result.corners.items()}
+    corner, fraction = worst(fractions)
+    return corner, fraction, float(result.aims["delay_fraction"])
 
 
 def search(kit, inputs, fits, resistor, temps, acceptable=lambda design: True):
