@@ -26,10 +26,12 @@ PAINT_LAST = ()
 RULES = {}
 
 # The transistor ranges are the validity the model files state (L 0.13 to
-# 10 um, W 0.15 to 10 um).  The model files give none for rhigh and cap_cmim,
-# so theirs are the tighter of the Magic and KLayout generator limits.  cox
-# is from the 2.2404 nm (nMOS) and 1.9704 nm (pMOS) oxides of the PSP cards;
-# drain_cap is an estimate of junction and overlap capacitance per um of width.
+# 10 um, W 0.15 to 10 um, and L 0.45 to 10 um, W 0.3 to 10 um for the
+# thick-oxide nMOS).  The model files give none for rhigh and cap_cmim, so
+# theirs are the tighter of the Magic and KLayout generator limits.  cox is
+# from the 2.2404 nm (nMOS), 1.9704 nm (pMOS) and 7.4256 nm (thick-oxide
+# nMOS) oxides of the PSP cards; drain_cap is an estimate of junction and
+# overlap capacitance per um of width.
 DEVICES = {
     "nmos": Device(
         model="sg13_lv_nmos", kind="mos", polarity="n", cox=15.4e-15, drain_cap=0.7e-15,
@@ -41,6 +43,11 @@ DEVICES = {
     "pmos_low_vt": Device(
         model="sg13_lv_pmos", kind="mos", polarity="p", cox=17.5e-15, drain_cap=0.7e-15,
         l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0),
+    # the 3.3 V device, for switches that are off at 125 C: its subthreshold
+    # leakage at V_GS = 0 is about a thousandth of sg13_lv_nmos
+    "nmos_thick_oxide": Device(
+        model="sg13_hv_nmos", kind="mos", polarity="n", cox=4.65e-15, drain_cap=0.7e-15,
+        l_min=0.45, l_max=10.0, w_min=0.3, w_max=10.0),
     # 1360 ohm/sq poly
     "poly_res_high": Device(
         model="rhigh", kind="res",

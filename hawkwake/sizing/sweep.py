@@ -53,9 +53,22 @@ class CapPoint:
     farads: float
 
 
+@dataclass(frozen=True)
+class LeakPoint:
+    role: str
+    process: str
+    w: float          # um, each device of the stack
+    l: float          # um, each device of the stack
+    stack: int        # equal devices in series
+    vds: float        # V, drain from the source rail
+    temp: float
+    current: float    # A, from the drain towards the rail
+
+
 MOS_FIELDS = ("role", "process", "w", "l", "segments", "current", "temp", "vgs")
 RES_FIELDS = ("role", "library", "process", "res", "l", "temp", "ohms")
 CAP_FIELDS = ("role", "process", "cap", "w", "l", "farads")
+LEAK_FIELDS = ("role", "process", "w", "l", "stack", "vds", "temp", "current")
 
 
 def temperatures(first, last, step):
@@ -203,8 +216,8 @@ def default_workers():
 
 def run_jobs(jobs, workers=None):
     """Run (function, args, kwargs) sweeps on a pool; one folder and one thread each."""
-    results = {"mos": [], "res": [], "cap": []}
-    kinds = {MosPoint: "mos", ResPoint: "res", CapPoint: "cap"}
+    results = {"mos": [], "res": [], "cap": [], "leak": []}
+    kinds = {MosPoint: "mos", ResPoint: "res", CapPoint: "cap", LeakPoint: "leak"}
     with ThreadPoolExecutor(max_workers=workers or default_workers()) as pool:
         futures = [pool.submit(function, *args, **kwargs) for function, args, kwargs in jobs]
         for future in futures:
@@ -227,7 +240,7 @@ def write_csv(points, fields, path, generator):
 def read_csv(path, kind):
     """Read a sweep file back; a missing, empty or garbled file fails."""
     cls, fields = {"mos": (MosPoint, MOS_FIELDS), "res": (ResPoint, RES_FIELDS),
-                   "cap": (CapPoint, CAP_FIELDS)}[kind]
+                   "cap": (CapPoint, CAP_FIELDS), "leak": (LeakPoint, LEAK_FIELDS)}[kind]
     path = Path(path)
     if not path.exists():
         raise SweepError(f"no sweep file {path}")
@@ -245,7 +258,7 @@ def read_csv(path, kind):
                 values[name] = text
             else:
                 try:
-                    values[name] = int(text) if name == "segments" else float(text)
+                    values[name] = int(text) if name in ("segments", "stack") else float(text)
                 except ValueError:
                     raise SweepError(f"{path}:{number}: {name} = {text!r} is not a number") from None
         points.append(cls(**values))
