@@ -7,6 +7,7 @@ with a DC sweep.  Capacitors are read from an AC current at 100 kHz.
 """
 
 import csv
+import dataclasses
 import os
 import re
 import shutil
@@ -53,9 +54,32 @@ class CapPoint:
     farads: float
 
 
+@dataclass(frozen=True)
+class GatePoint:
+    process: str
+    role: str         # comparator pair, one side
+    w: float
+    l: float
+    segments: int
+    fingers: int
+    load_role: str    # comparator mirror load, one side
+    load_w: float
+    load_l: float
+    load_segments: int
+    load_fingers: int
+    tail: float       # A
+    temp: float
+    vref: float       # V, threshold-side gate
+    charge: float     # C, into the capacitor-side gate from 0 V to vref
+
+
 MOS_FIELDS = ("role", "process", "w", "l", "segments", "current", "temp", "vgs")
 RES_FIELDS = ("role", "library", "process", "res", "l", "temp", "ohms")
 CAP_FIELDS = ("role", "process", "cap", "w", "l", "farads")
+GATE_FIELDS = tuple(field.name for field in dataclasses.fields(GatePoint))
+
+KINDS = {"mos": (MosPoint, MOS_FIELDS), "res": (ResPoint, RES_FIELDS),
+         "cap": (CapPoint, CAP_FIELDS), "gate": (GatePoint, GATE_FIELDS)}
 
 
 def temperatures(first, last, step):
@@ -203,8 +227,8 @@ def default_workers():
 
 def run_jobs(jobs, workers=None):
     """Run (function, args, kwargs) sweeps on a pool; one folder and one thread each."""
-    results = {"mos": [], "res": [], "cap": []}
-    kinds = {MosPoint: "mos", ResPoint: "res", CapPoint: "cap"}
+    results = {kind: [] for kind in KINDS}
+    kinds = {cls: kind for kind, (cls, _) in KINDS.items()}
     with ThreadPoolExecutor(max_workers=workers or default_workers()) as pool:
         futures = [pool.submit(function, *args, **kwargs) for function, args, kwargs in jobs]
         for future in futures:
@@ -226,8 +250,8 @@ def write_csv(points, fields, path, generator):
 
 def read_csv(path, kind):
     """Read a sweep file back; a missing, empty or garbled file fails."""
-    cls, fields = {"mos": (MosPoint, MOS_FIELDS), "res": (ResPoint, RES_FIELDS),
-                   "cap": (CapPoint, CAP_FIELDS)}[kind]
+    cls, fields = KINDS[kind]
+    types = {field.name: field.type for field in dataclasses.fields(cls)}
     path = Path(path)
     if not path.exists():
         raise SweepError(f"no sweep file {path}")
@@ -241,11 +265,11 @@ def read_csv(path, kind):
             raise SweepError(f"{path}:{number}: {len(row)} fields, expected {len(fields)}")
         values = {}
         for name, text in zip(fields, row):
-            if name in ("role", "process", "library", "res", "cap"):
+            if types[name] is str:
                 values[name] = text
             else:
                 try:
-                    values[name] = int(text) if name == "segments" else float(text)
+                    values[name] = types[name](text)
                 except ValueError:
                     raise SweepError(f"{path}:{number}: {name} = {text!r} is not a number") from None
         points.append(cls(**values))
