@@ -4,7 +4,10 @@ The reference forces V_GS1 across R, so its resistor leg carries
 I_R = V_GS1 / R.  Every other branch is a whole number of mirror units of
 I_U = I_R / reference_units.  M1 carries one unit, the threshold diode M2
 one unit, each charging branch one unit and each comparator tail
-tail_units units.  The half period is C V_TH / I_U + t_d.
+tail_units units.  The half period is Q / I_CH + t_d, where the timing
+charge Q is (C + C_X) V_TH plus the charge that the comparator's
+capacitor-side gate takes, and the charging current I_CH is the unit less
+the off reset switch's leakage.
 
 Every function takes temperatures as a number or an array.
 """
@@ -13,6 +16,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from hawkwake.sizing.fit import FitError
 
 
 class DesignError(ValueError):
@@ -62,11 +67,22 @@ class Design:
 
 
 @dataclass(frozen=True)
+class Timing:
+    """What loads a timing node and the gate line besides the drawn capacitor."""
+    drains: tuple = ()             # Parts with a drain on the timing node
+    routing: float = 0.0           # F, wiring of the timing node
+    gate_charge: object = None     # GateCharge of the comparator pair
+    switch_leak: object = None     # Leak of the off reset switch at V_TH
+    injector_leak: object = None   # Leak of the off start-up injector on the gate line
+
+
+@dataclass(frozen=True)
 class Models:
     """Fitted models of one process corner with its resistor and capacitor corner."""
     mos: dict                # Part.key -> fit.Mos
     resistor: object         # fit.Resistor of the chosen role
     capacitor: object        # fit.Capacitor of the chosen role
+    timing: Timing = Timing()
 
 
 def model(models, part):
@@ -77,14 +93,33 @@ def model(models, part):
                           f"in {part.segments} gates; add the size to the sweep") from None
 
 
+def _leak(leak, temp):
+    if leak is None:
+        return 0.0
+    try:
+        return leak.current(temp)
+    except FitError as error:
+        raise DesignError(str(error)) from None
+
+
+def injector_leak(models, temp):
+    return _leak(models.timing.injector_leak, temp)
+
+
 def reference(design, models, temp, iterations=60):
-    """Solve I_R = V_GS1(I_R / units) / R; returns I_R, V_GS1 and R."""
+    """Solve I_R = V_GS1(unit) / R; returns I_R, V_GS1 and R.
+
+    The input diode carries I_R and the off injector's leakage, so the unit
+    is (I_R + I_leak) / reference_units.
+    """
     m1 = model(models, design.m1)
     temp = np.asarray(temp, dtype=float)
     ohms = design.strips * models.resistor.ohms(design.strip_length, temp)
+    leak = injector_leak(models, temp)
     current = np.full_like(temp, design.unit_current * design.reference_units)
     for _ in range(iterations):
-        vgs1 = m1.vgs(current / design.reference_units / design.m1.fingers, temp)
+        unit = (current + leak) / design.reference_units
+        vgs1 = m1.vgs(unit / design.m1.fingers, temp)
         updated = vgs1 / ohms
         if not np.all(updated > 0):
             raise DesignError("the reference has no operating point with current in it")
@@ -171,7 +206,11 @@ class Point:
     vgs1: object
     vth: object
     ohms: object
-    farads: float
+    farads: float            # drawn timing capacitor
+    extra_farads: float      # drains and routing on the timing node
+    gate_charge: object      # into the comparator gate from 0 V to V_TH
+    charge: object           # the whole timing charge Q
+    i_charge: object         # charging current, the unit less the switch's leakage
     half_period: object
     period: object
     t_d: object
@@ -179,17 +218,38 @@ class Point:
     overshoot: object
 
 
+def gate_charge(design, models, temp, vth, unit):
+    fitted = models.timing.gate_charge
+    if fitted is None:
+        return np.zeros_like(np.asarray(vth, dtype=float))
+    if (fitted.pair, fitted.load) != (design.pair, design.load):
+        raise DesignError(f"the gate charge was swept for {fitted.pair} on {fitted.load}, "
+                          f"not for the design's comparator")
+    try:
+        return fitted.charge(vth, temp, design.tail_units * unit)
+    except FitError as error:
+        raise DesignError(str(error)) from None
+
+
 def evaluate(kit, design, models, temp, vdd):
     i_ref, vgs1, ohms = reference(design, models, temp)
-    unit = i_ref / design.reference_units
+    unit = (i_ref + injector_leak(models, temp)) / design.reference_units
     vth = model(models, design.m2).vgs(unit / design.m2.fingers, temp)
     farads = design.cap_units * models.capacitor.farads(design.cap_unit, design.cap_unit)
-    slope = unit / farads
+    extra = models.timing.routing + sum(drain(kit, part) for part in models.timing.drains)
+    taken = gate_charge(design, models, temp, vth, unit)
+    charge = (farads + extra) * vth + taken
+    i_charge = unit - _leak(models.timing.switch_leak, temp)
+    if not np.all(i_charge > 0):
+        raise DesignError("the reset switch leaks more than the charging current")
+
+    # the slope at the threshold, with the gate's charge spread over the ramp
+    slope = i_charge * vth / charge
     t_comparator, t_stage, overshoot = delay(kit, design, models, temp, vdd, unit, slope)
     t_d = t_comparator + t_stage
-    half = farads * vth / unit + t_d
-    return Point(temp, vdd, i_ref, unit, vgs1, vth, ohms, farads, half, 2 * half, t_d, t_stage,
-                 overshoot)
+    half = charge / i_charge + t_d
+    return Point(temp, vdd, i_ref, unit, vgs1, vth, ohms, farads, extra, taken, charge, i_charge,
+                 half, 2 * half, t_d, t_stage, overshoot)
 
 
 def headroom(kit, design, models, temp, vdd):

@@ -62,6 +62,12 @@ def _table(headers, rows):
     return lines + [""]
 
 
+def _form(kit, entry):
+    model = kit.device(entry["role"]).model
+    form = f"{model} {entry['w']:g} / {entry['l']:g} um"
+    return form if entry["stack"] == 1 else f"{entry['stack']} of {form} in series"
+
+
 def report(result, command, title):
     kit, d = result.kit, result.design
     tt = result.corners["tt"][2]
@@ -147,8 +153,12 @@ def report(result, command, title):
     lines += ["Temperature drift", "-----------------", ""]
     copy = ("" if math.isnan(result.copy_drift) else
             f" With M2 a copy of M1 the largest shift would be {100 * result.copy_drift:.2f} %.")
+    outside = result.search.get("outside", 0)
+    skipped = (f" A further {outside} candidates put an operating point outside the swept gate "
+               "charge or leakage and were not evaluated." if outside else "")
     lines += [f"The search tried {result.search['tried']} sizes and finger counts of M1 and M2 "
-              f"and kept the one with the least largest shift, {100 * drift:.2f} %.{copy}", ""]
+              f"and kept the one with the least largest shift, {100 * drift:.2f} %.{copy}"
+              f"{skipped}", ""]
     ratio = solve.density_ratio(d)
     tc = next(row["tc"] for row in result.resistor_table if row["role"] == d.resistor)
     direction, opposes = solve.density_direction(ratio, tc)
@@ -173,25 +183,56 @@ def report(result, command, title):
               "That drift is part of the shifts above.", ""]
 
     # corners
-    lines += ["Corners", "-------", ""]
+    lines += ["Corners", "-------", "",
+              "Each corner takes its own resistor and capacitor corner. The timing charge is "
+              "Q = (C + C_X) V_TH + Q_G, where C_X is "
+              f"{1e15 * float(tt.extra_farads):.2f} fF of reset-switch and charging drains and "
+              "routing, and Q_G is the charge that the comparator's capacitor-side gate takes "
+              "over the ramp. The charging current I_CH is the unit less the off reset switch's "
+              "leakage, and the frequency is 1 / (2 (Q / I_CH + t_d)).", ""]
     corner_rows = []
     for name, (corner, vdd, point, branches) in result.corners.items():
         fraction = float(point.t_d / point.half_period)
-        corner_rows.append([name, f"{corner.process}, {corner.temp:g} C, {vdd:g} V",
-                            f"{1e-3 / float(point.period):.1f} kHz",
+        share = float(point.gate_charge / (point.farads * point.vth))
+        corner_rows.append([name, f"{corner.process}, R {corner.res}, C {corner.cap}, "
+                                  f"{corner.temp:g} C, {vdd:g} V",
+                            f"{1e15 * float(point.farads):.1f} fF",
+                            f"{1e15 * float(point.gate_charge):.2f} fC ({100 * share:.1f} %)",
+                            f"{1e9 * float(point.unit):.2f} nA",
+                            f"{1e9 * float(point.i_charge):.2f} nA",
+                            f"{1e3 * float(point.vth):.1f} mV",
                             f"{1e6 * float(point.t_d):.3f} us ({100 * fraction:.1f} % of T/2)",
-                            f"{1e9 * float(point.i_ref):.1f} nA",
-                            f"{1e3 * float(point.vth):.0f} mV"])
+                            f"{1e-3 / float(point.period):.2f} kHz"])
     bound = result.aims["delay_fraction"]
     over = [row[0] for row, (_, _, point, _) in zip(corner_rows, result.corners.values())
             if float(point.t_d / point.half_period) > bound]
-    lines += _table(["Corner", "Conditions", "Frequency", "t_d", "I_R", "V_TH"], corner_rows)
+    lines += _table(["Corner", "Conditions", "C", "Q_G (of C V_TH)", "I_U", "I_CH", "V_TH",
+                     "t_d", "Frequency"], corner_rows)
     if over:
         lines += [f"The delay budget of {100 * bound:g} % of the half period is exceeded at "
                   f"{', '.join(over)}. It is an aim of the plan, not a gate of this command, and "
                   "the miss is listed in signoff/pending.", ""]
     else:
         lines += [f"The delay stays within {100 * bound:g} % of the half period at every corner.", ""]
+
+    # leakage
+    timing = result.inputs["design"]["leakage"]
+    lines += ["Leakage", "-------", "",
+              f"The reset switch is {_form(kit, timing['switch'])} and the start-up injector "
+              f"{_form(kit, timing['injector'])}. The switch leaks out of the timing node at "
+              f"{timing['switch']['vds']:g} V and takes that current from the charging current. "
+              f"The injector leaks out of the gate line at {timing['injector']['vds']:g} V, so "
+              "every mirror copy grows by its share. Each process takes the resistor and capacitor "
+              "corner of its row in the limits file, at 125 C and the nominal supply.", ""]
+    rows = []
+    for process, figures in result.leakage.items():
+        rows.append([process, f"{1e9 * figures['unit']:.2f} nA",
+                     f"{1e12 * figures['switch']:.3g} pA "
+                     f"({100 * figures['switch'] / figures['unit']:.3g} %)",
+                     f"{1e12 * figures['injector']:.3g} pA "
+                     f"({100 * figures['injector'] / d.reference_units / figures['unit']:.3g} %)"])
+    lines += _table(["Process at 125 C", "Unit current", "Switch leakage (of I_U)",
+                     "Injector leakage (share of I_U)"], rows)
 
     # headroom
     lines += ["Headroom", "--------", "",

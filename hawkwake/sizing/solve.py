@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from hawkwake.sizing import design as equations
-from hawkwake.sizing import fit, sweep
-from hawkwake.sizing.design import Design, DesignError, Models, Part
+from hawkwake.sizing import fit, gatecharge, leakage, sweep
+from hawkwake.sizing.design import Design, DesignError, Models, Part, Timing
 
 
 class SizingError(RuntimeError):
@@ -133,17 +133,35 @@ def run_sweeps(kit, inputs, limits, folder, workers=None):
         for process, passive in passives:
             jobs.append((sweep.cap, (kit, role, process, passive, entry["sizes"],
                                      folder / "runs" / f"cap_{role}_{process}_{passive}"), {}))
+    timing = timing_settings(inputs)
+    for process in layout["processes"]:
+        for name in ("switch", "injector"):
+            (role, w, l, stack), vds = timing[name]
+            jobs.append((leakage.leak, (kit, role, process, [(w, l, stack)], [vds], temps,
+                                        folder / "runs" / f"leak_{name}_{process}"), {}))
+    pair, load = timing["pair"], timing["load"]
+    grid = inputs["sweep"]["gate"]
+    tails = [scale * timing["tail"] for scale in grid["tail_scales"]]
+    for process in layout["processes"]:
+        jobs.append((gatecharge.charges, (kit, pair, load, process, tails, grid["vrefs"],
+                                          sweep.temperatures(*grid["temps"]),
+                                          folder / "runs" / f"gate_{process}"),
+                     {"step": grid.get("step")}))
     results = sweep.run_jobs(jobs, workers)
     generator = f"python -m hawkwake.sizing {kit.name}"
-    sweep.write_csv(results["mos"], sweep.MOS_FIELDS, folder / "mos.csv", generator)
-    sweep.write_csv(results["res"], sweep.RES_FIELDS, folder / "res.csv", generator)
-    sweep.write_csv(results["cap"], sweep.CAP_FIELDS, folder / "cap.csv", generator)
+    for kind in KINDS:
+        sweep.write_csv(results[kind], FIELDS[kind], folder / f"{kind}.csv", generator)
     return results
+
+
+KINDS = ("mos", "res", "cap", "leak", "gate")
+FIELDS = {"mos": sweep.MOS_FIELDS, "res": sweep.RES_FIELDS, "cap": sweep.CAP_FIELDS,
+          "leak": sweep.LEAK_FIELDS, "gate": sweep.GATE_FIELDS}
 
 
 def read_sweeps(folder):
     folder = Path(folder)
-    return {kind: sweep.read_csv(folder / f"{kind}.csv", kind) for kind in ("mos", "res", "cap")}
+    return {kind: sweep.read_csv(folder / f"{kind}.csv", kind) for kind in KINDS}
 
 
 @dataclass
@@ -152,15 +170,60 @@ class Fits:
     res: dict
     cap: dict
     cap_role: str
+    leak: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
+    timing: dict = None      # from timing_settings(); None leaves the node bare
 
     def models(self, process, res_corner, cap_corner, resistor):
         mos = {(key[0], key[2], key[3], key[4]): value
                for key, value in self.mos.items() if key[1] == process}
         try:
             return Models(mos, self.res[(resistor, "kit", process, res_corner)],
-                          self.cap[(self.cap_role, process, cap_corner)])
+                          self.cap[(self.cap_role, process, cap_corner)],
+                          self._timing(process))
         except KeyError as error:
             raise SizingError(f"no fit for {error} at {process}") from None
+
+    def _timing(self, process):
+        if self.timing is None:
+            return Timing()
+        settings = self.timing
+        leaks = {}
+        for name in ("switch", "injector"):
+            (role, w, l, stack), vds = settings[name]
+            key = (role, process, w, l, stack, vds)
+            if key not in self.leak:
+                raise SizingError(f"no leakage sweep of the {name} {role} {w:g}/{l:g} "
+                                  f"x{stack} at {process} and {vds:g} V")
+            leaks[name] = self.leak[key]
+        charge = self.gate.get((process, settings["pair"], settings["load"]))
+        if charge is None:
+            raise SizingError(f"no gate charge sweep of the comparator at {process}")
+        (role, w, l, stack), _ = settings["switch"]
+        switch = Part(role, w, l, stack)
+        return Timing(drains=(switch, settings["charging"]), routing=settings["routing"],
+                      gate_charge=charge, switch_leak=leaks["switch"],
+                      injector_leak=leaks["injector"])
+
+
+def timing_settings(inputs):
+    """The reset switch, the start-up injector and the routing of a timing node."""
+    settings = inputs["design"]
+    table = settings.get("leakage")
+    if table is None:
+        raise SizingError("the sizing inputs have no design.leakage table")
+    if "routing_cap" not in settings:
+        raise SizingError("the sizing inputs have no design.routing_cap")
+    try:
+        found = {name: leakage._chosen(table, name) for name in ("switch", "injector")}
+    except leakage.LeakageError as error:
+        raise SizingError(str(error)) from None
+    found["routing"] = float(settings["routing_cap"])
+    found["charging"] = _part(settings["devices"], "unit")
+    found["pair"] = _part(settings["devices"], "pair")
+    found["load"] = _part(settings["devices"], "load")
+    found["tail"] = settings["tail_units"] * settings["unit_current"]
+    return found
 
 
 def fit_all(results, inputs):
@@ -173,8 +236,9 @@ def fit_all(results, inputs):
         for w, l, segments in inputs["design"].get("search", {}).get(name, []):
             looser[(part.role, w, l, segments)] = float(tolerance)
     mos = fit.fit_mos(results["mos"], float(settings.get("tolerance_mv", 6.0)), looser)
-    return Fits(mos, fit.fit_res(results["res"]),
-                fit.fit_cap(results["cap"]), inputs["design"]["capacitor"]["role"])
+    return Fits(mos, fit.fit_res(results["res"]), fit.fit_cap(results["cap"]),
+                inputs["design"]["capacitor"]["role"], leakage.fit_leak(results["leak"]),
+                gatecharge.fit_charges(results["gate"]), timing_settings(inputs))
 
 
 def choose_resistor(fits, inputs):
@@ -261,7 +325,12 @@ def centre(kit, design, models, period):
     for _ in range(4):
         design = replace(design, cap_unit=side)
         point = equations.evaluate(kit, design, models, 27.0, kit.vdd)
-        wanted = float((period / 2 - point.t_d) * point.unit / point.vth / design.cap_units)
+        drawn_charge = (period / 2 - point.t_d) * point.i_charge - point.gate_charge \
+            - point.extra_farads * point.vth
+        wanted = float(drawn_charge / point.vth / design.cap_units)
+        if not wanted > 0:
+            raise SizingError("the comparator gate, drains and routing alone hold more charge "
+                              "than the half period allows")
         capacitor = models.capacitor
         side = _grid(kit, math.sqrt(wanted / capacitor.per_um2) - capacitor.growth)
     return replace(design, cap_unit=side)
@@ -310,6 +379,7 @@ class Result:
     fits_tt: object = None
     gates: list = field(default_factory=list)
     aims: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)   # process -> figures at 125 C
 
     @property
     def passed(self):
@@ -401,6 +471,17 @@ def size(kit, inputs, limits, fits):
                "first edge": reference_start + first_half,
                "budget": settings["startup_budget"]}
 
+    hot = {}
+    passives = {corner.process: (corner.res, corner.cap) for corner in corners(limits)}
+    for process in ("tt", "ff"):
+        if process not in passives:
+            raise SizingError(f"the limits file has no corner at {process} for the leakage")
+        models = fits.models(process, *passives[process], resistor)
+        point = equations.evaluate(kit, design, models, 125.0, kit.vdd)
+        hot[process] = {"unit": float(point.unit), "i_charge": float(point.i_charge),
+                        "switch": float(point.unit - point.i_charge),
+                        "injector": float(equations.injector_leak(models, 125.0))}
+
     delays = equations.evaluate(kit, design, typical, np.array([-40.0, 125.0]), kit.vdd).t_d
     delay_drift = float(delays[1] - delays[0])
 
@@ -422,7 +503,7 @@ def size(kit, inputs, limits, fits):
     return Result(kit, inputs, design, resistor_table, found, temps, shift, copy_drift, points,
                   margins, (total, groups, one_unit), equations.area(kit, design),
                   {"charge": charge, "crowbar": crowbar}, startup, line, delay_drift, typical,
-                  gates, dict(aims))
+                  gates, dict(aims), hot)
 
 
 def density_ratio(design):
@@ -472,7 +553,7 @@ def search(kit, inputs, fits, resistor, temps, acceptable=lambda design: True):
     sizes = settings.get("search", {})
     firsts = [replace(base.m1, w=w, l=l, segments=k) for w, l, k in sizes.get("m1", [])] or [base.m1]
     seconds = [replace(base.m2, w=w, l=l, segments=k) for w, l, k in sizes.get("m2", [])] or [base.m2]
-    best, tried, refused = None, 0, 0
+    best, tried, refused, outside = None, 0, 0, 0
     for first in firsts:
         for second in seconds:
             if settings["threshold"] == "copy" and second.key != first.key:
@@ -485,7 +566,10 @@ def search(kit, inputs, fits, resistor, temps, acceptable=lambda design: True):
                     try:
                         candidate = centre(kit, candidate, models, settings["period"])
                         shift = equations.drift(kit, candidate, models, temps)
-                    except (DesignError, ValueError, ZeroDivisionError, FloatingPointError):
+                    except DesignError as error:
+                        outside += "outside the swept" in str(error)
+                        continue
+                    except (ValueError, ZeroDivisionError, FloatingPointError):
                         continue
                     score = float(np.max(np.abs(shift)))
                     if not math.isfinite(score):
@@ -499,4 +583,4 @@ def search(kit, inputs, fits, resistor, temps, acceptable=lambda design: True):
                     best = (score, candidate)
     if best is None:
         raise SizingError("no size and finger count of M1 and M2 gives a design")
-    return best[1], {"tried": tried, "refused": refused, "drift": best[0]}
+    return best[1], {"tried": tried, "refused": refused, "outside": outside, "drift": best[0]}
