@@ -14,6 +14,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from hawkwake.sizing.fit import thermal_voltage
+
 
 class DesignError(ValueError):
     pass
@@ -103,33 +105,87 @@ def drain(kit, part):
 
 
 def delay(kit, design, models, temp, vdd, unit, slope):
-    """Comparator and output-stage delay for an input ramp of slope V/s.
+    """Comparator and output-stage delay for a capacitor ramp of slope V/s.
 
-    The pair's output current grows as gm * slope * t until the tail limits
-    it, and the delay is the time it takes to move the output node to the
-    trip point of the starved stage, plus the mirror pole and the stage's own
-    swing of the latch input at its starving current.
+    The pair pushes gm * ramp * t into its output node from the level where
+    the mirror's output device leaves triode, until the node reaches the gate
+    voltage at which the stage's input device sinks the starving current.
+    Near the pair's common source its reverse current takes part of that push.
+
+    Each starved source of the stage idles in triode with its drain at the
+    supply, so the stage first has to pull that source's channel charge out
+    of x.  The latch input then rises on the charge left on its own starved
+    rail after the crowbar of the q inverter, and at the starving current
+    beyond it.  The times run to half the supply at the latch input.
+
+    Returns the comparator time, the stage time and the ramp's rise above
+    V_TH over both.
     """
-    pair, load, logic_n = model(models, design.pair), model(models, design.load), \
-        model(models, design.logic_n)
-    tail = design.tail_units * unit
-    gm = pair.gm_over_id(tail / 2 / design.pair.fingers, temp) * tail / 2
-    node = drain(kit, design.pair) + drain(kit, design.load) + gate(kit, design.logic_n) \
-        + gate(kit, design.logic_p) + 2e-15
+    temp = np.asarray(temp, dtype=float)
+    thermal = thermal_voltage(temp)
+    pair, logic_n, source = (model(models, part) for part in
+                             (design.pair, design.logic_n, design.unit))
+    half = design.tail_units * unit / 2
     starve = design.starve_units * unit
-    swing = logic_n.vgs(starve / design.logic_n.fingers, temp)
-    charge = node * swing
-    rise = gm * slope
-    saturate = tail / rise
-    ramp = np.sqrt(2 * charge / rise)
-    slewing = saturate + (charge - rise * saturate ** 2 / 2) / tail
-    comparator = np.where(rise * saturate ** 2 / 2 >= charge, ramp, slewing)
-    mirror = (2 * gate(kit, design.load) + drain(kit, design.pair)) \
-        / (load.gm_over_id(tail / 2 / design.load.fingers, temp) * tail / 2)
-    latch_input = gate(kit, design.logic_n) + gate(kit, design.logic_p) \
+    per_side = half / design.pair.fingers
+    per_input = starve / design.logic_n.fingers
+
+    def logic_current(vgs):
+        level = logic_n.inversion(per_input, temp)
+        lift = np.exp((vgs - logic_n.vgs(per_input, temp)) / (2 * logic_n.n * thermal))
+        return starve / level * np.log1p(np.expm1(np.sqrt(level)) * lift) ** 2
+
+    # ramp at the pair; the common source follows half of it, so about a quarter
+    # of the pair's gate oxide loads the capacitor
+    ramp = slope / (1 + slope * gate(kit, design.pair) / (4 * unit))
+    push = pair.gm_over_id(per_side, temp) * half * ramp
+
+    # output node; the stage's input and hold gates sit below threshold and count
+    # as one gate's oxide together
+    node = drain(kit, design.pair) + drain(kit, design.load) + gate(kit, design.logic_n) + 2e-15
+    start = thermal * (1 + np.log(np.maximum(half / np.sqrt(node * thermal * push), 1.0)))
+    trip = logic_n.vgs(per_input, temp)
+
+    # pair's reverse current near its common source
+    vth = model(models, design.m2).vgs(unit / design.m2.fingers, temp)
+    common = vth + pair.vgs(per_side, temp)
+    forward = pair.inversion(per_side, temp)
+    knee = np.expm1(np.sqrt(forward))
+    reverse = np.log1p(knee * np.exp(-(common - trip) / (2 * thermal))) ** 2
+    held = half * reverse / forward / push
+    rising = np.sqrt(2 * node * np.maximum(trip - start, 0.0) / push)
+    comparator = held + np.hypot(held, rising)
+
+    # slew at the trip, no lower than a rise of one n U_T from rest
+    scale = 1 / logic_n.gm_over_id(per_input, temp)
+    slew = push * np.maximum(np.hypot(held, rising), np.sqrt(2 * node * scale / push)) / node
+
+    # x source's channel charge between triode and saturation
+    level = source.inversion(unit / design.unit.fingers, temp)
+    sheet = np.sqrt(0.25 + level) - 0.5
+    remaining = sheet * (2 * sheet / 3 + 0.5) / (sheet + 1)
+    reservoir = (design.starve_units * design.unit.fingers * 2 * source.n * thermal
+                 * kit.device(design.unit.role).cox * design.unit.w * design.unit.l
+                 * (sheet - remaining))
+    x_node = design.starve_units * drain(kit, design.unit) + 2 * drain(kit, design.logic_n) \
+        + gate(kit, design.logic_n) + gate(kit, design.logic_p)
+    charge = reservoir + x_node * vdd / 2
+    growth = slew / scale
+    shed = np.log1p(growth * charge / starve) / growth
+
+    # out stalls where the reverse current meets the push, which caps the pull-down of x
+    stalled = forward * np.minimum(push * (comparator + shed) / half, 0.999)
+    ceiling = common + 2 * thermal * np.log(np.expm1(np.sqrt(stalled)) / knee)
+    excess = np.maximum(np.minimum(growth * charge, logic_current(ceiling) - starve), 1e-12)
+    transit = x_node * vdd / 2 / excess
+
+    # latch input
+    crowbar = logic_current(vdd / 2) * transit
+    latch_input = 2 * gate(kit, design.logic_n) + gate(kit, design.logic_p) \
         + drain(kit, design.logic_n) + drain(kit, design.logic_p) + 2e-15
-    stage = latch_input * vdd / starve
-    return comparator + mirror, stage, comparator * slope
+    left = np.maximum(reservoir - crowbar, 0.0)
+    stage = shed + transit + np.maximum(latch_input * vdd / 2 - left, 0.0) / starve
+    return comparator, stage, (comparator + stage) * ramp
 
 
 def current_at(part_model, vgs, temp, fingers):
