@@ -22,6 +22,7 @@ ROOT = Path(__file__).parent.parent
     ("mismatch", 0.03, "max", 0.0299, 0.0301),
     ("drift", 0.08, "max", 0.0799, 0.0801),
     ("supply current", 1.0e-6, "max", 0.999e-6, 1.001e-6),
+    ("first edge", 50e-6, "max", 49.9e-6, 50.1e-6),
 ])
 def test_gate_bounds(name, bound, sense, inside, past):
     assert solve.check(name, inside, bound, sense, "").passed
@@ -153,7 +154,7 @@ def test_sizes_files_compare():
     assert compare(committed, {"cell": {"res": {"strips": 48}}})
 
 
-GATES = ("headroom", "mismatch", "drift", "supply current")
+GATES = ("headroom", "mismatch", "drift", "supply current", "first edge")
 
 
 def gate_results(text):

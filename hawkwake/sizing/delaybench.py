@@ -263,7 +263,13 @@ def fresh_fits(kit, inputs, design, chosen, folder, workers=2):
         for role, entry in layout["cap"].items():
             jobs.append((sweep.cap, (kit, role, process, cap, entry["sizes"],
                                      folder / f"cap_{role}_{process}_{cap}"), {}))
-    return solve.fit_all(sweep.run_jobs(jobs, workers), inputs)
+    results = sweep.run_jobs(jobs, workers)
+    results.update(leak=[], gate=[])
+    fits = solve.fit_all(results, inputs)
+
+    # the bench's capacitor is bare and delay() loads the ramp with the pair itself
+    fits.timing = None
+    return fits
 
 
 def compare(kit, design, fits, chosen, folder, workers=2):

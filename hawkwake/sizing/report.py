@@ -89,8 +89,9 @@ def report(result, command, title):
          "channel-length modulation is not modelled"],
         ["temp", f"{100 * drift:.2f} %", "-40 to 125 C in 5 C steps, tt"],
         ["mc", f"{100 * total:.2f} % (sigma/mean)", "tt, 27 C, from the kit's mismatch terms"],
-        ["startup", f"{1e6 * result.startup['first edge']:.1f} us",
-         "gate line slewed by the start-up current, then one half period"],
+        ["startup", f"{1e6 * max(entry['first edge'] for entry in result.startup['corners'].values()):.1f} us",
+         "worst corner: gate line slewed to the hand-over, settled to 1 %, then one half "
+         "period"],
         ["duty", f"50 % nominal, sigma {sigma_duty:.2f} points", "from the charging and offset mismatch"],
         ["jitter", "not predicted", "the equations hold no noise; the jitter bench will"],
         ["area", f"{area:.0f} um2", "drawn parts times 1.5 for routing"],
@@ -104,7 +105,7 @@ def report(result, command, title):
     gate_rows = []
     for gate in result.gates:
         scale, unit = {"V": (1e3, "mV"), "A": (1e6, "uA"), "sigma/mean": (100, "%"),
-                       "fraction": (100, "%")}[gate.unit]
+                       "fraction": (100, "%"), "s": (1e6, "us")}[gate.unit]
         sense = "at least" if gate.sense == "min" else "at most"
         gate_rows.append([gate.name, f"{gate.value * scale:.3g} {unit}",
                           f"{sense} {gate.bound * scale:.3g} {unit}", gate.where,
@@ -174,9 +175,13 @@ def report(result, command, title):
         index = result.temps.index(temp)
         drift_rows.append([f"{temp:g}", f"{100 * result.drift[index]:+.2f} %"])
     lines += _table(["Temperature (C)", "Period against 27 C"], drift_rows)
-    lines += ["The delay covers the comparator's ramp response, its mirror pole and the output "
-              "stage's swing at its starving current. The latch and the buffer switch at full gate "
-              "drive and are left out.", ""]
+    lines += ["The delay runs from the capacitor crossing V_TH to the latch input at half the "
+              "supply. It covers the pair's push into its output node, the reverse current near "
+              "the pair's common source, the channel charge that the starved stage must first "
+              "pull out of its own source, and the latch input's rise at the starving current. "
+              "The latch and the buffer switch at full gate drive and are left out. The model is "
+              "held against a transient of one comparator and its stage "
+              "(python -m hawkwake.sizing.delaybench).", ""]
     lines += [f"The delay t_d is {1e6 * float(tt.t_d):.3f} us at 27 C and grows by "
               f"{1e6 * result.delay_drift:.3f} us from -40 to 125 C, which is "
               f"{100 * result.delay_drift / float(tt.half_period):.1f} % of the half period. "
@@ -268,12 +273,35 @@ def report(result, command, title):
     # start-up and area
     lines += ["Start-up", "--------", ""]
     start = result.startup
-    lines += [f"The gate line of the bias mirror carries {1e12 * start['gate line capacitance']:.2f} pF "
-              f"and settles {1e3 * start['gate line swing']:.0f} mV below the supply. A start-up "
-              f"current of {1e6 * result.inputs['design']['startup_current']:g} uA slews it in "
-              f"{1e6 * start['reference start']:.2f} us against a budget of "
-              f"{1e6 * start['budget']:g} us, and the first half period adds "
-              f"{1e6 * start['first half period']:.2f} us.", ""]
+    settings = result.inputs["design"]
+    needed = max(start["corners"].items(), key=lambda item: item[1]["needed"])
+    lines += [f"The start-up leg pulls the gate line of the bias mirror down with "
+              f"{1e6 * settings['startup_current']:g} uA and lets go at "
+              f"{100 * start['handover']:g} % of the final unit current. The loop then settles "
+              "with one time constant, set by the line's capacitance (every unit and dummy on "
+              "the line, at its inversion level) and the loop's restoring conductance. The "
+              "oscillator is held reset until the unit current is within 1 %, so the first "
+              "edge follows the slew, the settling and one half period.", ""]
+    rows = []
+    for name, entry in start["corners"].items():
+        rows.append([name, f"{1e12 * entry['line']:.2f} pF",
+                     f"{1e6 * entry['time constant']:.2f} us",
+                     f"{1e6 * entry['early to 5 %']:.2f} us / {1e6 * entry['early to 1 %']:.2f} us",
+                     f"{1e6 * entry['slew']:.2f} us", f"{1e6 * entry['to 1 %']:.2f} us",
+                     f"{1e6 * entry['first edge']:.2f} us", f"{100 * entry['needed']:.1f} %"])
+    handover = f"{100 * start['handover']:g} %"
+    lines += _table(["Corner", "Gate line", "Time constant", "From 50 % to 5 % / 1 %",
+                     f"Slew to {handover}", f"From {handover} to 1 %", "First edge",
+                     f"Hand-over for 1 % in {1e6 * start['budget']:g} us"], rows)
+    late = [name for name, entry in start["corners"].items() if entry["to 1 %"] > start["budget"]]
+    lines += [f"Settling times run from the hand-over. To be within 1 % of the final current "
+              f"{1e6 * start['budget']:g} us after the leg lets go, the leg must hand over at "
+              f"{100 * needed[1]['needed']:.1f} % or later, which {needed[0]} sets. "
+              + (f"At {handover} the plan's {1e6 * start['budget']:g} us is exceeded at "
+                 f"{', '.join(late)}, which the first edge above includes. " if late else
+                 f"At {handover} every corner settles within {1e6 * start['budget']:g} us. ")
+              + "The start-up leg itself is drawn with the oscillator schematic.", ""]
+
     lines += ["Area", "----", ""]
     lines += _table(["Part", "Drawn area (um2)"],
                     [[name, f"{value:.0f}"] for name, value in result.area.items()]

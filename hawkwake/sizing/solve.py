@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from hawkwake.sizing import design as equations
-from hawkwake.sizing import fit, gatecharge, leakage, sweep
+from hawkwake.sizing import fit, gatecharge, leakage, settling, sweep
 from hawkwake.sizing.design import Design, DesignError, Models, Part, Timing
 
 
@@ -459,17 +459,26 @@ def size(kit, inputs, limits, fits):
     charge, crowbar = equations.latch_charge(kit, design, typical, 27.0, kit.vdd,
                                              float(points["tt"][2].unit))
 
-    # start-up: the gate line slews to its running voltage on the start-up current
-    unit_model = equations.model(typical, design.unit)
-    units = design.reference_units + 4 + 2 * design.tail_units + 2 * design.starve_units
-    line_cap = units * equations.gate(kit, design.unit) * 2 / 3
-    swing = float(unit_model.vgs(design.unit_current, 27.0))
-    reference_start = line_cap * swing / settings["startup_current"]
-    first_half = float(points["tt"][2].half_period)
-    startup = {"gate line capacitance": line_cap, "gate line swing": swing,
-               "reference start": reference_start, "first half period": first_half,
-               "first edge": reference_start + first_half,
-               "budget": settings["startup_budget"]}
+    # start-up: the start-up current slews the gate line to the hand-over, the loop
+    # settles, and the oscillator is held until then
+    handover = float(settings["startup_handover"])
+    budget = float(settings["startup_budget"])
+    startup = {"handover": handover, "budget": budget, "corners": {}}
+    for row in settling.corner_table(kit, fits, design, limits, (0.5, handover), budget=budget):
+        corner = row.corner
+        figures, early = row.figures[handover], row.figures[0.5]
+        models = fits.models(corner.process, corner.res, corner.cap, resistor)
+        swing = float(equations.model(models, design.unit).vgs(
+            handover * figures["final unit current"] / design.unit.fingers, corner.temp))
+        slew = figures["line capacitance"] * swing / settings["startup_current"]
+        half = float(points[corner.name][2].half_period)
+        startup["corners"][corner.name] = {
+            "line": figures["line capacitance"], "swing": swing, "slew": slew,
+            "time constant": figures["time constant"], "early to 5 %": early["to 5 %"],
+            "early to 1 %": early["to 1 %"], "to 1 %": figures["to 1 %"],
+            "needed": row.handover, "half period": half,
+            "first edge": slew + figures["to 1 %"] + half}
+    edges = {name: entry["first edge"] for name, entry in startup["corners"].items()}
 
     hot = {}
     passives = {corner.process: (corner.res, corner.cap) for corner in corners(limits)}
@@ -499,6 +508,8 @@ def size(kit, inputs, limits, fits):
         check("mismatch", total, spec_mc, "max", "sigma/mean", "tt, 27 C"),
         check("drift", worst_shift, spec_temp, "max", "fraction", f"{worst_temp:g} C against 27 C"),
         check("supply current", sum(points["tt"][3].values()), spec_idd, "max", "A", "tt, 27 C"),
+        check("first edge", worst(edges)[1], spec_limit(limits, "startup") * 1e-6, "max", "s",
+              worst(edges)[0]),
     ]
     return Result(kit, inputs, design, resistor_table, found, temps, shift, copy_drift, points,
                   margins, (total, groups, one_unit), equations.area(kit, design),
