@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from hawkwake.sizing import design as equations
 from hawkwake.sizing import solve
 
@@ -182,6 +184,14 @@ def report(result, command, title):
               "The latch and the buffer switch at full gate drive and are left out. The model is "
               "held against a transient of one comparator and its stage "
               "(python -m hawkwake.sizing.delaybench).", ""]
+    spread = equations.evaluate(kit, d, result.fits_tt, np.array([-40.0, 27.0, 125.0]), kit.vdd)
+    shares = spread.gate_charge / (spread.farads * spread.vth)
+    lines += ["The comparator's capacitor-side gate takes "
+              + " / ".join(f"{1e15 * value:.1f}" for value in spread.gate_charge)
+              + " fC over the ramp at -40 / 27 / 125 C and tt, which is "
+              + " / ".join(f"{100 * value:.1f}" for value in shares)
+              + " % of C V_TH. It grows with temperature, so the densities are fitted with it "
+              "in the timing charge.", ""]
     lines += [f"The delay t_d is {1e6 * float(tt.t_d):.3f} us at 27 C and grows by "
               f"{1e6 * result.delay_drift:.3f} us from -40 to 125 C, which is "
               f"{100 * result.delay_drift / float(tt.half_period):.1f} % of the half period. "
