@@ -31,17 +31,17 @@ The plan was reviewed twice before design work. The first review found the eleve
      - On SKY130 a threshold of 0.65 V over a gate-source voltage of 0.55 V moves the period by -3.6 % and +6.6 % over temperature, and the comparator delay adds 1 to 3 %.
      - high
      - The plan made ``M2`` a copy of ``M1`` on SKY130 because the resistor was flat in the simulated library. R3 moved the timing resistor to res_high_po_0p69, which rises by about 500 ppm/K in both libraries, so on both kits the sizing code now chooses the densities of ``M1`` and ``M2`` by fitting the drift, with the drift of ``t_d`` included. With ``M2`` a copy of ``M1`` the predicted shift would be 10.1 %.
-     - The sizing part is covered in CI by ``make sizes-check``, whose drift gate holds at 0.59 % on SKY130 and 3.16 % on SG13G2 (``doc/sizing_sky130.rst``, ``doc/sizing_sg13g2.rst``). The temp bench belongs to the schematic step (``wakeosc_sky130:spec:temp``).
+     - The sizing part is covered in CI by ``make sizes-check``, whose drift gate holds at 1.57 % on SKY130 and 3.47 % on SG13G2 with the comparator's gate charge, its delay and the switch leakage in the timing (``doc/sizing_sky130.rst``, ``doc/sizing_sg13g2.rst``). The temp bench belongs to the schematic step (``wakeosc_sky130:spec:temp``).
    * - 5
      - The comparator's pMOS pair has no headroom at 1.62 V, ss and -40 C.
      - high
      - Low threshold, pair well tied to its source, and a 50 mV headroom gate in the sizing code, which covers the reference leg of R1 too. The comparator pair is pfet_01v8_lvt, because a trial of the sizing code with a pfet_01v8 pair of 4/2 left the tail below saturation at ss and -40 C.
-     - The headroom gate runs in CI in ``make sizes-check`` and holds at 84 mV on SKY130 and 112 mV on SG13G2. The line and startup rows belong to the schematic step.
+     - The headroom gate runs in CI in ``make sizes-check`` and takes the least margin over every corner of the limits file, 61 mV (the comparator pair at ff_hot) on SKY130 and 114 mV on SG13G2. The line and startup rows belong to the schematic step.
    * - 6
      - SKY130 mirrors of 20 um² in weak inversion put the period 3.2 to 4.6 % off, against 3 %.
      - high
      - Mirrors in strong inversion, W/L at or below 1/20, sized by gm/Id and area, with the kit's mismatch terms read from the model files for every drawn size. The SKY130 bias mirror unit is pfet_01v8_lvt of 2 um by 40 um in two 20 um gates, whose threshold spread (10.9 mV um) is nearly twice that of pfet_01v8. Note that the combined library holds only a threshold term for SKY130 (3.4 mV um for nfet_01v8, not the 7.8 mV um of the plan), so the Pelgrom study must check it.
-     - The mismatch gate runs in CI in ``make sizes-check`` and holds at 1.53 % on SKY130 and 1.17 % on SG13G2. The mc row belongs to the schematic step (``wakeosc_sky130:spec:mc``).
+     - The mismatch gate runs in CI in ``make sizes-check`` and holds at 1.59 % on SKY130 and 1.17 % on SG13G2. The mc row belongs to the schematic step (``wakeosc_sky130:spec:mc``).
    * - 7
      - A slow set input costs 0.6 to 2.5 pC of crowbar charge per latch trip and adds about 0.34 us to ``t_d``.
      - medium
@@ -70,7 +70,7 @@ The plan was reviewed twice before design work. The first review found the eleve
    * - R1
      - On SKY130 at ss, -40 C and 1.62 V a pfet_01v8 mirror of W/L = 1/20 needs about 1.24 V of source-gate voltage at 50 nA, so the reference leg (mirror diode, nMOS switch, ``V_GS1``) does not fit under the supply.
      - high
-     - Confirmed by simulation (below). The SKY130 bias mirror and the comparator pair are pfet_01v8_lvt, which needs 0.85 V at the same point, and the sizing code's headroom gate closes the reference leg and the comparator at 1.62 V, ss and -40 C with the least margin 84 mV.
+     - Confirmed by simulation (below). The SKY130 bias mirror and the comparator pair are pfet_01v8_lvt, which needs 0.85 V at the same point, and the sizing code's headroom gate closes the reference leg and the comparator at 0.9 times the supply at every corner. Its least margin is 61 mV, the comparator pair at ff_hot (finding 19).
      - Covered in CI by the headroom gate of ``make sizes-check``. The run behind the table below is ``PYTHONPATH=. python3 studies/sky130_review_cases.py``.
    * - R2
      - A block that makes one CLK edge and then stops passes the startup row, because the bench reports the first edge only.
@@ -127,6 +127,76 @@ These figures are from ``PYTHONPATH=. python3 studies/sky130_review_cases.py``, 
      - 22.6 / 23.3 / 24.7
 
 Note that res_high_po has about 320 ohm/sq, so the 8.5 Mohm of the plan would need about 365 strips of 100 um of the 1.41 um wide device. The sizing code lowers the resistance by running four mirror units in the resistor leg and takes the 0.69 um wide device, whose libraries still agree within 4 %.
+
+Transistor-level probes of the changed plan
+-------------------------------------------
+
+The plan as changed by the rows above was reviewed again and probed at transistor level, with the oscillator built directly from kit devices at the committed sizes. The probes found the cases 12 to 22. The figures of the fixes are from ``make sizes`` (``python -m hawkwake.sizing KIT``), ``python -m hawkwake.sizing.delaybench KIT --fresh`` and ``python -m hawkwake.sizing.settling KIT --transient``, run on this machine with ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 12
+     - The capacitor-side gate of the SKY130 comparator pair takes 3.9 / 5.7 / 10.9 % of ``C V_TH`` over one ramp at -40 / 27 / 125 C, which the sizing left out, so tt landed near 95 kHz and the drift near +3.7 %.
+     - high
+     - The sizing sweeps the pair's gate charge over a ramp from 0 V to ``V_REF`` with its tail and mirror load (BSIM4 gate charge on SKY130, the integrated AC input capacitance on SG13G2's PSP cards), and adds it to the timing charge with the reset switch's and the charging source's drains and 10 fF of routing per node. ``C`` is recentred and the densities refitted, which moved ``M2`` from four to seven fingers on SKY130. The report prints ``Q_G`` against ``C V_TH`` per corner: 4.0 / 5.9 / 11.6 % at -40 / 27 / 125 C and tt on SKY130, 0.7 / 0.9 / 1.5 % on SG13G2.
+     - ``tests/test_gatecharge.py`` holds the DC sweep against a transient ramp within 10 % on both kits, and ``tests/test_timing_charge.py::test_sizing_gate_charge_against_a_ramp`` holds the sizing's own ``Q_G`` at tt and 27 C against a ramp. The corner-row test (case 20) fails when ``Q_G`` is dropped from the period.
+   * - 13
+     - The gate line settles with a 5 us time constant, so a start-up leg that lets go at half the final current leaves the unit 5 % off 14.7 us later and 1 % off 22.4 us later.
+     - high
+     - The sizing models the line as every unit and dummy at its inversion level (6.50 pF on SKY130, against the review's 7.97 pF of two thirds of the oxide without dummies) and reports the settling from the hand-over at every corner. From 50 % the SKY130 unit settles to 5 % and 1 % in 11.0 and 17.9 us at tt. The start-up leg lets go at 95 %, from where it takes 6.9 us at tt and 10.1 us at ff_hot to settle to 1 %, and the predicted first edge includes that time. To settle within the plan's 10 us the leg must let go at 95.1 % on SKY130 and 95.9 % on SG13G2, both set by ff_hot.
+     - ``tests/test_settling.py`` holds the hand settling against a transient of the reference loop from kit devices within 25 % on SKY130 (11.0 against 10.9 us). On SG13G2 the hand model is about 30 % slow (10.8 against 8.3 us), because the PSP cards give the unit less gate capacitance than the kit's oxide implies. That case is a listed miss. The first-edge gate of ``make sizes-check`` holds at 17.6 us on SKY130 and 15.9 us on SG13G2 against the 50 us row. The start-up leg itself belongs to the schematic step (``schematic:wakeosc``, ``bench:startup``).
+   * - 14
+     - A released sg13_lv_nmos 0.3/0.5 reset switch leaks 2.08 nA at tt and 10 nA at ff and 125 C, up to 21 % of the charging current.
+     - high
+     - The reset switch is chosen from a list of forms by ``python -m hawkwake.sizing.leakage KIT``, which takes the least leakage at ff and 125 C of those that discharge a timing capacitor within 0.5 us at ss, -40 C and 0.9 times the supply. On SG13G2 that is two sg13_hv_nmos 0.3/1 in series, which leak 0.81 pA at tt and 2.11 pA at ff and 125 C. On SKY130 it is one nfet_01v8 0.42/5 (3.0 and 4.7 pA). The sizing subtracts the swept leakage from the charging current at every temperature, and the report prints it against the unit current at tt and ff, 125 C.
+     - ``tests/test_leakage.py::test_leakage_matches_a_discharge_transient`` holds the swept leakage against a transient of a held node, and ``test_discharge_matches_a_transient`` the on-state discharge. The study run ``python -m hawkwake.sizing.leakage sg13g2`` gave 2.53, 2.41, 1.56 and 1.09 nA for the review's four lv_nmos forms, against 2.55, 2.42, 1.57 and 1.09 nA. ``tests/test_timing_charge.py::test_switch_leak_beyond_the_unit_fails``. Drawing the thick-oxide switch belongs to the SG13G2 primitives step.
+   * - 15
+     - Sign-off drops every include of a kit library, so a goal that includes the other SKY130 resistor library simulates the combined library and repeats the main figure.
+     - medium
+     - Run those goals as a command bench on the sign-off netlist with a renamed copy of the other library's resistor model, and print one strip's resistance held against 49.5 kohm.
+     - Not covered yet. It belongs to the schematic step (``bench:osc``, ``bench:temp``).
+   * - 16
+     - The plan said that ``M2`` runs at a higher density than ``M1`` on SKY130, which would add the resistor's drift to the period's.
+     - medium
+     - The report prints the density ratio and its direction against the resistor's temperature coefficient. On SKY130 ``M2`` runs at 0.143 times the density of ``M1`` against +503 ppm/K, and on SG13G2 at 6.67 times against -2300 ppm/K, and both oppose the resistor.
+     - ``tests/test_sizing.py::test_density_direction`` in both orders and both signs, and ``test_committed_m2_density_opposes_the_resistor`` on both committed reports.
+   * - 17
+     - After a 1 us ramp both probes made their first edge before the reference had settled, and the periods that followed were 15 to 85 % short, so the startup bench gives no figure.
+     - high
+     - The oscillator is held reset until the reference is within 1 % of its final current, and the sizing's first edge counts the slew, that settling and one half period (case 13).
+     - The first-edge gate of ``make sizes-check``. The hold and the startup bench belong to the schematic steps (``bench:startup``).
+   * - 18
+     - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
+     - high
+     - The delay model now follows the pair's push into its output node, the reverse current near the pair's common source, the channel charge of the starved source and the latch input's rise, and the drift fit includes it. Against a transient of one comparator with its output stage it is within 20 % at tt over -40, 27 and 125 C, at ff and 125 C on both kits, and at ss and -40 C on SG13G2, and it predicts the growth of ``t_d`` from -40 to 125 C within 2 % on SKY130 (0.460 against 0.465 us) and 5 % on SG13G2. At SKY130 ss and -40 C it is 22 % long. On the refitted sizes the SKY130 delay is 8.8 % of the half period at tt and 21.7 % at ff_hot, over the plan's 10 %.
+     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench belongs to the schematic step.
+   * - 19
+     - At ff and 125 C the SKY130 pair's output peaked at 0.50 V and the output stage barely tripped, and the headroom gate read the first slow corner only.
+     - high
+     - The gate takes the least margin of every stack over every corner of the limits file. On SKY130 the least is the comparator pair at ff_hot, 61 mV against the 50 mV bound.
+     - ``tests/test_sizing.py::test_headroom_gate_reads_every_corner`` (a pair 0.1 mV under the bound at ff_hot fails) and ``test_least_margin_over_corners_in_either_order``. That the output stage trips fully at ff_hot belongs to the osc bench at every corner (``bench:osc``, ``study:crossings``).
+   * - 20
+     - The SKY130 corner rows (78.6 and 132.4 kHz at ss_cold and ff_hot) did not follow from the same rows' ``I_R``, ``V_TH``, ``C`` and ``t_d``, and the probe simulated 100.8 and 85.3 kHz.
+     - medium
+     - Each row takes its own resistor and capacitor corner, and the MIM capacitor's high and low corners are 15 % above and 14 % below its typical value, but the report printed no ``C``. With the high corner's capacitance, about 635 fF, the ss_cold row of the earlier report gives its printed 78.9 kHz. The rows now print ``C``, ``Q_G``, ``I_U``, ``I_CH``, ``V_TH`` and ``t_d`` with the frequency that follows from them. On the refitted sizes the SKY130 rows are 78.7 and 116.8 kHz. The probe's figures are still not explained by the hand equations.
+     - ``tests/test_timing_charge.py::test_corner_rows_give_their_frequency`` holds every committed row within 1 % of its own figures. The probe's corner frequencies belong to the osc bench at every corner (``bench:osc``, ``study:crossings``).
+   * - 21
+     - On SG13G2 ngspice stopped with "timestep too small" in 6 of about 30 runs, a symmetric NOR latch sat half-way in 3 of 5 runs at ff and 125 C, and a SKY130 bench from a bare operating point sat at a metastable latch point.
+     - high
+     - One fixed option set tested on every bench and corner, a small deliberate skew in the latch, and every bench started from a ramp or an initial condition.
+     - Not covered yet. It belongs to the schematic steps (``schematic:wakeosc``, ``bench:osc``, ``bench:startup``).
+   * - 22
+     - A 0.3/2 start-up injector on the SG13G2 gate line leaked 2.9 nA at tt and 11 nA at ff, 125 C, and raised every mirror copy and the frequency by 4.4 % at 125 C.
+     - high
+     - The injector takes the same choice as the reset switch. On SG13G2 it is two sg13_hv_nmos 0.3/1 in series, which leak 0.84 pA at tt and 2.19 pA at ff, 125 C. The sizing adds its leakage to the input diode's current, so every mirror copy grows by its share, in the drift fit.
+     - ``tests/test_timing_charge.py::test_injector_leak_raises_every_unit`` (the unit grows by a quarter of a leak into the four-unit diode, at two leak values). Drawing it belongs to the schematic and SG13G2 primitives steps.
 
 Checks that could not fail
 --------------------------
