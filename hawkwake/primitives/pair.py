@@ -1,0 +1,315 @@
+"""Common-centroid pair: two devices of one role in two rows of islands.
+
+Device A and device B each have their own finger count.  The fingers are
+dealt into two rows with half of each device in every row.  Both rows read
+the same from either end where the counts allow (ABBA over BAAB); a device
+with an odd count per row takes the middle, and when both are odd the
+middle is AB in the lower row and BA in the upper one.  Either way both
+centroids fall on the centre of the array.  When a finger count is odd,
+every finger is drawn as two parallel fingers of half its width.
+
+Every island has its source at the bottom and its drain at the top.  Its
+gates are joined by a poly strip in the gap to its right and contacted
+above the island, so every gap holds one gate contact and the islands sit
+at one pitch.  Tap columns cut each row into groups of the same sizes in
+both rows, with a dummy at each end of every group.  Each row has its rails
+below and its drain and gate tracks above; m2 straps on the right join the
+two rows.
+
+The taps and dummies sit on the body net: the common source for a pMOS
+pair in its own n-well, VSS for an nMOS pair.
+"""
+
+import math
+from dataclasses import dataclass
+
+from hawkwake.kit import KitError
+from hawkwake.primitives import mosrow, wiring
+from hawkwake.primitives.cell import Cell, check_table
+from hawkwake.primitives.magic import Drawing, LayoutError
+from hawkwake.primitives.mirror import LATCHUP_MARGIN, TRACK_PITCH, TRACK_WIDTH
+from hawkwake.primitives.mosrow import snap
+
+DRAINS = {"A": "DA", "B": "DB"}
+GATES = {"A": "GA", "B": "GB"}
+SOURCE = "S"
+
+
+@dataclass(frozen=True)
+class PairSpec:
+    name: str
+    device: str            # kit device role, a pMOS or nMOS
+    w: float               # finger width, um
+    l: float               # length, um, split into series gates
+    fingers: tuple         # fingers of A and of B
+    body: str | None = None
+
+
+def _deal(pairs, first):
+    """Half a row: one name of each that has a mirrored pair left, per round."""
+    left = dict(pairs)
+    order = [first] + [name for name in left if name != first]
+    half = []
+    while any(left.values()):
+        for name in order:
+            if left[name]:
+                half.append(name)
+                left[name] -= 1
+    return half
+
+
+def placement(a, b):
+    """Lower and upper row, left to right, for even finger counts a and b.
+
+        a 4, b 4:   A B B A   over  B A A B
+        a 2, b 6:   B A B B   over  B B A B
+        a 2, b 14:  B B B A B B B B  over  B B B B A B B B
+    """
+    for name, count in (("A", a), ("B", b)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+            raise LayoutError(f"device {name} needs an even count of at least 2 fingers, "
+                              f"not {count!r}")
+    per_row = {"A": a // 2, "B": b // 2}
+    pairs = {name: count // 2 for name, count in per_row.items()}
+    rows = []
+    for first, second in (("A", "B"), ("B", "A")):
+        half = _deal(pairs, first)
+        middle = [name for name in (first, second) if per_row[name] % 2]
+        rows.append(half + middle + half[::-1])
+    return rows
+
+
+def group_sizes(count, most):
+    """Slots per group between tap columns, the same read from either end.
+
+        8 slots, at most 6:  4 4
+        9 slots, at most 4:  3 3 3
+        7 slots, at most 3:  2 3 2
+    """
+    if count < 1 or most < 1:
+        raise LayoutError(f"{count} slots do not split into groups of at most {most}")
+    groups = math.ceil(count / most)
+    if count % 2 and groups % 2 == 0:
+        groups += 1
+    size, extra = divmod(count, groups)
+    sizes = [size] * groups
+    if extra % 2:
+        sizes[groups // 2] += 1
+    for index in range(extra // 2):
+        sizes[index] += 1
+        sizes[-1 - index] += 1
+    return sizes
+
+
+def _count(name, key, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise LayoutError(f"{name}: {key} must be a whole number of at least 1, not {value!r}")
+
+
+def build(kit, spec):
+    try:
+        device = kit.device(spec.device)
+    except KitError as error:
+        raise LayoutError(f"{spec.name}: {error}") from None
+    if device.kind != "mos":
+        raise LayoutError(f"{spec.name}: {spec.device} is a {device.kind} device, "
+                          "not a transistor")
+    if len(spec.fingers) != 2:
+        raise LayoutError(f"{spec.name}: a pair needs two finger counts, not {spec.fingers!r}")
+    for key, value in zip(("fingers_a", "fingers_b"), spec.fingers):
+        _count(spec.name, key, value)
+
+    tied = device.polarity == "p"
+    body = spec.body if spec.body is not None else (SOURCE if tied else "VSS")
+    signals = set(DRAINS.values()) | set(GATES.values())
+    if not isinstance(body, str) or not body or body in signals:
+        raise LayoutError(f"{spec.name}: body {body!r} must be a net name other than "
+                          f"{', '.join(sorted(signals))}")
+    if body == SOURCE and not tied:
+        raise LayoutError(f"{spec.name}: an nMOS pair's body is the substrate, "
+                          f"so it cannot be the source {SOURCE}")
+    separate = body != SOURCE
+
+    segments = max(1, math.ceil(spec.l / device.l_max - 1e-9))
+    segment_l = spec.l / segments
+    drawing = Drawing(kit, spec.name)
+    finger_nm = drawing.nm(spec.w)
+    if drawing.nm(segment_l) * segments != drawing.nm(spec.l):
+        raise LayoutError(f"{spec.name}: l = {spec.l} um does not split into "
+                          f"{segments} gates on the grid")
+    mosrow.check_size(kit, device, spec.w, segment_l)
+
+    # odd counts: every finger as two of half the width
+    split = 2 if any(count % 2 for count in spec.fingers) else 1
+    if finger_nm % (split * kit.grid_nm):
+        raise LayoutError(f"{spec.name}: a count is odd, so each finger of w = {spec.w} um is "
+                          f"drawn as two, and {finger_nm / split / 1000:g} um is off "
+                          f"the {kit.grid_nm} nm grid")
+    width = finger_nm // split / 1000
+    if width < device.w_min:
+        raise LayoutError(f"{spec.name}: a count is odd, so each finger of w = {spec.w} um is "
+                          f"drawn as two of {width:g} um, under the {device.model} minimum "
+                          f"of {device.w_min} um")
+    rows = placement(*(count * split for count in spec.fingers))
+    cell = Cell(spec.name, drawing)
+
+    # one gate contact column in every gap
+    contact = kit.rule("contact")
+    contact_offset = snap(kit, kit.rule("poly_contact_diff_space") + contact / 2)
+    gap = snap(kit, 2 * contact_offset)
+    tap_width = snap(kit, contact + 2 * kit.rule("diff_contact_enclosure"))
+    pad = snap(kit, contact / 2 + kit.rule("poly_contact_enclosure"))
+    strip_x = (kit.rule("poly_diff_space"), snap(kit, kit.rule("poly_diff_space")
+                                                 + kit.rule("poly_width")))
+    well_margin = max(kit.rule("nwell_pdiff_enclosure"), kit.rule("nwell_ntap_enclosure"))
+    half_li = kit.rule("li_width") / 2
+
+    # no diffusion of a group farther from a tap than the latch-up distance
+    reach = kit.rule("latchup_tap_distance") - LATCHUP_MARGIN
+    most = math.floor((2 * reach - 2 * width - 3 * gap) / (width + gap) + 1e-9)
+    if most < 1:
+        raise LayoutError(f"{spec.name}: fingers of {width:g} um leave no diffusion within "
+                          f"{reach:g} um of a tap")
+    sizes = group_sizes(len(rows[0]), most)
+
+    # columns shared by both rows: tap, dummy, slots, dummy, tap, ...
+    taps = [well_margin]
+    columns = []
+    x = snap(kit, well_margin + tap_width + gap)
+    start = 0
+    for size in sizes:
+        for slot in [None] + list(range(start, start + size)) + [None]:
+            columns.append((slot, x))
+            x = snap(kit, x + width + gap)
+        taps.append(x)
+        x = snap(kit, x + tap_width + gap)
+        start += size
+    right_x = snap(kit, taps[-1] + tap_width + well_margin)
+
+    def strip(x, y_low, y_high):
+        drawing.rect("li", snap(kit, x - half_li), y_low, snap(kit, x + half_li), y_high)
+
+    def middle(low, high):
+        return snap(kit, (low + high) / 2)
+
+    # rows bottom up: body rail, source rail, islands, drain and gate tracks
+    tracks = {}
+    y = 0.0
+    island_index = 0
+    diffusion_y = []
+    for row in rows:
+        rails = {}
+        for net in ([body] if separate else []) + [SOURCE]:
+            rails[net] = y
+            y = snap(kit, y + TRACK_PITCH)
+        y0 = snap(kit, y)
+        source_y = snap(kit, rails[SOURCE] + TRACK_WIDTH / 2)
+        body_y = snap(kit, rails[body] + TRACK_WIDTH / 2)
+
+        shapes = []
+        for slot, x0 in columns:
+            inner = tuple(f"{spec.name}_n{island_index}_{k}" for k in range(segments - 1))
+            island_index += 1
+            if slot is None:
+                nets, gate = (body,) + inner + (body,), body
+            else:
+                nets = (SOURCE,) + inner + (DRAINS[row[slot]],)
+                gate = GATES[row[slot]]
+            island = mosrow.Island(nets, (gate,) * segments,
+                                   (True,) + (False,) * (segments - 1) + (True,))
+            shape = mosrow.island(drawing, cell, device, body, width, segment_l, x0, y0, island)
+            shapes.append((slot, shape))
+            if slot is not None:
+                cell.fingers.append((DRAINS[row[slot]], (shape.x0 + shape.x1) / 2,
+                                     (shape.y0 + shape.y1) / 2))
+        top = shapes[0][1].y1
+        band_top = shapes[0][1].gates[-1].y1
+        diffusion_y.append((y0, top))
+
+        # gate strip beside the island, contact above it clear of the next island's gates
+        contact_y = snap(kit, band_top + kit.rule("poly_space") + pad)
+        pad_top = snap(kit, contact_y + pad)
+        for _, shape in shapes:
+            drawing.rect("poly", snap(kit, shape.x1 + strip_x[0]), shape.gates[0].y0,
+                         snap(kit, shape.x1 + strip_x[1]), pad_top)
+            wiring.poly_contact(drawing, snap(kit, shape.x1 + contact_offset), contact_y)
+
+        # tracks above the row, drains then gates
+        y = snap(kit, max(top, pad_top) + TRACK_PITCH - TRACK_WIDTH)
+        row_tracks = {}
+        for net in (DRAINS["A"], DRAINS["B"], GATES["A"], GATES["B"]):
+            row_tracks[net] = y
+            y = snap(kit, y + TRACK_PITCH)
+        row_tracks.update(rails)
+        for net, track_y in row_tracks.items():
+            tracks.setdefault(net, []).append(track_y)
+
+        def landing(net):
+            return snap(kit, row_tracks[net] + TRACK_WIDTH / 2)
+
+        for slot, shape in shapes:
+            xc = snap(kit, (shape.x0 + shape.x1) / 2)
+            gate_x = snap(kit, shape.x1 + contact_offset)
+            drain = shape.regions[-1]
+            source = shape.regions[0]
+            if slot is None:
+                # dummy gate joined to its drain, the whole dummy down to the body rail
+                drawing.rect("li", snap(kit, xc - half_li), snap(kit, drain.y1 - 2 * half_li),
+                             snap(kit, gate_x + contact / 2), pad_top)
+                strip(xc, body_y, middle(drain.y0, drain.y1))
+                wiring.via(drawing, "li", "m1", xc, body_y)
+                continue
+            name = row[slot]
+            drain_y = landing(DRAINS[name])
+            strip(xc, middle(drain.y0, drain.y1), snap(kit, drain_y + TRACK_WIDTH / 2))
+            wiring.via(drawing, "li", "m1", xc, drain_y)
+            strip(xc, source_y, middle(source.y0, source.y1))
+            wiring.via(drawing, "li", "m1", xc, source_y)
+            gate_y = landing(GATES[name])
+            strip(gate_x, contact_y, snap(kit, gate_y + TRACK_WIDTH / 2))
+            wiring.via(drawing, "li", "m1", gate_x, gate_y)
+
+        # tap columns joined to the body rail
+        for tap_x in taps:
+            wiring.tap_strip(drawing, device, tap_x, y0, snap(kit, tap_x + tap_width), top)
+            xc = snap(kit, tap_x + tap_width / 2)
+            strip(xc, body_y, top)
+            wiring.via(drawing, "li", "m1", xc, body_y)
+        y = snap(kit, y)
+
+    # m2 straps on the right join each net's tracks in both rows
+    order = [DRAINS["A"], DRAINS["B"], GATES["A"], GATES["B"], SOURCE] + ([body] if separate else [])
+    end_x = snap(kit, right_x + TRACK_PITCH * len(order))
+    for index, net in enumerate(order):
+        strap_x = snap(kit, right_x + TRACK_PITCH * (index + 0.5))
+        low, high = (snap(kit, track_y + TRACK_WIDTH / 2) for track_y in tracks[net])
+        drawing.rect("m2", snap(kit, strap_x - TRACK_WIDTH / 2), low,
+                     snap(kit, strap_x + TRACK_WIDTH / 2), high)
+        for landing_y in (low, high):
+            wiring.via(drawing, "m1", "m2", strap_x, landing_y)
+    for net in order:
+        lower, upper = tracks[net]
+        drawing.port(net, "m1", 0.0, lower, end_x, snap(kit, lower + TRACK_WIDTH))
+        drawing.rect("m1", 0.0, upper, end_x, snap(kit, upper + TRACK_WIDTH))
+
+    if device.well_layer:
+        drawing.rect(device.well_layer, 0.0, snap(kit, diffusion_y[0][0] - well_margin),
+                     right_x, snap(kit, diffusion_y[-1][1] + well_margin))
+
+    seen = set()
+    cell.probes = [p for p in cell.probes if not (p in seen or seen.add(p))]
+    cell.instances = mosrow.merge(cell.instances)
+    return cell
+
+
+def outline(cell):
+    """Bounding box of everything drawn, (x0, y0, x1, y1) in um."""
+    return tuple(value / 1000 for value in cell.drawing.bbox())
+
+
+def from_table(kit, name, table):
+    """Build from a table of the sizes file."""
+    check_table(name, table, ("device", "w", "l", "fingers_a", "fingers_b"), ("body",))
+    return build(kit, PairSpec(
+        name=name, device=table["device"], w=table["w"], l=table["l"],
+        fingers=(table["fingers_a"], table["fingers_b"]), body=table.get("body")))
