@@ -13,16 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def _committed():
     with open(ROOT / "design" / "sky130" / "sizes.toml", "rb") as handle:
-        devices = tomllib.load(handle)["device"]
-    input_pair, m1, m2 = devices["pair"], devices["m1"], devices["m2"]
-    assert (m1["role"], m1["w"], m1["l"]) == (m2["role"], m2["w"], m2["l"])
-    return {
-        "comparator_pair": {"primitive": "pair", "device": input_pair["role"],
-                            "w": input_pair["w"], "l": input_pair["l"],
-                            "fingers_a": input_pair["nf"], "fingers_b": input_pair["nf"]},
-        "reference_pair": {"primitive": "pair", "device": m1["role"], "w": m1["w"],
-                           "l": m1["l"], "fingers_a": m1["nf"], "fingers_b": m2["nf"]},
-    }
+        cells = tomllib.load(handle)["cell"]
+    return {name: cells[name] for name in ("comparator_pair", "reference_pair")}
 
 
 COMMITTED = _committed()

@@ -40,6 +40,13 @@ def sizes(result, command):
              "[cell.timing_cap]", 'primitive = "caparray"', f'device = "{d.capacitor}"',
              f"unit_w = {_number(d.cap_unit)}", f"unit_l = {_number(d.cap_unit)}",
              f"units = {d.cap_units}", ""]
+    for name, first, second in (("comparator_pair", d.pair, d.pair), ("reference_pair", d.m1, d.m2)):
+        if first.key != second.key:
+            lines += [f"# no {name}: its two devices differ in size, so they are not one pair", ""]
+            continue
+        lines += [f"[cell.{name}]", 'primitive = "pair"', f'device = "{first.role}"',
+                  f"w = {_number(first.w)}", f"l = {_number(first.l)}",
+                  f"fingers_a = {first.fingers}", f"fingers_b = {second.fingers}", ""]
     for name, part, what in (("m1", d.m1, "reference nMOS, one mirror unit"),
                              ("m2", d.m2, "threshold diode, one mirror unit"),
                              ("follower", d.follower, "feeds the resistor leg"),
