@@ -47,6 +47,10 @@ def sizes(result, command):
         lines += [f"[cell.{name}]", 'primitive = "pair"', f'device = "{first.role}"',
                   f"w = {_number(first.w)}", f"l = {_number(first.l)}",
                   f"fingers_a = {first.fingers}", f"fingers_b = {second.fingers}", ""]
+    switch = result.inputs["design"]["leakage"]["switch"]
+    lines += ["[cell.reset_switch]", 'primitive = "devicerow"', f'device = "{switch["role"]}"',
+              f"w = {_number(switch['w'])}", f"l = {_number(switch['l'])}", "fingers = 1",
+              f"stack = {switch['stack']}", "dummies = true", ""]
     for name, part, what in (("m1", d.m1, "reference nMOS, one mirror unit"),
                              ("m2", d.m2, "threshold diode, one mirror unit"),
                              ("follower", d.follower, "feeds the resistor leg"),
