@@ -44,7 +44,7 @@ A row of unit devices with their gates on the input, one diode-connected input a
      - metal 1 rail
      - sources, body, taps and dummies
 
-``tests/test_mirror.py`` holds every output's centroid on the input's on the committed bias mirror and on cases with several odd counts, the dummy gap at the active gap, and Magic DRC clean. The committed cell ``bias_mirror`` has 76 devices and 2505.8 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+``tests/test_mirror.py`` holds every output's centroid on the input's on the committed bias mirror and on cases with several odd counts, the dummy gap at the active gap, and Magic DRC clean. The committed cell ``bias_mirror`` has 76 devices in its subcircuit and 2505.8 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
 
 Poly resistor array (resarray)
 ------------------------------
@@ -113,3 +113,81 @@ Two matched MIM capacitors made of equal units on one bottom plate, which is the
      - the common bottom plate
 
 ``tests/test_caparray.py`` holds equal counts and centroids of both capacitors, Magic DRC clean, and the timing capacitor against its area and edge capacitance. The committed cell ``timing_cap`` has 36 devices and 1680.1 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+
+Common-centroid pair (pair)
+---------------------------
+
+Two devices A and B of one role, each with its own finger count, in two rows of islands with half of each device in every row. Both rows read the same from either end where the counts allow (ABBA over BAAB). A device with an odd count per row takes the middle of the row, and when both are odd the middle is AB in the lower row and BA in the upper one. Either way both centroids fall on the centre of the array. When a finger count is odd, every finger is drawn as two parallel fingers of half its width. Every island has its source at the bottom and its drain at the top, and every gap between islands holds one gate contact, so dummies and active fingers stand at one pitch. Tap columns cut each row into groups within the latch-up distance, with a dummy at each end of every group. A pMOS pair sits in an n-well of its own, tied to the common source by the taps, so the well follows the source. An nMOS pair's body is VSS.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``device``
+     - Kit device role of a transistor
+   * - ``w``, ``l``
+     - Size of one finger, ``l`` split into equal series gates when it exceeds the model's longest gate
+   * - ``fingers_a``, ``fingers_b``
+     - Fingers of A and of B
+   * - ``body``
+     - Name of a separate body port (``W``) for a pMOS pair whose well is not on the source
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``DA``, ``DB``
+     - metal 1 tracks
+     - drains of A and B
+   * - ``GA``, ``GB``
+     - metal 1 tracks
+     - gates of A and B
+   * - ``S``
+     - metal 1 rail
+     - common source, and the n-well, taps and dummies of a pMOS pair
+   * - ``VSS``
+     - metal 1 rail
+     - body, taps and dummies of an nMOS pair
+
+``tests/test_pair.py`` holds both centroids equal in x and y on the committed cells and on cases with unequal counts (3 and 5, 5 and 3, 2 and 6, 4 and 12, and 1 and 15 over several groups), and fails with the rows placed AABB. It also holds the dummies at the active pitch and Magic DRC clean. The committed cells are ``comparator_pair`` (pfet_01v8_lvt 2/16 each side, drawn as four 1 um fingers, AB over BA), with 8 drawn fingers (four of them dummies) written as 3 merged devices and 445.27 um2, and ``reference_pair`` (``M1`` against ``M2``, nfet_01v8 5/2 at one against seven fingers, drawn as 2 against 14 fingers of 2.5 um), with 24 drawn fingers (eight of them dummies) written as 3 merged devices and 576.71 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+
+Device row (devicerow)
+----------------------
+
+Parallel fingers of one transistor, each an island of its own with the source at the bottom and the drain at the top. A device longer than the model's longest gate is drawn as gates in series, and ``stack`` puts that many equal devices in series in every finger. The fingers stand at the minimum diffusion gap and share poly bands contacted outside both ends of the row. An optional dummy at each end stands at the same gap with its source and drain on the body rail. Its gate lies on the shared bands and is therefore on ``G``, because a gate of its own would need two poly end caps and the poly spacing, which is wider than the diffusion gap. Tap columns at both ends, and between groups where the row is longer than the latch-up distance allows, tie the body to its rail.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``device``
+     - Kit device role of a transistor
+   * - ``w``, ``l``
+     - Size of one finger and of each stacked device
+   * - ``fingers``
+     - Fingers in parallel
+   * - ``stack``
+     - Equal devices in series in every finger (1 by default)
+   * - ``dummies``
+     - A dummy at each end of the row (false by default)
+   * - ``body``
+     - Name of the body port (``VSS`` for an nMOS row and ``VDD`` for a pMOS row by default)
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``D``, ``G``, ``S``
+     - metal 1 tracks
+     - drain, gate and source of the row
+   * - ``VSS`` or ``VDD``
+     - metal 1 rail
+     - body, taps and dummies
+
+``tests/test_devicerow.py`` holds the ports, the dummy gap and nets, the merging of fingers and the series gates, Magic DRC clean on the extraction cases and on a 40-finger row split by taps, and the finger width just inside and just past the latch-up limit. The committed cell ``reset_switch`` (nfet_01v8 0.42/5, one finger with dummies) has 3 drawn fingers written as 2 merged devices and 29.627 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
