@@ -10,13 +10,14 @@ from pathlib import Path
 
 from hawkwake import magicrun
 from hawkwake.kit import KitError, load
-from hawkwake.primitives import caparray, mirror, resarray
+from hawkwake.primitives import caparray, guardring, mirror, resarray
 from hawkwake.primitives.magic import LayoutError
 
 BUILDERS = {
     "mirror": mirror.from_table,
     "resarray": resarray.from_table,
     "caparray": caparray.from_table,
+    "guardring": guardring.from_table,
 }
 
 

@@ -32,7 +32,7 @@ def parse(text, cell):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    devices, inside, found = [], False, False
+    devices, inside, found, ports = [], False, False, []
     for line in lines:
         words = line.split()
         head = words[0].lower()
@@ -40,6 +40,8 @@ def parse(text, cell):
             if len(words) < 2:
                 raise NetlistError(f"subcircuit without a name: {line}")
             inside = words[1] == cell
+            if inside:
+                ports = words[2:]
             found = found or inside
             continue
         if head == ".ends":
@@ -63,7 +65,8 @@ def parse(text, cell):
         devices.append(Device(positional[-1], tuple(positional[:-1]), params))
     if not found:
         raise NetlistError(f"no subcircuit {cell} in the netlist")
-    if not devices:
+    # a bare guard ring is one net: one port and no device
+    if not devices and len(ports) != 1:
         raise NetlistError(f"subcircuit {cell} has no devices")
     return devices
 

@@ -24,8 +24,9 @@ def _pdk_root():
 
 
 LAYERS = {
-    # wells and taps
+    # wells and taps; pwell is drawn only to carry guard-ring markers
     "nwell": "nwell",
+    "pwell": "pwell",
     "ptap": "psubdiff",
     "ntap": "nsubdiff",
     "ptap_contact": "psubdiffcont",
@@ -68,6 +69,22 @@ GATE_LAYERS = ("nmos_gate", "pmos_gate", "pmos_lvt_gate")
 
 # the layer a port label is placed on, per routing level
 PORT_LAYERS = ("m1", "m2", "m3", "m4")
+
+# GDS layer and datatype of each layer the project's own rules read
+GDS_LAYERS = {
+    "nwell": (64, 20),
+    "nwell_label": (64, 5),
+    "pwell_label": (64, 59),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "contact": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "m1": (68, 20),
+    "m1_label": (68, 5),
+    "m1_pin": (68, 16),
+}
 
 RULES = {
     "diff_width": 0.15,          # difftap.1

@@ -18,7 +18,7 @@ per net.
 import math
 from dataclasses import dataclass
 
-from hawkwake.primitives import mosrow, wiring
+from hawkwake.primitives import guardring, mosrow, wiring
 from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
 from hawkwake.primitives.mosrow import snap
@@ -41,6 +41,7 @@ class MirrorSpec:
     outputs: tuple         # (port name, units) per output
     supply: str = "VDD"
     input_port: str = "IN"
+    ring: bool = False     # a guard ring on the supply around the whole mirror
 
 
 def fingers_per_unit(counts):
@@ -107,6 +108,8 @@ def build(kit, spec):
     names = [spec.input_port] + [name for name, _ in spec.outputs]
     if len(set(names + [spec.supply])) != len(names) + 1:
         raise LayoutError(f"{spec.name}: port names must differ")
+    if not isinstance(spec.ring, bool):
+        raise LayoutError(f"{spec.name}: ring must be true or false, not {spec.ring!r}")
     counts = [(spec.input_port, spec.inputs)] + list(spec.outputs)
     order = placement(counts)
 
@@ -248,17 +251,22 @@ def build(kit, spec):
     seen = set()
     cell.probes = [p for p in cell.probes if not (p in seen or seen.add(p))]
     cell.instances = mosrow.merge(cell.instances)
+
+    # the body is the supply, so the ring is a tap of the supply
+    if spec.ring:
+        guardring.add_ring(cell, "ntap" if device.polarity == "p" else "ptap", supply)
     return cell
 
 
 def from_table(kit, name, table):
     """Build from a table of the sizes file."""
     check_table(name, table, ("device", "w", "l", "inputs", "outputs"),
-                ("supply", "input_port"))
+                ("supply", "input_port", "ring"))
     outputs = table["outputs"]
     if not isinstance(outputs, dict):
         raise LayoutError(f"{name}: outputs must be a table of port names and unit counts")
     return build(kit, MirrorSpec(
         name=name, device=table["device"], w=table["w"], l=table["l"],
         inputs=table["inputs"], outputs=tuple(outputs.items()),
-        supply=table.get("supply", "VDD"), input_port=table.get("input_port", "IN")))
+        supply=table.get("supply", "VDD"), input_port=table.get("input_port", "IN"),
+        ring=table.get("ring", False)))

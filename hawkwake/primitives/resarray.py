@@ -9,7 +9,7 @@ Dummy heads are tied to the substrate taps at the two sides of the row.
 from dataclasses import dataclass
 
 from hawkwake.kit import KitError
-from hawkwake.primitives import mosrow, wiring
+from hawkwake.primitives import guardring, mosrow, wiring
 from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
 from hawkwake.primitives.mosrow import snap
@@ -23,6 +23,7 @@ class ResArraySpec:
     l: float               # body length of one strip, um
     dummies: int = 1       # dummy strips at each end
     body: str = "VSS"
+    ring: bool = False     # a p+ guard ring on the body around the whole array
 
 
 def _whole(name, key, value):
@@ -46,6 +47,8 @@ def build(kit, spec):
         raise LayoutError(f"{spec.name}: {spec.device} is a {device.kind} device, not a resistor")
     _whole(spec.name, "strips", spec.strips)
     _whole(spec.name, "dummies", spec.dummies)
+    if not isinstance(spec.ring, bool):
+        raise LayoutError(f"{spec.name}: ring must be true or false, not {spec.ring!r}")
     if isinstance(spec.l, bool) or not isinstance(spec.l, (int, float)) or not spec.l > 0:
         raise LayoutError(f"{spec.name}: l must be a length above 0 um, not {spec.l!r}")
 
@@ -135,12 +138,15 @@ def build(kit, spec):
             cell.add(device.model, (strip["top"], strip["bottom"], body), w=w, l=l)
         else:
             cell.add(device.model, (body, body, body), w=w, l=l)
+
+    if spec.ring:
+        guardring.add_ring(cell, "ptap", body)
     return cell
 
 
 def from_table(kit, name, table):
     """Build from a table of the sizes file."""
-    check_table(name, table, ("device", "strips", "l"), ("dummies",))
+    check_table(name, table, ("device", "strips", "l"), ("dummies", "ring"))
     return build(kit, ResArraySpec(
         name=name, device=table["device"], strips=table["strips"], l=table["l"],
-        dummies=table.get("dummies", 1)))
+        dummies=table.get("dummies", 1), ring=table.get("ring", False)))

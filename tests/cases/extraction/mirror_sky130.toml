@@ -15,3 +15,12 @@ w = 2.5
 l = 40.0
 inputs = 2
 outputs = {OUTA = 2, OUTB = 1, OUTC = 3}
+
+[cell.mirror_ringed]
+primitive = "mirror"
+device = "pmos_low_vt"
+w = 1.5
+l = 2.0
+inputs = 2
+outputs = {OUT = 2}
+ring = true

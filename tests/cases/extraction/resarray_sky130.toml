@@ -12,3 +12,10 @@ device = "poly_res_wide"
 strips = 4
 l = 12.5
 dummies = 2
+
+[cell.resarray_ringed]
+primitive = "resarray"
+device = "poly_res_mid"
+strips = 2
+l = 3.0
+ring = true
