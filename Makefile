@@ -6,7 +6,7 @@ SOURCES := $(shell find hawkwake -name '*.py') pyproject.toml
 
 SIZED := sky130 sg13g2
 
-.PHONY: all test signoff sizes sizes-check clean $(KITS)
+.PHONY: all test signoff sizes sizes-check rules clean $(KITS)
 
 all: $(KITS)
 
@@ -27,6 +27,10 @@ sizes: $(VENV)/installed
 
 sizes-check: $(VENV)/installed
 	for kit in $(SIZED); do $(PYTHON) -m hawkwake.sizing $$kit --check || exit 1; done
+
+# the guard-ring rule on every built cell; a cell whose table sets ring must mark its devices
+rules: all
+	for kit in $(KITS); do $(PYTHON) -m hawkwake.rules.guardring --kit $$kit --table design/$$kit/sizes.toml --layout build/$$kit/layout || exit 1; done
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
