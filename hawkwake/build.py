@@ -10,7 +10,7 @@ from pathlib import Path
 
 from hawkwake import magicrun
 from hawkwake.kit import KitError, load
-from hawkwake.primitives import caparray, devicerow, mirror, pair, resarray
+from hawkwake.primitives import caparray, devicerow, guardring, mirror, pair, resarray
 from hawkwake.primitives.magic import LayoutError
 
 BUILDERS = {
@@ -19,6 +19,7 @@ BUILDERS = {
     "caparray": caparray.from_table,
     "pair": pair.from_table,
     "devicerow": devicerow.from_table,
+    "guardring": guardring.from_table,
 }
 
 
