@@ -5,7 +5,7 @@ import pytest
 
 from hawkwake import magicrun
 from hawkwake.kit import load
-from hawkwake.primitives import guardring, mirror, resarray
+from hawkwake.primitives import guardring, mirror, pair, resarray
 from hawkwake.primitives.magic import LayoutError
 from hawkwake.rules import guardring as rule
 
@@ -128,7 +128,9 @@ def test_ring_keeps_the_kit_spacings_and_no_more(kit, build, table, kind):
 
 
 def test_ring_on_the_supply_keeps_ports_and_devices(kit):
-    for build, table in ((mirror.from_table, MIRROR), (resarray.from_table, RESISTOR)):
+    for build, table in ((mirror.from_table, MIRROR), (resarray.from_table, RESISTOR),
+                         (pair.from_table, dict(_committed("comparator_pair"), ring=False)),
+                         (pair.from_table, dict(_committed("reference_pair"), ring=False))):
         plain = build(kit, "same", table)
         ringed = build(kit, "same", dict(table, ring=True))
         assert ringed.ports == plain.ports
@@ -167,7 +169,8 @@ def test_bad_ring_table_fails(kit, table, message):
 
 
 @pytest.mark.parametrize("build,table", [(mirror.from_table, MIRROR),
-                                         (resarray.from_table, RESISTOR)])
+                                         (resarray.from_table, RESISTOR),
+                                         (pair.from_table, _committed("comparator_pair"))])
 def test_ring_option_must_be_a_flag(kit, build, table):
     with pytest.raises(LayoutError, match="ring must be true or false"):
         build(kit, "flag", dict(table, ring="VDD"))
@@ -206,6 +209,10 @@ CELLS = [
         kit, "bias_mirror", dict(_committed("bias_mirror"), ring=True)), id="bias_mirror"),
     pytest.param("ptap", lambda kit: resarray.from_table(
         kit, "timing_res", dict(_committed("timing_res"), ring=True)), id="timing_res"),
+    pytest.param("ntap", lambda kit: pair.from_table(
+        kit, "comparator_pair", dict(_committed("comparator_pair"), ring=True)), id="comparator_pair"),
+    pytest.param("ptap", lambda kit: pair.from_table(
+        kit, "reference_pair", dict(_committed("reference_pair"), ring=True)), id="reference_pair"),
     pytest.param("ntap", lambda kit: mirror.from_table(kit, "small_mirror", dict(MIRROR, ring=True)),
                  id="small_mirror"),
     pytest.param("ptap", lambda kit: mirror.from_table(kit, "nmos_mirror", dict(

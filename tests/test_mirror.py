@@ -16,8 +16,12 @@ EVEN = dict(UNIT, inputs=2, outputs={"A": 2, "B": 4, "C": 6})
 
 
 def _bias_mirror():
+    """The committed bias mirror without its ring, whose taps would read as tap columns.
+
+    The ring is drawn around the finished row and moves nothing in it.
+    """
     with open(ROOT / "design" / "sky130" / "sizes.toml", "rb") as handle:
-        return tomllib.load(handle)["cell"]["bias_mirror"]
+        return dict(tomllib.load(handle)["cell"]["bias_mirror"], ring=False)
 
 
 TABLES = [pytest.param(_bias_mirror(), id="bias_mirror"), pytest.param(ODD, id="odd"),

@@ -24,7 +24,7 @@ import math
 from dataclasses import dataclass
 
 from hawkwake.kit import KitError
-from hawkwake.primitives import mosrow, wiring
+from hawkwake.primitives import guardring, mosrow, wiring
 from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
 from hawkwake.primitives.mirror import LATCHUP_MARGIN, TRACK_PITCH, TRACK_WIDTH
@@ -43,6 +43,7 @@ class PairSpec:
     l: float               # length, um, split into series gates
     fingers: tuple         # fingers of A and of B
     body: str | None = None
+    ring: bool = False     # a guard ring on the body around the whole pair
 
 
 def _deal(pairs, first):
@@ -118,6 +119,8 @@ def build(kit, spec):
         raise LayoutError(f"{spec.name}: a pair needs two finger counts, not {spec.fingers!r}")
     for key, value in zip(("fingers_a", "fingers_b"), spec.fingers):
         _count(spec.name, key, value)
+    if not isinstance(spec.ring, bool):
+        raise LayoutError(f"{spec.name}: ring must be true or false, not {spec.ring!r}")
 
     tied = device.polarity == "p"
     body = spec.body if spec.body is not None else (SOURCE if tied else "VSS")
@@ -296,6 +299,10 @@ def build(kit, spec):
         drawing.rect(device.well_layer, 0.0, snap(kit, diffusion_y[0][0] - well_margin),
                      right_x, snap(kit, diffusion_y[-1][1] + well_margin))
 
+    # the body is the well or the substrate, so the ring is a tap of the body
+    if spec.ring:
+        guardring.add_ring(cell, "ntap" if tied else "ptap", body)
+
     seen = set()
     cell.probes = [p for p in cell.probes if not (p in seen or seen.add(p))]
     cell.instances = mosrow.merge(cell.instances)
@@ -309,7 +316,8 @@ def outline(cell):
 
 def from_table(kit, name, table):
     """Build from a table of the sizes file."""
-    check_table(name, table, ("device", "w", "l", "fingers_a", "fingers_b"), ("body",))
+    check_table(name, table, ("device", "w", "l", "fingers_a", "fingers_b"), ("body", "ring"))
     return build(kit, PairSpec(
         name=name, device=table["device"], w=table["w"], l=table["l"],
-        fingers=(table["fingers_a"], table["fingers_b"]), body=table.get("body")))
+        fingers=(table["fingers_a"], table["fingers_b"]), body=table.get("body"),
+        ring=table.get("ring", False)))
