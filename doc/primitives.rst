@@ -27,6 +27,8 @@ A row of unit devices with their gates on the input, one diode-connected input a
      - Table of output port names and their unit counts
    * - ``supply``, ``input_port``
      - Names of the supply and input ports (``VDD`` and ``IN`` by default)
+   * - ``ring``
+     - A guard ring on the supply around the whole mirror (false by default)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -44,7 +46,7 @@ A row of unit devices with their gates on the input, one diode-connected input a
      - metal 1 rail
      - sources, body, taps and dummies
 
-``tests/test_mirror.py`` holds every output's centroid on the input's on the committed bias mirror and on cases with several odd counts, the dummy gap at the active gap, and Magic DRC clean. The committed cell ``bias_mirror`` has 76 devices in its subcircuit and 2505.8 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+``tests/test_mirror.py`` holds every output's centroid on the input's on the committed bias mirror and on cases with several odd counts, the dummy gap at the active gap, and Magic DRC clean. The committed cell ``bias_mirror`` is ringed, with 76 devices in its subcircuit and 2631.4 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
 
 Poly resistor array (resarray)
 ------------------------------
@@ -64,6 +66,8 @@ Equal strips of one fixed-width poly resistor in series, at the minimum resistor
      - Drawn body length of one strip
    * - ``dummies``
      - Dummy strips at each end (1 by default)
+   * - ``ring``
+     - A p+ guard ring on ``VSS`` around the whole array (false by default)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -78,7 +82,7 @@ Equal strips of one fixed-width poly resistor in series, at the minimum resistor
      - metal 1 rail
      - substrate taps and dummies
 
-``tests/test_resarray.py`` holds the timing resistor's own subcircuit, simulated with the combined SKY130 library, against a hand calculation from its strip count. The committed cell ``timing_res`` has 50 devices (48 active strips and two dummies) and 4874.6 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+``tests/test_resarray.py`` holds the timing resistor's own subcircuit, simulated with the combined SKY130 library, against a hand calculation from its strip count. The committed cell ``timing_res`` is ringed, with 50 devices (48 active strips and two dummies) and 5051.7 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
 
 Unit-capacitor array (caparray)
 -------------------------------
@@ -132,6 +136,8 @@ Two devices A and B of one role, each with its own finger count, in two rows of 
      - Fingers of A and of B
    * - ``body``
      - Name of a separate body port (``W``) for a pMOS pair whose well is not on the source
+   * - ``ring``
+     - A guard ring on the body around the whole pair (false by default)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -152,7 +158,7 @@ Two devices A and B of one role, each with its own finger count, in two rows of 
      - metal 1 rail
      - body, taps and dummies of an nMOS pair
 
-``tests/test_pair.py`` holds both centroids equal in x and y on the committed cells and on cases with unequal counts (3 and 5, 5 and 3, 2 and 6, 4 and 12, and 1 and 15 over several groups), and fails with the rows placed AABB. It also holds the dummies at the active pitch and Magic DRC clean. The committed cells are ``comparator_pair`` (pfet_01v8_lvt 2/16 each side, drawn as four 1 um fingers, AB over BA), with 8 drawn fingers (four of them dummies) written as 3 merged devices and 445.27 um2, and ``reference_pair`` (``M1`` against ``M2``, nfet_01v8 5/2 at one against seven fingers, drawn as 2 against 14 fingers of 2.5 um), with 24 drawn fingers (eight of them dummies) written as 3 merged devices and 576.71 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+``tests/test_pair.py`` holds both centroids equal in x and y on the committed cells and on cases with unequal counts (3 and 5, 5 and 3, 2 and 6, 4 and 12, and 1 and 15 over several groups), and fails with the rows placed AABB. It also holds the dummies at the active pitch and Magic DRC clean. The committed cells are ``comparator_pair`` (pfet_01v8_lvt 2/16 each side, drawn as four 1 um fingers, AB over BA), with 8 drawn fingers (four of them dummies) written as 3 merged devices and 509.36 um2 with its ring, and ``reference_pair`` (``M1`` against ``M2``, nfet_01v8 5/2 at one against seven fingers, drawn as 2 against 14 fingers of 2.5 um), with 24 drawn fingers (eight of them dummies) written as 3 merged devices and 642.07 um2 with its ring, from ``signoff run signoff/wakeosc_sky130.toml``.
 
 Device row (devicerow)
 ----------------------
@@ -191,3 +197,33 @@ Parallel fingers of one transistor, each an island of its own with the source at
      - body, taps and dummies
 
 ``tests/test_devicerow.py`` holds the ports, the dummy gap and nets, the merging of fingers and the series gates, Magic DRC clean on the extraction cases and on a 40-finger row split by taps, and the finger width just inside and just past the latch-up limit. The committed cell ``reset_switch`` (nfet_01v8 0.42/5, one finger with dummies) has 3 drawn fingers written as 2 merged devices and 29.627 um2, from ``signoff run signoff/wakeosc_sky130.toml``.
+
+Guard ring (guardring)
+----------------------
+
+A closed ring of tap diffusion around a cell or a box in it: p+ tap on the substrate around nMOS devices and resistors, and n+ tap in an n-well around pMOS devices. Contacts run along every side at the kit's contact pitch, with local interconnect and metal 1 over the whole ring. The ring's net must be the net of the body it taps. When that net is already a metal 1 port of the cell, the port's metal is joined to the ring, and otherwise the ring's metal becomes a port. The ring's opening is the enclosed shapes' bounding box grown by the kit's spacing of each layer to tap diffusion (diffusion, poly, poly resistor, local interconnect and metal 1), and an n-well ring adds the well's enclosure of the tap. A ring of the wrong kind around a device is refused.
+
+The ring marks every device inside it for the guard-ring rule with a label of the ring's net on the device's body: the n-well under a pMOS gate, or a patch of p-well under an nMOS gate or a resistor body. Magic writes these labels on the well and substrate text layers of the GDS, which carry no geometry, so DRC, LVS and extraction see no change.
+
+The mirror, the resistor array and the pair take a ``ring`` option, and the stand-alone cell below serves the extraction test.
+
+.. list-table:: Parameters of the stand-alone ring
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``kind``
+     - ``ptap`` or ``ntap``
+   * - ``net``
+     - Net of the ring, which is its only port, on metal 1
+   * - ``width``, ``height``
+     - Inner opening of the ring
+
+``tests/test_guardring.py`` holds every side of the ring closed and contacted at the pitch, the opening at the kit's spacings and no wider, ports and devices of a ringed cell unchanged, one marker per device, and Magic DRC clean with the rule passing on the ringed committed cells and on bare rings of both kinds. The extraction test holds a bare ring as a subcircuit of one port and no device. A bare ring is not a cell of the design, and sign-off's LVS refuses a schematic with no device, so it is not in sign-off.
+
+Guard-ring rule
+---------------
+
+``python -m hawkwake.rules.guardring GDS CELL`` reads a cell's GDS with the klayout package and checks that every device marked as ringed lies inside a closed ring of tap diffusion of the right kind, contacted along every side with no gap between cuts wider than one contact pitch, under metal 1 that carries the marker's net and no other label. It prints each violation with its place in um and exits 1 on any, and exits 2 on a missing file, a garbled GDS or a cell that is not in the file. With ``--table`` it reads a sizes file and checks every built cell of it: a cell whose table sets ``ring`` must carry markers, and any other cell must carry none. ``make rules`` runs it on every SKY130 cell, and CI runs ``make rules`` after the build.
+
+``tests/test_guardring_rule.py`` builds a small ringed resistor array with Magic and damages copies of its GDS with klayout. An intact ring passes. The ring deleted, one side cut by one contact pitch, the contacts of one side removed, the ring's metal labelled with another net, and a marked device moved outside the ring each fail. Two rings with contact gaps of unequal size report the larger in both orders, and a missing file, a garbled GDS and a missing cell each fail with a message. The fault ``ring_deleted`` of ``signoff/wakeosc_sky130.toml`` erases the ring of ``comparator_pair`` in a copy of the project (``tests/faults/ring_deleted.patch``), and ``make rules`` must fail on it, which sign-off checks in every run.
