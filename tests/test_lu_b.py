@@ -1,0 +1,222 @@
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from hawkwake.rules import lu_b as rule
+
+NAME = "latchup"
+
+
+def _layout(shapes, name=NAME):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for key, box in shapes:
+        cell.shapes(layout.layer(*rule.GDS_LAYERS[key])).insert(db.DBox(*box))
+    return layout
+
+
+def _write(folder, shapes, name=NAME):
+    path = folder / f"{name}.gds"
+    _layout(shapes, name).write(str(path))
+    return path
+
+
+def nplus(left, bottom, right, top):
+    return [("activ", (left, bottom, right, top))]
+
+
+def tie(left, bottom, right, top, contact=True):
+    shapes = [("activ", (left, bottom, right, top)), ("psd", (left, bottom, right, top))]
+    if contact:
+        x, y = (left + right) / 2, (bottom + top) / 2
+        shapes.append(("cont", (x - 0.08, y - 0.08, x + 0.08, y + 0.08)))
+    return shapes
+
+
+# a tall tie whose right edge is the line x = 0
+WALL = tie(-1.0, -30.0, 0.0, 30.0)
+
+
+def _check(tmp_path, shapes, name=NAME):
+    return rule.check(_write(tmp_path, shapes, name), name)
+
+
+def _run(*args):
+    return subprocess.run([sys.executable, "-m", "hawkwake.rules.lu_b", *map(str, args)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("far,failed", [(19.9, False), (20.0, False), (20.1, True)])
+def test_small_part_at_the_limit(tmp_path, far, failed):
+    result = _check(tmp_path, WALL + nplus(far - 0.5, -0.25, far, 0.25))
+    assert result.worst * result.dbu == pytest.approx(far, abs=1e-6)
+    assert result.failed == failed
+    assert result.um(result.at) in (f"({far:.3f}, -0.250)", f"({far:.3f}, 0.250)")
+    assert result.tie[0] == 0
+
+
+@pytest.mark.parametrize("length,failed", [(19.9, False), (20.1, True), (25.0, True)])
+def test_long_area_touching_a_tie_is_measured_at_its_far_end(tmp_path, length, failed):
+    result = _check(tmp_path, WALL + nplus(0.0, -0.25, length, 0.25))
+    assert result.worst * result.dbu == pytest.approx(length, abs=1e-6)
+    assert result.failed == failed
+    assert result.at[0] * result.dbu == pytest.approx(length)
+
+
+@pytest.mark.parametrize("length,failed", [(39.8, False), (40.2, True)])
+def test_area_between_two_ties_is_measured_at_its_middle(tmp_path, length, failed):
+    shapes = WALL + tie(length, -30.0, length + 1.0, 30.0) + nplus(0.0, -0.25, length, 0.25)
+    result = _check(tmp_path, shapes)
+    assert result.worst * result.dbu == pytest.approx(length / 2, abs=3e-3)
+    assert result.at[0] * result.dbu == pytest.approx(length / 2, abs=3e-3)
+    assert result.failed == failed
+
+
+@pytest.mark.parametrize("corner,failed", [(20.0, False), (20.14, True)])
+def test_distance_is_euclidean(tmp_path, corner, failed):
+    # the far corner sits on a 3-4-5 diagonal from the tie's corner at the origin
+    x, y = 0.6 * corner, 0.8 * corner
+    result = _check(tmp_path, tie(-1.0, -1.0, 0.0, 0.0) + nplus(x - 0.4, y - 0.4, x, y))
+    assert result.worst * result.dbu == pytest.approx(corner, abs=2e-3)
+    assert result.failed == failed
+
+
+@pytest.mark.parametrize("near_side", ["left", "right"])
+def test_two_ties_measure_to_the_nearer(tmp_path, near_side):
+    # worst point 19.9 um from the near tie and over 30 um from the far one
+    near, far = 19.4, 30.0
+    left, right = (near, far) if near_side == "left" else (far, near)
+    shapes = (tie(-0.25 - left - 1.0, -30.0, -0.25 - left, 30.0)
+              + tie(0.25 + right, -30.0, 0.25 + right + 1.0, 30.0)
+              + nplus(-0.25, -0.25, 0.25, 0.25))
+    result = _check(tmp_path, shapes)
+    assert result.ties == 2
+    assert result.worst * result.dbu == pytest.approx(19.9, abs=1e-6)
+    assert not result.failed
+    if near_side == "left":
+        assert result.tie[0] * result.dbu == pytest.approx(-0.25 - near)
+        assert result.at[0] * result.dbu == pytest.approx(0.25)
+    else:
+        assert result.tie[0] * result.dbu == pytest.approx(0.25 + near)
+        assert result.at[0] * result.dbu == pytest.approx(-0.25)
+
+
+def test_nplus_in_nwell_is_ignored(tmp_path):
+    far = nplus(24.5, -0.25, 25.0, 0.25)
+    assert _check(tmp_path, WALL + far).failed
+    result = _check(tmp_path, WALL + far + [("nwell", (23.0, -3.0, 27.0, 3.0))])
+    assert result.areas == 0 and not result.failed
+    assert result.line() == f"{NAME}: no N+ diffusion in PWell"
+
+
+def test_only_the_part_outside_nwell_is_measured(tmp_path):
+    shapes = WALL + nplus(0.0, -0.25, 25.0, 0.25) + [("nwell", (19.0, -3.0, 30.0, 3.0))]
+    result = _check(tmp_path, shapes)
+    assert result.worst * result.dbu == pytest.approx(19.0, abs=1e-6)
+    assert not result.failed
+
+
+@pytest.mark.parametrize("kind", ["in nwell", "uncontacted", "under pwell block"])
+def test_what_is_not_a_tie(tmp_path, kind):
+    # a real tie 25 um away, and a p+ area beside the n+ that must not count
+    shapes = WALL + nplus(24.5, -0.25, 25.0, 0.25)
+    if kind == "uncontacted":
+        shapes += tie(26.0, -1.0, 27.0, 1.0, contact=False)
+    else:
+        shapes += tie(26.0, -1.0, 27.0, 1.0)
+        layer = "nwell" if kind == "in nwell" else "pwell_block"
+        shapes.append((layer, (25.5, -3.0, 30.0, 3.0)))
+    result = _check(tmp_path, shapes)
+    assert result.ties == 1
+    assert result.worst * result.dbu == pytest.approx(25.0, abs=1e-6)
+    assert result.failed
+
+
+def test_nsd_block_is_not_nplus(tmp_path):
+    shapes = WALL + nplus(24.5, -0.25, 25.0, 0.25) + [("nsd_block", (24.0, -1.0, 26.0, 1.0))]
+    assert _check(tmp_path, shapes).areas == 0
+
+
+def test_no_tie_fails(tmp_path):
+    result = _check(tmp_path, nplus(1.0, 2.0, 1.5, 2.5) + tie(5.0, 5.0, 6.0, 6.0, contact=False))
+    assert result.failed and result.worst is None
+    assert result.line() == (f"{NAME}: N+ diffusion in PWell at (1.000, 2.000) "
+                             "but no contacted substrate tie, LU.b fails")
+
+
+def test_hierarchy_is_flattened(tmp_path):
+    layout = _layout(nplus(0.0, -0.25, 20.1, 0.25), "strip")
+    top = layout.create_cell(NAME)
+    for key, box in WALL:
+        top.shapes(layout.layer(*rule.GDS_LAYERS[key])).insert(db.DBox(*box))
+    top.insert(db.CellInstArray(layout.cell("strip").cell_index(), db.Trans()))
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    result = rule.check(path, NAME)
+    assert result.failed and result.worst * result.dbu == pytest.approx(20.1, abs=1e-6)
+
+
+def test_buried_layer_is_refused(tmp_path):
+    path = _write(tmp_path, WALL + nplus(1.0, 0.0, 2.0, 1.0) + [("nbulay", (0.0, 0.0, 5.0, 5.0))])
+    with pytest.raises(rule.InputError, match="nBuLay outside NWell"):
+        rule.check(path, NAME)
+
+
+def test_command_line(tmp_path):
+    inside = _write(tmp_path, WALL + nplus(0.0, -0.25, 19.9, 0.25), "inside")
+    past = _write(tmp_path, WALL + nplus(0.0, -0.25, 20.1, 0.25), "past")
+    result = _run(inside, "inside")
+    assert result.returncode == 0, result.stderr
+    assert re.fullmatch(r"inside: worst N\+ point \(19\.900, (-?0\.250)\) lies 19\.900 um from "
+                        r"the substrate tie at \(0\.000, \1\), limit 20\.000 um, LU\.b holds "
+                        r"\(1 N\+ areas, 1 ties\)\n", result.stdout), result.stdout
+    result = _run(past, "past")
+    assert result.returncode == 1
+    assert "lies 20.100 um" in result.stdout and "LU.b fails" in result.stdout
+
+
+def test_build_table(tmp_path, capsys):
+    folder = tmp_path / "layout"
+    folder.mkdir()
+    _write(folder, WALL + nplus(0.0, -0.25, 19.9, 0.25), "inside")
+    _write(folder, WALL + nplus(0.0, -0.25, 20.1, 0.25), "past")
+    _write(folder, [("activ", (0.0, 0.0, 1.0, 1.0)), ("nwell", (-1.0, -1.0, 2.0, 2.0))], "pmos")
+    table = tmp_path / "cells.toml"
+    table.write_text("[cell.inside]\n[cell.pmos]\n")
+    assert rule.main(["--table", str(table), "--layout", str(folder)]) == 2
+    assert "GDS files with no table" in capsys.readouterr().err
+    table.write_text("[cell.inside]\n[cell.pmos]\n[cell.past]\n")
+    assert rule.main(["--table", str(table), "--layout", str(folder)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3 and "past: " in lines[1] and "LU.b fails" in lines[1]
+    (folder / "past.gds").unlink()
+    with pytest.raises(rule.InputError, match="not built in .*: past"):
+        rule.check_build(table, folder)
+    with pytest.raises(rule.InputError, match="no GDS files"):
+        rule.check_build(table, tmp_path / "empty")
+    table.write_text("[cell\n")
+    with pytest.raises(rule.InputError, match="cells.toml"):
+        rule.check_build(table, folder)
+
+
+def test_bad_input_fails_with_a_clear_message(tmp_path):
+    good = _write(tmp_path, WALL + nplus(0.0, -0.25, 5.0, 0.25))
+    text = tmp_path / "text.gds"
+    text.write_text("this is not a layout\n")
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(good.read_bytes()[:200])
+    cases = [(tmp_path / "absent.gds", NAME, "no GDS file at"),
+             (good, "no_such_cell", f"no cell no_such_cell in {good}; it holds {NAME}"),
+             (text, NAME, "is not a GDSII stream"),
+             (cut, NAME, "cannot read")]
+    for path, cell, message in cases:
+        result = _run(path, cell)
+        assert result.returncode == 2, (path, result.stdout)
+        assert message in result.stderr, (path, result.stderr)
+        assert result.stdout == ""
+    result = _run(good)
+    assert result.returncode == 2 and "give GDS and CELL" in result.stderr
