@@ -26,14 +26,14 @@ def _write(folder, shapes, name=NAME):
 
 
 def nplus(left, bottom, right, top):
-    return [("activ", (left, bottom, right, top))]
+    return [("diff", (left, bottom, right, top))]
 
 
 def tie(left, bottom, right, top, contact=True):
-    shapes = [("activ", (left, bottom, right, top)), ("psd", (left, bottom, right, top))]
+    shapes = [("diff", (left, bottom, right, top)), ("psd", (left, bottom, right, top))]
     if contact:
         x, y = (left + right) / 2, (bottom + top) / 2
-        shapes.append(("cont", (x - 0.08, y - 0.08, x + 0.08, y + 0.08)))
+        shapes.append(("contact", (x - 0.08, y - 0.08, x + 0.08, y + 0.08)))
     return shapes
 
 
@@ -76,6 +76,16 @@ def test_area_between_two_ties_is_measured_at_its_middle(tmp_path, length, faile
     assert result.failed == failed
 
 
+@pytest.mark.parametrize("gap,failed", [(39.8, False), (40.2, True)])
+def test_worst_point_off_the_corners_and_centre(tmp_path, gap, failed):
+    # a 30 um strip from the wall, with a second tie beyond its far end
+    shapes = WALL + tie(gap, -30.0, gap + 1.0, 30.0) + nplus(0.0, -0.25, 30.0, 0.25)
+    result = _check(tmp_path, shapes)
+    assert result.worst * result.dbu == pytest.approx(gap / 2, abs=3e-3)
+    assert result.at[0] * result.dbu == pytest.approx(gap / 2, abs=3e-3)
+    assert result.failed == failed
+
+
 @pytest.mark.parametrize("corner,failed", [(20.0, False), (20.14, True)])
 def test_distance_is_euclidean(tmp_path, corner, failed):
     # the far corner sits on a 3-4-5 diagonal from the tie's corner at the origin
@@ -103,6 +113,18 @@ def test_two_ties_measure_to_the_nearer(tmp_path, near_side):
     else:
         assert result.tie[0] * result.dbu == pytest.approx(0.25 + near)
         assert result.at[0] * result.dbu == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("left,right", [(10.0, 20.1), (20.1, 10.0)])
+def test_two_areas_report_the_farther(tmp_path, left, right):
+    shapes = (tie(-0.5, -30.0, 0.5, 30.0) + nplus(-0.5 - left, -0.25, -0.5 - left + 0.5, 0.25)
+              + nplus(0.5 + right - 0.5, -0.25, 0.5 + right, 0.25))
+    result = _check(tmp_path, shapes)
+    assert result.areas == 2
+    assert result.worst * result.dbu == pytest.approx(20.1, abs=1e-6)
+    assert result.failed
+    farther = -0.5 - left if left > right else 0.5 + right
+    assert result.at[0] * result.dbu == pytest.approx(farther)
 
 
 def test_nplus_in_nwell_is_ignored(tmp_path):
@@ -173,7 +195,7 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert re.fullmatch(r"inside: worst N\+ point \(19\.900, (-?0\.250)\) lies 19\.900 um from "
                         r"the substrate tie at \(0\.000, \1\), limit 20\.000 um, LU\.b holds "
-                        r"\(1 N\+ areas, 1 ties\)\n", result.stdout), result.stdout
+                        r"\(1 N\+ area, 1 tie\)\n", result.stdout), result.stdout
     result = _run(past, "past")
     assert result.returncode == 1
     assert "lies 20.100 um" in result.stdout and "LU.b fails" in result.stdout
@@ -184,7 +206,7 @@ def test_build_table(tmp_path, capsys):
     folder.mkdir()
     _write(folder, WALL + nplus(0.0, -0.25, 19.9, 0.25), "inside")
     _write(folder, WALL + nplus(0.0, -0.25, 20.1, 0.25), "past")
-    _write(folder, [("activ", (0.0, 0.0, 1.0, 1.0)), ("nwell", (-1.0, -1.0, 2.0, 2.0))], "pmos")
+    _write(folder, [("diff", (0.0, 0.0, 1.0, 1.0)), ("nwell", (-1.0, -1.0, 2.0, 2.0))], "pmos")
     table = tmp_path / "cells.toml"
     table.write_text("[cell.inside]\n[cell.pmos]\n")
     assert rule.main(["--table", str(table), "--layout", str(folder)]) == 2

@@ -37,17 +37,17 @@ from hawkwake.rules.guardring import InputError, read
 
 LIMIT = 20.0    # um, LU.b
 
-# GDS layer and datatype, from the layer table of the SG13G2 Layout Rules
+# from the layer table of the SG13G2 Layout Rules
 GDS_LAYERS = {
-    "activ": (1, 0),
-    "cont": (6, 0),
-    "nsd": (7, 0),
-    "nsd_block": (7, 21),
-    "psd": (14, 0),
-    "nwell": (31, 0),
-    "nbulay": (32, 0),
-    "pwell": (46, 0),
-    "pwell_block": (46, 21),
+    "diff": (1, 0),             # Activ
+    "contact": (6, 0),          # Cont
+    "nsd": (7, 0),              # nSD:drawing
+    "nsd_block": (7, 21),       # nSD:block
+    "psd": (14, 0),             # pSD
+    "nwell": (31, 0),           # NWell
+    "nbulay": (32, 0),          # nBuLay
+    "pwell": (46, 0),           # PWell:drawing
+    "pwell_block": (46, 21),    # PWell:block
 }
 
 
@@ -81,9 +81,12 @@ class Result:
             return (f"{self.cell}: N+ diffusion in PWell at {self.um(self.at)} "
                     f"but no contacted substrate tie, LU.b fails")
         verdict = "fails" if self.failed else "holds"
-        return (f"{self.cell}: worst N+ point {self.um(self.at)} lies {self.worst * self.dbu:.3f} um "
+        areas = f"{self.areas} N+ area{'s' * (self.areas != 1)}"
+        ties = f"{self.ties} tie{'s' * (self.ties != 1)}"
+        distance = self.worst * self.dbu
+        return (f"{self.cell}: worst N+ point {self.um(self.at)} lies {distance:.3f} um "
                 f"from the substrate tie at {self.um(self.tie)}, limit {LIMIT:.3f} um, "
-                f"LU.b {verdict} ({self.areas} N+ areas, {self.ties} ties)")
+                f"LU.b {verdict} ({areas}, {ties})")
 
 
 def _region(layout, cell, key):
@@ -105,13 +108,13 @@ def layers(layout, cell):
                          f"{box.bottom * layout.dbu:.3f}) may isolate a PWell, "
                          f"which LU.b here does not handle")
 
-    activ = region["activ"]
-    nsd_activ = (activ - (region["psd"] + region["nsd_block"])) + (activ & region["nsd"])
-    psd_activ = activ & region["psd"]
-    outside = region["nwell"] + region["pwell_block"]
-    nplus = ((nsd_activ - outside) + (nsd_activ & region["pwell"])).merged()
-    ties = ((psd_activ - outside) + (psd_activ & region["pwell"])).merged()
-    return nplus, ties.overlapping(region["cont"])
+    diff = region["diff"]
+    n_diff = (diff - (region["psd"] + region["nsd_block"])) + (diff & region["nsd"])
+    p_diff = diff & region["psd"]
+    no_pwell = region["nwell"] + region["pwell_block"]
+    nplus = ((n_diff - no_pwell) + (n_diff & region["pwell"])).merged()
+    ties = ((p_diff - no_pwell) + (p_diff & region["pwell"])).merged()
+    return nplus, ties.overlapping(region["contact"])
 
 
 def _disc(radius):
@@ -124,9 +127,31 @@ def _disc(radius):
                        for k in range(count)])
 
 
+def _reach(ties, radius):
+    """Every point within the radius (dbu) of a tie: bands along the edges, discs on the corners."""
+    disc = _disc(radius)
+    reach = db.Region()
+    reach.insert(ties)
+
+    # a Minkowski sum with the disc gives the same, about a hundred times slower
+    for edge in ties.edges().each():
+        length = math.hypot(edge.dx(), edge.dy())
+        normal_x, normal_y = -edge.dy() / length * radius, edge.dx() / length * radius
+        reach.insert(db.Polygon([
+            db.Point(round(x + side * normal_x), round(y + side * normal_y))
+            for (x, y), side in (((edge.p1.x, edge.p1.y), 1), ((edge.p2.x, edge.p2.y), 1),
+                                 ((edge.p2.x, edge.p2.y), -1), ((edge.p1.x, edge.p1.y), -1))]))
+        reach.insert(disc.moved(edge.p1.x, edge.p1.y))
+    return reach.merged()
+
+
 def _points(region):
+    """Corners of every polygon, and the centre of its box where that lies inside it."""
     found = []
     for polygon in region.each():
+        centre = polygon.bbox().center()
+        if polygon.inside(centre):
+            found.append((centre.x, centre.y))
         found += [(point.x, point.y) for point in polygon.each_point_hull()]
         for hole in range(polygon.holes()):
             found += [(point.x, point.y) for point in polygon.each_point_hole(hole)]
@@ -156,11 +181,12 @@ def nearest(points, ties):
 def worst(nplus, ties):
     """The N+ point farthest from every tie: (distance, point, tie point), in dbu.
 
-    The corners of the N+ areas are measured exactly first.  When the ties,
-    grown by that distance and two units more, leave some N+ uncovered, the
-    worst point lies inside an area, and the reach of the ties is bisected to
-    one unit; the corners of the N+ left at the largest reach that leaves any
-    are then measured exactly too.
+    The corners and centres of the N+ areas are measured exactly first.  When
+    the ties, grown by the largest of those distances and two units more,
+    still leave some N+ uncovered, the reach of the ties is bisected to one
+    unit, and the corners and centres of the N+ left at the largest reach that
+    leaves any are measured too.  The worst distance is that of a real N+
+    point, at most about 2 nm short of the true one.
     """
     outside = nplus - ties
     if outside.is_empty():
@@ -170,13 +196,13 @@ def worst(nplus, ties):
     candidates = [_points(outside)]
     distance, _ = nearest(candidates[0], ties)
     low = math.floor(distance.max()) + 2
-    left = outside - ties.minkowski_sum(_disc(low))
+    left = outside - _reach(ties, low)
     if not left.is_empty():
         box = (nplus + ties).bbox()
         high = max(low + 1, math.ceil(math.hypot(box.width(), box.height())) + 2)
         while high - low > 1:
             middle = (low + high) // 2
-            rest = outside - ties.minkowski_sum(_disc(middle))
+            rest = outside - _reach(ties, middle)
             if rest.is_empty():
                 high = middle
             else:
