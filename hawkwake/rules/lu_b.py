@@ -13,12 +13,15 @@ section 4.2 (Special Layer Configuration):
     N+Activ        Activ AND nSD
     substrate tie  (Activ AND pSD) inside PWell
 
-A tie counts only where a Cont lands on it, so an abutted tie contacted
-through its neighbour's silicide alone is not counted.  The space is the
-Euclidean distance from each point of N+Activ in PWell to the nearest tie,
-and the worst point is reported.  The kit's KLayout deck keeps only N+ areas
-that no sized tie touches at all, so a long area whose far end is out of
-reach passes there and fails here.
+A tie counts only when a Cont lands on it, so an abutted tie contacted
+through its neighbour's silicide alone is not counted.  PWell is the
+substrate itself, so every such tie is on the substrate net.  A cell with
+nBuLay outside NWell, which could isolate a PWell, is refused.
+
+The space is the Euclidean distance from each point of N+Activ in PWell to
+the nearest tie, and the worst point is reported.  The kit's KLayout deck
+keeps only N+ areas that no sized tie touches at all, so a long area whose
+far end is out of reach passes there and fails here.
 
 Exit status: 0 within the limit, 1 past it, 2 when the input cannot be read.
 """
