@@ -40,7 +40,27 @@ def write(kit, cell, workdir, labels=()):
     gds = Path(workdir) / f"{cell.name}.gds"
     if not gds.exists():
         raise MagicError(f"magic wrote no GDS for {cell.name}:\n{output[-2000:]}")
+    texts = [(name, kit.gds_texts[layer], x, y)
+             for name, layer, x, y in tuple(getattr(cell.drawing, "markers", ())) + tuple(labels)
+             if layer in kit.gds_texts]
+    if texts:
+        add_texts(gds, cell.name, texts)
     return gds
+
+
+def add_texts(gds, name, texts):
+    """Add texts (string, (layer, datatype), x, y in um) to cell name of a GDS file."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(name):
+        raise MagicError(f"no cell {name} in {gds}")
+    cell = layout.cell(name)
+    for string, (number, datatype), x, y in texts:
+        at = db.Trans(round(x / layout.dbu), round(y / layout.dbu))
+        cell.shapes(layout.layer(number, datatype)).insert(db.Text(string, at))
+    layout.write(str(gds))
 
 
 def drc(kit, name, workdir):

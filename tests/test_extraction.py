@@ -1,46 +1,79 @@
 """Each primitive at two sizes: its own subcircuit against Magic's extraction."""
 
 import copy
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from hawkwake import build, extraction, magicrun
-from hawkwake.kit import load
+from hawkwake.kit import KITS, load
 
 CASES = Path(__file__).parent / "cases" / "extraction"
+
+# SI suffixes of a netlist that gives lengths in metres
+_SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_AREAS = ("ad", "as", "a")
+_VALUE = re.compile(r"(?<=\s)(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)(?=\s|$)")
 
 
 def _cases(folder=CASES):
     found = []
-    for path in sorted(Path(folder).glob("*_sky130.toml")):
+    for path in sorted(Path(folder).glob("*_*.toml")):
+        kit_name = path.stem.rsplit("_", 1)[1]
+        if kit_name not in KITS:
+            continue
         with open(path, "rb") as handle:
             for name, table in tomllib.load(handle)["cell"].items():
-                found.append(pytest.param("sky130", name, table, id=f"{path.stem}:{name}"))
+                found.append(pytest.param(kit_name, name, table, id=f"{path.stem}:{name}"))
     if not found:
         raise FileNotFoundError(f"no extraction cases in {folder}")
     return found
 
 
+def in_microns(text, kit):
+    """A netlist of a kit whose models take metres, with lengths in um and areas in um2.
+
+    Parameters renamed for the kit's models are given their common names
+    back, so that both kits compare alike.
+    """
+    if not kit.parameter_units:
+        return text
+    names = {new: old for old, new in kit.parameter_names.items()}
+
+    def convert(found):
+        key, number, suffix = found[1], float(found[2]), found[3].lower()
+        if key.lower() in ("nf", "ng", "m", "mult"):
+            if suffix:
+                raise extraction.NetlistError(f"a count with a unit: {found[0]}")
+            return f"{names.get(key.lower(), key)}={number:g}"
+        if suffix not in _SUFFIXES:
+            raise extraction.NetlistError(f"unknown unit in {found[0]}")
+        scale = 1e12 if key.lower() in _AREAS else 1e6
+        return f"{key}={number * _SUFFIXES[suffix] * scale:.9g}"
+
+    return _VALUE.sub(convert, text)
+
+
 @pytest.fixture(scope="module")
-def kit():
-    return load("sky130")
+def kits():
+    return {name: load(name) for name in KITS}
 
 
 def _extract(kit, name, table, tmp_path):
     cell = build.cells(kit, {name: table})[0]
     magicrun.write(kit, cell, tmp_path, labels=cell.probes)
     text = magicrun.extract(kit, name, tmp_path)
-    own = extraction.parse(cell.subckt(), name)
-    extracted = extraction.parse(text, name)
+    own = extraction.parse(in_microns(cell.subckt(), kit), name)
+    extracted = extraction.parse(in_microns(text, kit), name)
     widths = extraction.ext_widths((tmp_path / f"{name}.ext").read_text())
     return own, extraction.fill_widths(extracted, widths)
 
 
 @pytest.mark.parametrize("kit_name,name,table", _cases())
-def test_own_subcircuit_matches_extraction(kit, kit_name, name, table, tmp_path):
-    own, extracted = _extract(kit, name, table, tmp_path)
+def test_own_subcircuit_matches_extraction(kits, kit_name, name, table, tmp_path):
+    own, extracted = _extract(kits[kit_name], name, table, tmp_path)
     assert extraction.compare(own, extracted) == []
 
     # the same comparison must fail when any written value of any device is
@@ -69,6 +102,26 @@ def test_missing_cases_fail(tmp_path):
     (tmp_path / "other_nokit.toml").write_text('[cell.x]\nprimitive = "mirror"\n')
     with pytest.raises(FileNotFoundError, match="no extraction cases"):
         _cases(tmp_path)
+
+
+def test_both_kits_have_cases():
+    assert {param.values[0] for param in _cases()} == set(KITS)
+
+
+def test_netlist_in_microns(kits):
+    line = ".subckt c D G S B\nX0 D G S B sg13_lv_pmos w=2.5u l=500n ng=2 ad=0.17p pd=1.68u as=0 ps=0\n.ends\n"
+    device, = extraction.parse(in_microns(line, kits["sg13g2"]), "c")
+    assert device.params == pytest.approx(
+        {"w": 2.5, "l": 0.5, "nf": 2, "ad": 0.17, "pd": 1.68, "as": 0.0, "ps": 0.0}, abs=0, rel=1e-9)
+    # sky130 netlists are in um already
+    assert in_microns(line, kits["sky130"]) == line
+
+
+def test_garbled_units_fail(kits):
+    with pytest.raises(extraction.NetlistError, match="unknown unit"):
+        in_microns(".subckt c a b\nX0 a b a b m1 w=2.5q l=1u\n.ends\n", kits["sg13g2"])
+    with pytest.raises(extraction.NetlistError, match="count with a unit"):
+        in_microns(".subckt c a b\nX0 a b a b m1 w=2.5u l=1u ng=2u\n.ends\n", kits["sg13g2"])
 
 
 EXT = """scale 1000 1 500000

@@ -194,3 +194,84 @@ def test_bad_names_fail(kit):
                  lambda: spice.mismatch("mim", 10, 10)):
         with pytest.raises(KitError):
             call()
+
+
+# layout facts
+
+def magic_tech(kit):
+    return (kit.magicrc().parent / "ihp-sg13g2.tech").read_text()
+
+
+def tech_section(text, name):
+    found = re.search(rf"(?ms)^{name}\s*$(.*?)^end\s*$", text)
+    assert found, name
+    return [line.split("#")[0].split() for line in found[1].splitlines()
+            if line.split("#")[0].strip()]
+
+
+def type_names(text):
+    """Every name and alias of a Magic type, mapped to the type's first name."""
+    names = {}
+    for words in tech_section(text, "types"):
+        aliases = words[-1].split(",")
+        for alias in aliases:
+            names[alias] = aliases[0]
+    return names
+
+
+def test_layers_are_types_of_magics_tech(kit):
+    names = type_names(magic_tech(kit))
+    assert sorted(set(kit.layers.values()) - set(names)) == []
+
+
+# contact layer, and the abstract layers it joins
+JOINS = {
+    "ndiff_contact": ("ndiff", "li"), "pdiff_contact": ("pdiff", "li"),
+    "ptap_contact": ("ptap", "li"), "ntap_contact": ("ntap", "li"),
+    "hv_ndiff_contact": ("hv_ndiff", "li"), "hv_ptap_contact": ("hv_ptap", "li"),
+    "poly_contact": ("poly", "li"),
+    "mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"),
+}
+
+
+def test_contacts_join_one_level_up(kit):
+    text = magic_tech(kit)
+    names = type_names(text)
+    joined = {names[words[0]]: {names[word] for word in words[1:]}
+              for words in tech_section(text, "contact") if words[0] in names}
+    for contact, (lower, upper) in JOINS.items():
+        canonical = names[kit.layer(contact)]
+        assert joined[canonical] == {names[kit.layer(lower)], names[kit.layer(upper)]}, contact
+
+
+def primitive_rules():
+    folder = Path(__file__).parent.parent / "hawkwake" / "primitives"
+    found = set()
+    for name in ("mirror", "pair", "devicerow", "guardring", "wiring", "mosrow"):
+        found |= set(re.findall(r'rule\("(\w+)"\)', (folder / f"{name}.py").read_text()))
+    # the cut, size and enclosure rules that wiring names in its table of vias
+    found |= set(re.findall(r'"(\w+_(?:drawn|enclosure)|via\d|mcon)"',
+                            (folder / "wiring.py").read_text()))
+    return found
+
+
+def test_rules_cover_the_mos_primitives(kit):
+    needed = primitive_rules()
+    assert {"contact", "li_width", "mcon_drawn", "m1_via1_enclosure"} <= needed
+    assert sorted(needed - set(kit.rules)) == []
+    for key, value in kit.rules.items():
+        assert round(value * 1000) % kit.grid_nm == 0, key
+
+
+def test_mos_devices_draw_on_kit_layers(kit):
+    for role in ("nmos", "pmos", "pmos_low_vt", "nmos_thick_oxide"):
+        device = kit.device(role)
+        for field in ("gate_layer", "diff_layer", "contact_layer", "tap_layer",
+                      "tap_contact_layer"):
+            kit.layer(getattr(device, field))
+        assert (device.well_layer == "nwell") == (device.polarity == "p")
+    # one ThickGateOx over the thick-oxide device and its taps
+    names = type_names(magic_tech(kit))
+    thick = kit.device("nmos_thick_oxide")
+    assert [names[kit.layer(getattr(thick, field))] for field in
+            ("gate_layer", "diff_layer", "tap_layer")] == ["hvnmos", "hvndiff", "hvpsubdiff"]

@@ -45,6 +45,11 @@ class Kit:
     magicrc: object
     model_library: object
     corners: dict = field(default_factory=dict)
+    # label layers that Magic leaves out of the GDS: (layer, datatype) the build writes them on
+    gds_texts: dict = field(default_factory=dict)
+    # device parameters of an own subcircuit: the kit's names and unit suffixes
+    parameter_names: dict = field(default_factory=dict)
+    parameter_units: dict = field(default_factory=dict)
     # simulation: header(), setup(), instance() and mismatch(), see kit modules
     spice: object = None
 

@@ -1,7 +1,13 @@
 """IHP SG13G2 at 1.2 V, as installed under $PDK_ROOT/ihp-sg13g2.
 
-Only simulation is set up so far.  Layers, port layers and rules stay empty
-until the first SG13G2 cell is drawn.
+Rule values are from the SG13G2 Layout Rules of the open PDK, chapter 5;
+the rule name is given beside each value.  The kit's KLayout deck is the
+checker.
+
+The kit has no local interconnect: Cont joins diffusion and poly to Metal1
+directly.  The primitives' routing layers are therefore shifted up by one
+level: "li" is Metal1, "mcon" is Via1, "m1" is Metal2, "via1" is Via2, "m2"
+is Metal3 and so on, each with the rules of the layer it is drawn on.
 """
 
 import math
@@ -20,10 +26,133 @@ def _pdk_root():
     return pdk_root(TECH)
 
 
-LAYERS = {}
-PORT_LAYERS = ()
-PAINT_LAST = ()
-RULES = {}
+LAYERS = {
+    # wells and substrate taps; pwell is drawn only to carry guard-ring markers
+    "nwell": "nwell",
+    "pwell": "pwell",
+    "ptap": "psubdiff",
+    "ntap": "nsubdiff",
+    "ptap_contact": "psubdiffcont",
+    "ntap_contact": "nsubdiffcont",
+    # diffusion, gates and their contacts
+    "ndiff": "ndiffusion",
+    "pdiff": "pdiffusion",
+    "ndiff_contact": "ndcontact",
+    "pdiff_contact": "pdcontact",
+    "nmos_gate": "nfet",
+    "pmos_gate": "pfet",
+    "poly": "polysilicon",
+    "poly_contact": "polycont",
+    # thick-oxide nMOS; Magic writes ThickGateOx over these and their taps
+    "hv_ndiff": "hvndiffusion",
+    "hv_ndiff_contact": "hvndcontact",
+    "hv_nmos_gate": "hvnfet",
+    "hv_ptap": "hvpsubdiff",
+    "hv_ptap_contact": "hvpsubdiffcont",
+    # routing, one level up from the abstract names
+    "li": "metal1",
+    "mcon": "via1",
+    "m1": "metal2",
+    "via1": "via2",
+    "m2": "metal3",
+    "via2": "via3",
+    "m3": "metal4",
+    "via3": "via4",
+    "m4": "metal5",
+}
+
+CONTACT_LAYERS = ("ptap_contact", "ntap_contact", "ndiff_contact", "pdiff_contact",
+                  "hv_ndiff_contact", "hv_ptap_contact", "poly_contact",
+                  "mcon", "via1", "via2", "via3")
+GATE_LAYERS = ("nmos_gate", "pmos_gate", "hv_nmos_gate")
+PAINT_LAST = GATE_LAYERS + CONTACT_LAYERS
+
+PORT_LAYERS = ("m1", "m2", "m3", "m4")
+
+# GDS layer and datatype of each layer the project's own rules read; Activ
+# carries both diffusion and taps
+GDS_LAYERS = {
+    "nwell": (31, 0),
+    "nwell_label": (31, 1),
+    "pwell_label": (40, 25),
+    "diff": (1, 0),
+    "tap": (1, 0),
+    "poly": (5, 0),
+    "contact": (6, 0),
+    "li": (8, 0),
+    "mcon": (19, 0),
+    "m1": (10, 0),
+    "m1_label": (10, 25),
+    "m1_pin": (10, 2),
+}
+
+# Magic writes no text of an n-well label into the GDS, so the build adds
+# the guard-ring markers on NWell.label itself
+GDS_TEXTS = {"nwell": GDS_LAYERS["nwell_label"]}
+
+# the models take lengths in metres and count fingers in ng
+PARAMETER_NAMES = {"nf": "ng"}
+PARAMETER_UNITS = {"w": "u", "l": "u", "pd": "u", "ps": "u", "ad": "p", "as": "p"}
+
+RULES = {
+    "diff_width": 0.15,          # Act.a
+    "diff_space": 0.21,          # Act.b
+    "tap_width": 0.15,           # Act.a
+    "diff_tap_space": 0.21,      # Act.b
+    "nwell_width": 0.62,         # NW.a
+    "nwell_space": 0.62,         # NW.b, same net
+    "nwell_pdiff_enclosure": 0.31,   # NW.c
+    "nwell_ntap_enclosure": 0.24,    # NW.e
+    "nwell_ndiff_space": 0.31,       # NW.d
+    "nwell_ptap_space": 0.24,        # NW.f
+    "gate_length_min": 0.13,     # Gat.a1, Gat.a2
+    "poly_width": 0.13,          # Gat.a
+    # Gat.b1 for thick-oxide gates in series, above the 0.18 of Gat.b
+    "poly_space": 0.25,
+    "poly_diff_space": 0.07,     # Gat.d
+    "poly_endcap": 0.18,         # Gat.c
+    "diff_beyond_gate": 0.23,    # Act.c
+    "contact": 0.16,             # Cnt.a
+    "contact_space": 0.18,       # Cnt.b
+    "diff_contact_enclosure": 0.07,  # Cnt.c
+    "tap_contact_enclosure": 0.07,   # Cnt.c
+    "contact_gate_space": 0.11,      # Cnt.f
+    "poly_contact_enclosure": 0.07,  # Cnt.d
+    # Cnt.e asks 0.14; at 0.245 a gate strip fits between a diffusion
+    # contact's Metal1 and a tap's, M1.b from each
+    "poly_contact_diff_space": 0.245,
+    # M1.a is 0.16; strips as wide as a Via1 pad leave no notch by a contact
+    "li_width": 0.29,
+    "li_space": 0.18,            # M1.b
+    "li_contact_enclosure": 0.05,    # M1.c1, one direction
+    "li_mcon_enclosure": 0.05,   # V1.c1, taken on every side
+    "mcon": 0.19,                # V1.a
+    "mcon_drawn": 0.2,           # V1.a with M2.c, as Magic draws the via
+    "mcon_space": 0.22,          # V1.b
+    "m1_width": 0.2,             # M2.a
+    "m1_space": 0.21,            # M2.b
+    "m1_mcon_enclosure": 0.05,   # M2.c1, taken on every side
+    "via1": 0.19,                # V2.a
+    "via1_drawn": 0.2,           # V2.a with M3.c, as Magic draws the via
+    "via1_space": 0.22,          # V2.b
+    "m1_via1_enclosure": 0.05,   # V2.c1
+    "m2_width": 0.2,             # M3.a
+    "m2_space": 0.21,            # M3.b
+    "m2_via1_enclosure": 0.05,   # M3.c1
+    "via2": 0.19,                # V3.a
+    "via2_drawn": 0.2,           # V3.a with M4.c, as Magic draws the via
+    "via2_space": 0.22,          # V3.b
+    "m2_via2_enclosure": 0.05,   # V3.c1
+    "m3_width": 0.2,             # M4.a
+    "m3_space": 0.21,            # M4.b
+    "m3_via2_enclosure": 0.05,   # M4.c1
+    "latchup_tap_distance": 20.0,    # LU.a, LU.b
+    # rhigh to a p+ tap: EXTBlock over the poly (Rhi.e) and its space to pSD (EXTB.c)
+    "poly_res_diff_space": 0.49,
+    # Metal2 rails and tracks, under the 0.39 um of M2.e
+    "track_width": 0.3,
+    "track_pitch": 0.6,
+}
 
 # The transistor ranges are the validity the model files state (L 0.13 to
 # 10 um, W 0.15 to 10 um, and L 0.45 to 10 um, W 0.3 to 10 um for the
@@ -32,22 +161,30 @@ RULES = {}
 # from the 2.2404 nm (nMOS), 1.9704 nm (pMOS) and 7.4256 nm (thick-oxide
 # nMOS) oxides of the PSP cards; drain_cap is an estimate of junction and
 # overlap capacitance per um of width.
+_NMOS_LAYERS = dict(gate_layer="nmos_gate", diff_layer="ndiff", contact_layer="ndiff_contact",
+                    tap_layer="ptap", tap_contact_layer="ptap_contact", well_layer=None)
+_PMOS_LAYERS = dict(gate_layer="pmos_gate", diff_layer="pdiff", contact_layer="pdiff_contact",
+                    tap_layer="ntap", tap_contact_layer="ntap_contact", well_layer="nwell")
+
 DEVICES = {
     "nmos": Device(
         model="sg13_lv_nmos", kind="mos", polarity="n", cox=15.4e-15, drain_cap=0.7e-15,
-        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0),
+        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0, **_NMOS_LAYERS),
     "pmos": Device(
         model="sg13_lv_pmos", kind="mos", polarity="p", cox=17.5e-15, drain_cap=0.7e-15,
-        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0),
+        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0, **_PMOS_LAYERS),
     # the kit has no low-threshold pMOS, so this is the same sg13_lv_pmos
     "pmos_low_vt": Device(
         model="sg13_lv_pmos", kind="mos", polarity="p", cox=17.5e-15, drain_cap=0.7e-15,
-        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0),
+        l_min=0.13, l_max=10.0, w_min=0.15, w_max=10.0, **_PMOS_LAYERS),
     # the 3.3 V device, for switches that are off at 125 C: its subthreshold
-    # leakage at V_GS = 0 is about a thousandth of sg13_lv_nmos
+    # leakage at V_GS = 0 is about a thousandth of sg13_lv_nmos.  Its taps are
+    # thick-oxide too, so that one ThickGateOx covers the whole row (TGO.b).
     "nmos_thick_oxide": Device(
         model="sg13_hv_nmos", kind="mos", polarity="n", cox=4.65e-15, drain_cap=0.7e-15,
-        l_min=0.45, l_max=10.0, w_min=0.3, w_max=10.0),
+        l_min=0.45, l_max=10.0, w_min=0.3, w_max=10.0,
+        gate_layer="hv_nmos_gate", diff_layer="hv_ndiff", contact_layer="hv_ndiff_contact",
+        tap_layer="hv_ptap", tap_contact_layer="hv_ptap_contact", well_layer=None),
     # 1360 ohm/sq poly
     "poly_res_high": Device(
         model="rhigh", kind="res",
@@ -221,4 +358,5 @@ def kit():
         port_layers=PORT_LAYERS, paint_last=PAINT_LAST, rules=RULES, devices=DEVICES,
         magicrc=magicrc, model_library=model_library,
         corners={"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
-        spice=Spice())
+        spice=Spice(), gds_texts=GDS_TEXTS,
+        parameter_names=PARAMETER_NAMES, parameter_units=PARAMETER_UNITS)

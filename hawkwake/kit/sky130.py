@@ -113,7 +113,9 @@ RULES = {
     "li_width": 0.17,            # li.1
     "li_space": 0.17,            # li.3
     "li_contact_enclosure": 0.08,    # li.5, one direction
+    "li_mcon_enclosure": 0.0,    # ct.1 needs none
     "mcon": 0.17,                # ct.1
+    "mcon_drawn": 0.17,          # ct.1, as Magic draws the contact
     "mcon_space": 0.19,          # ct.2
     "m1_width": 0.14,            # m1.1
     "m1_space": 0.14,            # m1.2
@@ -139,6 +141,9 @@ RULES = {
     "m4_space": 0.3,             # m4.2
     "m4_via3_enclosure": 0.065,  # m4.3
     "latchup_tap_distance": 15.0,    # LU.2, LU.3, kept with margin
+    # m1 supply rails and signal tracks of the primitives
+    "track_width": 0.3,
+    "track_pitch": 0.6,
     "mim_width": 1.0,            # capm.1
     "mim_space": 0.84,           # capm.2a
     "m3_mim_enclosure": 0.14,    # capm.3

@@ -34,9 +34,12 @@ class Cell:
     def subckt(self):
         if not self.instances:
             raise LayoutError(f"{self.name}: no devices")
+        kit = self.drawing.kit
+        names, units = kit.parameter_names, kit.parameter_units
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for inst in self.instances:
-            params = " ".join(f"{key}={_number(value)}" for key, value in inst.params.items())
+            params = " ".join(f"{names.get(key, key)}={_number(value)}{units.get(key, '')}"
+                              for key, value in inst.params.items())
             lines.append(f"{inst.name} {' '.join(inst.nets)} {inst.model} {params}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"

@@ -25,7 +25,7 @@ from hawkwake.kit import KitError
 from hawkwake.primitives import mosrow, wiring
 from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
-from hawkwake.primitives.mirror import LATCHUP_MARGIN, TRACK_PITCH, TRACK_WIDTH
+from hawkwake.primitives.mirror import LATCHUP_MARGIN
 from hawkwake.primitives.mosrow import snap
 
 PORTS = ("D", "G", "S")
@@ -95,6 +95,7 @@ def build(kit, spec):
     mosrow.check_size(kit, device, width, segment_l)
     gates = segments * spec.stack
     cell = Cell(spec.name, drawing)
+    track_width, track_pitch = kit.rule("track_width"), kit.rule("track_pitch")
 
     # column spacings, a poly contact column between each end island and its tap
     gap = kit.rule("diff_space")
@@ -114,7 +115,7 @@ def build(kit, spec):
     sizes = group_sizes(len(roles), most)
 
     # rows from the bottom: body rail, source track, islands, drain track, gate track
-    source_y = TRACK_PITCH
+    source_y = track_pitch
     y0 = max(well_margin, source_y)
     taps = [well_margin]
     x = snap(kit, well_margin + tap_width + clearance)
@@ -157,11 +158,11 @@ def build(kit, spec):
         x = snap(kit, x + tap_width + clearance)
     top = fingers[0].y1
     right_x = snap(kit, taps[-1] + tap_width + well_margin)
-    drain_y = snap(kit, top + TRACK_PITCH - TRACK_WIDTH)
-    gate_y = snap(kit, drain_y + TRACK_PITCH)
+    drain_y = snap(kit, top + track_pitch - track_width)
+    gate_y = snap(kit, drain_y + track_pitch)
 
     for name, y in (("D", drain_y), ("G", gate_y), ("S", source_y), (body, 0.0)):
-        drawing.port(name, "m1", 0.0, y, right_x, snap(kit, y + TRACK_WIDTH))
+        drawing.port(name, "m1", 0.0, y, right_x, snap(kit, y + track_width))
 
     def middle(region):
         return snap(kit, (region.y0 + region.y1) / 2)
@@ -174,12 +175,12 @@ def build(kit, spec):
                          snap(kit, x + half), max(y_from, y_to))
 
     def down(x, y_from, y_track):
-        strip(x, y_from, snap(kit, y_track + TRACK_WIDTH / 2))
-        wiring.via(drawing, "li", "m1", x, snap(kit, y_track + TRACK_WIDTH / 2))
+        strip(x, y_from, snap(kit, y_track + track_width / 2))
+        wiring.via(drawing, "li", "m1", x, snap(kit, y_track + track_width / 2))
 
     def up(x, y_from, y_track):
-        strip(x, y_from, snap(kit, y_track + TRACK_WIDTH))
-        wiring.via(drawing, "li", "m1", x, snap(kit, y_track + TRACK_WIDTH / 2))
+        strip(x, y_from, snap(kit, y_track + track_width))
+        wiring.via(drawing, "li", "m1", x, snap(kit, y_track + track_width / 2))
 
     for shape in fingers:
         xc = snap(kit, (shape.x0 + shape.x1) / 2)

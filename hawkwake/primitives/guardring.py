@@ -16,8 +16,8 @@ KINDS = ("ptap", "ntap")
 
 # clearance from the cell's shapes to the ring, by layer of the ring
 _TAP_CLEARANCE = (
-    (("ndiff", "pdiff", "ptap", "ntap"), "diff_space"),
-    (("poly", "nmos_gate", "pmos_gate", "pmos_lvt_gate"), "poly_diff_space"),
+    (("ndiff", "pdiff", "ptap", "ntap", "hv_ndiff", "hv_ptap"), "diff_space"),
+    (("poly", "nmos_gate", "pmos_gate", "pmos_lvt_gate", "hv_nmos_gate"), "poly_diff_space"),
     (("poly_contact",), "poly_contact_diff_space"),
     (("poly_res_2k", "poly_res_300", "poly_res_contact"), "poly_res_diff_space"),
 )
@@ -230,7 +230,7 @@ def add_ring(cell, kind, net, box=None):
     _cuts(drawing, f"{kind}_contact", outer, width, drawing.nm(kit.rule("contact")),
           drawing.nm(kit.rule("contact_space")), drawing.nm(kit.rule("tap_contact_enclosure")))
     _bands(drawing, "li", outer, width)
-    _cuts(drawing, "mcon", outer, width, drawing.nm(kit.rule("mcon")),
+    _cuts(drawing, "mcon", outer, width, drawing.nm(kit.rule("mcon_drawn")),
           drawing.nm(kit.rule("mcon_space")), drawing.nm(kit.rule("m1_mcon_enclosure")))
     if existing is None:
         _bands(drawing, "m1", outer, width, port=net)

@@ -23,10 +23,6 @@ from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
 from hawkwake.primitives.mosrow import snap
 
-# m1 supply rail and drain tracks, um
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
-
 # groups are sized this far inside the kit's latch-up distance, um
 LATCHUP_MARGIN = 1.0
 
@@ -134,6 +130,7 @@ def build(kit, spec):
                           f"drawn as {split} fingers of {width:g} um, under the "
                           f"{device.model} minimum of {device.w_min} um")
     cell = Cell(spec.name, drawing)
+    track_width, track_pitch = kit.rule("track_width"), kit.rule("track_pitch")
     supply = spec.supply
     body = supply
 
@@ -150,7 +147,7 @@ def build(kit, spec):
     most = max(2, int((2 * (reach - clearance) + gap) // (width + gap)) - 2)
     sizes = group_sizes(len(order), most)
 
-    rail = snap(kit, TRACK_WIDTH / 2)
+    rail = snap(kit, track_width / 2)
     y0 = well_margin
     half_li = kit.rule("li_width") / 2
     taps = [well_margin]
@@ -202,12 +199,12 @@ def build(kit, spec):
 
     # drain tracks above the row, one per net, input on top
     track_y = {}
-    y = snap(kit, top + TRACK_PITCH - TRACK_WIDTH)
+    y = snap(kit, top + track_pitch - track_width)
     for name in [n for n, _ in spec.outputs] + [spec.input_port]:
         track_y[name] = y
-        y = snap(kit, y + TRACK_PITCH)
+        y = snap(kit, y + track_pitch)
     for name, ty in track_y.items():
-        drawing.port(name, "m1", 0.0, ty, right_x, snap(kit, ty + TRACK_WIDTH))
+        drawing.port(name, "m1", 0.0, ty, right_x, snap(kit, ty + track_width))
 
     def middle(region):
         return snap(kit, (region.y0 + region.y1) / 2)
@@ -218,8 +215,8 @@ def build(kit, spec):
     for name, shape in actives:
         xc = snap(kit, (shape.x0 + shape.x1) / 2)
         ty = track_y[name]
-        strip(xc, middle(shape.regions[-1]), snap(kit, ty + TRACK_WIDTH))
-        wiring.via(drawing, "li", "m1", xc, snap(kit, ty + TRACK_WIDTH / 2))
+        strip(xc, middle(shape.regions[-1]), snap(kit, ty + track_width))
+        wiring.via(drawing, "li", "m1", xc, snap(kit, ty + track_width / 2))
         strip(xc, rail, middle(shape.regions[0]))
         wiring.via(drawing, "li", "m1", xc, rail)
 
@@ -232,10 +229,10 @@ def build(kit, spec):
     # gates up to the input track
     ty = track_y[spec.input_port]
     for gate_x, gate_y in gate_points:
-        strip(gate_x, gate_y, snap(kit, ty + TRACK_WIDTH))
-        wiring.via(drawing, "li", "m1", gate_x, snap(kit, ty + TRACK_WIDTH / 2))
+        strip(gate_x, gate_y, snap(kit, ty + track_width))
+        wiring.via(drawing, "li", "m1", gate_x, snap(kit, ty + track_width / 2))
 
-    drawing.port(supply, "m1", 0.0, 0.0, right_x, TRACK_WIDTH)
+    drawing.port(supply, "m1", 0.0, 0.0, right_x, track_width)
 
     # tap columns at both ends and between groups, joined to the rail
     for tx0 in taps:

@@ -27,7 +27,7 @@ from hawkwake.kit import KitError
 from hawkwake.primitives import guardring, mosrow, wiring
 from hawkwake.primitives.cell import Cell, check_table
 from hawkwake.primitives.magic import Drawing, LayoutError
-from hawkwake.primitives.mirror import LATCHUP_MARGIN, TRACK_PITCH, TRACK_WIDTH
+from hawkwake.primitives.mirror import LATCHUP_MARGIN
 from hawkwake.primitives.mosrow import snap
 
 DRAINS = {"A": "DA", "B": "DB"}
@@ -155,6 +155,7 @@ def build(kit, spec):
                           f"of {device.w_min} um")
     rows = placement(*(count * split for count in spec.fingers))
     cell = Cell(spec.name, drawing)
+    track_width, track_pitch = kit.rule("track_width"), kit.rule("track_pitch")
 
     # one gate contact column in every gap
     contact = kit.rule("contact")
@@ -204,10 +205,10 @@ def build(kit, spec):
         rails = {}
         for net in ([body] if separate else []) + [SOURCE]:
             rails[net] = y
-            y = snap(kit, y + TRACK_PITCH)
+            y = snap(kit, y + track_pitch)
         y0 = snap(kit, y)
-        source_y = snap(kit, rails[SOURCE] + TRACK_WIDTH / 2)
-        body_y = snap(kit, rails[body] + TRACK_WIDTH / 2)
+        source_y = snap(kit, rails[SOURCE] + track_width / 2)
+        body_y = snap(kit, rails[body] + track_width / 2)
 
         shapes = []
         for slot, x0 in columns:
@@ -238,17 +239,17 @@ def build(kit, spec):
             wiring.poly_contact(drawing, snap(kit, shape.x1 + contact_offset), contact_y)
 
         # tracks above the row, drains then gates
-        y = snap(kit, max(top, pad_top) + TRACK_PITCH - TRACK_WIDTH)
+        y = snap(kit, max(top, pad_top) + track_pitch - track_width)
         row_tracks = {}
         for net in (DRAINS["A"], DRAINS["B"], GATES["A"], GATES["B"]):
             row_tracks[net] = y
-            y = snap(kit, y + TRACK_PITCH)
+            y = snap(kit, y + track_pitch)
         row_tracks.update(rails)
         for net, track_y in row_tracks.items():
             tracks.setdefault(net, []).append(track_y)
 
         def landing(net):
-            return snap(kit, row_tracks[net] + TRACK_WIDTH / 2)
+            return snap(kit, row_tracks[net] + track_width / 2)
 
         for slot, shape in shapes:
             xc = snap(kit, (shape.x0 + shape.x1) / 2)
@@ -264,12 +265,12 @@ def build(kit, spec):
                 continue
             name = row[slot]
             drain_y = landing(DRAINS[name])
-            strip(xc, middle(drain.y0, drain.y1), snap(kit, drain_y + TRACK_WIDTH / 2))
+            strip(xc, middle(drain.y0, drain.y1), snap(kit, drain_y + track_width / 2))
             wiring.via(drawing, "li", "m1", xc, drain_y)
             strip(xc, source_y, middle(source.y0, source.y1))
             wiring.via(drawing, "li", "m1", xc, source_y)
             gate_y = landing(GATES[name])
-            strip(gate_x, contact_y, snap(kit, gate_y + TRACK_WIDTH / 2))
+            strip(gate_x, contact_y, snap(kit, gate_y + track_width / 2))
             wiring.via(drawing, "li", "m1", gate_x, gate_y)
 
         # tap columns joined to the body rail
@@ -282,18 +283,18 @@ def build(kit, spec):
 
     # m2 straps on the right join each net's tracks in both rows
     order = [DRAINS["A"], DRAINS["B"], GATES["A"], GATES["B"], SOURCE] + ([body] if separate else [])
-    end_x = snap(kit, right_x + TRACK_PITCH * len(order))
+    end_x = snap(kit, right_x + track_pitch * len(order))
     for index, net in enumerate(order):
-        strap_x = snap(kit, right_x + TRACK_PITCH * (index + 0.5))
-        low, high = (snap(kit, track_y + TRACK_WIDTH / 2) for track_y in tracks[net])
-        drawing.rect("m2", snap(kit, strap_x - TRACK_WIDTH / 2), low,
-                     snap(kit, strap_x + TRACK_WIDTH / 2), high)
+        strap_x = snap(kit, right_x + track_pitch * (index + 0.5))
+        low, high = (snap(kit, track_y + track_width / 2) for track_y in tracks[net])
+        drawing.rect("m2", snap(kit, strap_x - track_width / 2), low,
+                     snap(kit, strap_x + track_width / 2), high)
         for landing_y in (low, high):
             wiring.via(drawing, "m1", "m2", strap_x, landing_y)
     for net in order:
         lower, upper = tracks[net]
-        drawing.port(net, "m1", 0.0, lower, end_x, snap(kit, lower + TRACK_WIDTH))
-        drawing.rect("m1", 0.0, upper, end_x, snap(kit, upper + TRACK_WIDTH))
+        drawing.port(net, "m1", 0.0, lower, end_x, snap(kit, lower + track_width))
+        drawing.rect("m1", 0.0, upper, end_x, snap(kit, upper + track_width))
 
     if device.well_layer:
         drawing.rect(device.well_layer, 0.0, snap(kit, diffusion_y[0][0] - well_margin),

@@ -4,7 +4,8 @@ from hawkwake.primitives.mosrow import snap
 
 # cut layer, cut size, size of Magic's contact, enclosure of the cut by each pad
 _STEPS = {
-    ("li", "m1"): ("mcon", "mcon", "mcon", ("li", 0.0), ("m1", "m1_mcon_enclosure")),
+    ("li", "m1"): ("mcon", "mcon", "mcon_drawn",
+                 ("li", "li_mcon_enclosure"), ("m1", "m1_mcon_enclosure")),
     ("m1", "m2"): ("via1", "via1", "via1_drawn",
                    ("m1", "m1_via1_enclosure"), ("m2", "m2_via1_enclosure")),
     ("m2", "m3"): ("via2", "via2", "via2_drawn",
