@@ -1,7 +1,7 @@
 PYTHON_BASE ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-KITS := sky130
+KITS := sky130 sg13g2
 SOURCES := $(shell find hawkwake -name '*.py') pyproject.toml
 
 SIZED := sky130 sg13g2
@@ -36,7 +36,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 signoff: all
-	signoff run signoff/wakeosc_sky130.toml
+	status=0; for kit in $(KITS); do signoff run signoff/wakeosc_$$kit.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf build

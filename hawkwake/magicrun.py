@@ -53,7 +53,10 @@ def add_texts(gds, name, texts):
     import klayout.db as db
 
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise MagicError(f"cannot read {gds}: {error}") from None
     if not layout.has_cell(name):
         raise MagicError(f"no cell {name} in {gds}")
     cell = layout.cell(name)

@@ -96,7 +96,9 @@ PARAMETER_UNITS = {"w": "u", "l": "u", "pd": "u", "ps": "u", "ad": "p", "as": "p
 
 RULES = {
     "diff_width": 0.15,          # Act.a
-    "diff_space": 0.21,          # Act.b
+    # Act.b is 0.21; at 0.25 the gates of neighbouring thick-oxide islands
+    # also keep Gat.b1
+    "diff_space": 0.25,
     "tap_width": 0.15,           # Act.a
     "diff_tap_space": 0.21,      # Act.b
     "nwell_width": 0.62,         # NW.a
@@ -118,14 +120,17 @@ RULES = {
     "tap_contact_enclosure": 0.07,   # Cnt.c
     "contact_gate_space": 0.11,      # Cnt.f
     "poly_contact_enclosure": 0.07,  # Cnt.d
-    # Cnt.e asks 0.14; at 0.245 a gate strip fits between a diffusion
+    # Cnt.e asks 0.14; at 0.25 a gate strip fits between a diffusion
     # contact's Metal1 and a tap's, M1.b from each
-    "poly_contact_diff_space": 0.245,
-    # M1.a is 0.16; strips as wide as a Via1 pad leave no notch by a contact
-    "li_width": 0.29,
+    "poly_contact_diff_space": 0.25,
+    # M1.a is 0.16; strips as wide as a Via1 pad leave no notch by a
+    # contact, and 0.3 is the widest that M1.e leaves at M1.b
+    "li_width": 0.3,
     "li_space": 0.18,            # M1.b
     "li_contact_enclosure": 0.05,    # M1.c1, one direction
-    "li_mcon_enclosure": 0.05,   # V1.c1, taken on every side
+    # V1.c1 taken on every side, and a little more so that a lone pad
+    # holds the 0.09 um2 of M1.d
+    "li_mcon_enclosure": 0.055,
     "mcon": 0.19,                # V1.a
     "mcon_drawn": 0.2,           # V1.a with M2.c, as Magic draws the via
     "mcon_space": 0.22,          # V1.b
