@@ -1,6 +1,6 @@
 """Write every primitive cell of a kit: Magic Tcl, layout and subcircuit.
 
-    python -m hawkwake.build sky130 [--out build/sky130]
+    python -m hawkwake.build KIT [--cells TABLE] [--out build/KIT]
 """
 
 import argparse

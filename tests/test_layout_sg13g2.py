@@ -78,6 +78,11 @@ def test_ringed_cells_pass_the_rule(built, name):
     assert report.markers == len(built[name][0].drawing.markers)
 
 
+@pytest.mark.parametrize("name", ["bias_mirror", "comparator_pair", "reset_switch", "nmos_pair"])
+def test_cells_are_clean_in_magics_rules(kit, built, name):
+    assert magicrun.drc(kit, name, built[name][1].parent) == []
+
+
 def test_unringed_switch_has_no_marker(built):
     report = rule.check(built["reset_switch"][1], "reset_switch", "sg13g2", unringed=True)
     assert report.violations == [] and report.markers == 0
