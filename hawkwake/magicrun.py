@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
+
 
 class MagicError(RuntimeError):
     pass
@@ -50,8 +52,6 @@ def write(kit, cell, workdir, labels=()):
 
 def add_texts(gds, name, texts):
     """Add texts (string, (layer, datatype), x, y in um) to cell name of a GDS file."""
-    import klayout.db as db
-
     layout = db.Layout()
     try:
         layout.read(str(gds))

@@ -113,7 +113,7 @@ RULES = {
     "li_width": 0.17,            # li.1
     "li_space": 0.17,            # li.3
     "li_contact_enclosure": 0.08,    # li.5, one direction
-    "li_mcon_enclosure": 0.0,    # ct.1 needs none
+    "li_mcon_enclosure": 0.0,    # none, mcon lies within li
     "mcon": 0.17,                # ct.1
     "mcon_drawn": 0.17,          # ct.1, as Magic draws the contact
     "mcon_space": 0.19,          # ct.2
