@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from hawkwake import gdsfix
+
 
 class MagicError(RuntimeError):
     pass
@@ -40,6 +42,10 @@ def write(kit, cell, workdir, labels=()):
     gds = Path(workdir) / f"{cell.name}.gds"
     if not gds.exists():
         raise MagicError(f"magic wrote no GDS for {cell.name}:\n{output[-2000:]}")
+    try:
+        gdsfix.apply(kit, gds, cell.name)
+    except gdsfix.GdsError as error:
+        raise MagicError(str(error)) from None
     return gds
 
 

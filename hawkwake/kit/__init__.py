@@ -27,6 +27,14 @@ class Device:
     tap_contact_layer: str = ""
     well_layer: str | None = None
     body_layer: str = ""
+    # resistor: the layer of each head around its cuts, where the contact
+    # layer covers only the cuts and not the whole head
+    head_layer: str = ""
+    # capacitor: bottom plate metal, the metal over the top plate's contact,
+    # and the via between the two beside the body
+    plate_layer: str = ""
+    top_layer: str = ""
+    plate_via_layer: str = ""
     cox: float = 0.0                # gate capacitance, F/um2
     drain_cap: float = 0.0          # junction and overlap capacitance, F per um of width
 

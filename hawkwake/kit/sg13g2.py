@@ -1,7 +1,9 @@
 """IHP SG13G2 at 1.2 V, as installed under $PDK_ROOT/ihp-sg13g2.
 
-Only simulation is set up so far.  Layers, port layers and rules stay empty
-until the first SG13G2 cell is drawn.
+Rule values are from the IHP SG13G2 Layout Rules, with the rule name beside
+each value.  SG13G2 has no local interconnect, so the project's routing
+names move up one level: "li" is Metal1, "mcon" is Via1, "m1" is Metal2, and
+so on up to "m4" (Metal5) and "m5" (TopMetal1).
 """
 
 import math
@@ -20,10 +22,118 @@ def _pdk_root():
     return pdk_root(TECH)
 
 
-LAYERS = {}
-PORT_LAYERS = ()
-PAINT_LAST = ()
-RULES = {}
+LAYERS = {
+    # wells and taps; pwell is drawn only to carry guard-ring markers
+    "nwell": "nwell",
+    "pwell": "pwell",
+    "ptap": "psubdiff",
+    "ntap": "nsubdiff",
+    "ptap_contact": "psubdiffcont",
+    "ntap_contact": "nsubdiffcont",
+    "poly": "polysilicon",
+    "poly_contact": "polycont",
+    # routing, one level up from the names
+    "li": "metal1",
+    "mcon": "via1",
+    "m1": "metal2",
+    "via1": "via2",
+    "m2": "metal3",
+    "via2": "via3",
+    "m3": "metal4",
+    "via3": "via4",
+    "m4": "metal5",
+    "via4": "via5",
+    "m5": "metal6",
+}
+
+# rhigh: a 1360 ohm/sq body between poly heads, each with one row of cuts
+LAYERS.update({
+    "poly_res_1360": "xpolyres",
+    "poly_res_contact": "polycont",
+})
+
+# MIM between Metal5 and TopMetal1, its top plate reached through Vmim
+LAYERS.update({
+    "mim": "mimcap",
+    "mim_contact": "mimcapcontact",
+})
+
+# layers that join two planes; Magic loses a contact that is painted over, so
+# these go last
+CONTACT_LAYERS = ("ptap_contact", "ntap_contact", "poly_contact", "poly_res_contact",
+                  "mcon", "via1", "via2", "via3", "via4", "mim_contact")
+
+PORT_LAYERS = ("m1", "m2", "m3", "m4", "m5")
+PAINT_LAST = CONTACT_LAYERS
+
+RULES = {
+    "diff_space": 0.21,          # Act.b
+    "tap_width": 0.15,           # Act.a
+    "poly_diff_space": 0.07,     # Gat.d
+    "contact": 0.16,             # Cnt.a
+    "contact_space": 0.18,       # Cnt.b
+    "diff_contact_enclosure": 0.07,  # Cnt.c
+    "tap_contact_enclosure": 0.07,   # Cnt.c
+    "poly_contact_enclosure": 0.07,  # Cnt.d
+    "poly_contact_diff_space": 0.14,     # Cnt.e
+    "li_width": 0.16,            # M1.a
+    "li_space": 0.18,            # M1.b
+    "li_contact_enclosure": 0.05,    # M1.c1, one direction
+    "li_mcon_enclosure": 0.05,   # V1.c1, taken on every side
+    "mcon": 0.19,                # V1.a
+    "mcon_drawn": 0.2,           # V1.a with M2.c, as Magic draws the via
+    "mcon_space": 0.22,          # V1.b
+    "m1_width": 0.2,             # M2.a
+    "m1_space": 0.21,            # M2.b
+    "m1_mcon_enclosure": 0.05,   # M2.c1, taken on every side
+    "m4_width": 0.2,             # M5.a
+    "m4_space": 0.21,            # M5.b
+    "via4": 0.42,                # TV1.a
+    "m4_via4_enclosure": 0.1,    # TV1.c
+    "m4_via4_enclosure_adjacent": 0.1,   # TV1.c, no wider rule on any side
+    "m5_width": 1.64,            # TM1.a
+    "m5_space": 1.64,            # TM1.b
+    "m5_via4_enclosure": 0.42,   # TV1.d
+}
+
+# rhigh
+RULES.update({
+    "poly_res_space": 0.4,       # Sal.c with Sal.d, a body to the next strip's head
+    # the pSD that Magic writes over a strip (Rhi.c, 0.18) must stay apart
+    # from a tap's (pSD.c1, 0.03): Magic joins pSD closer than 0.37 um, and the
+    # GDS step copies each resistor's pSD to nSD and EXTBlock.  The value is
+    # taken from the cut, 0.07 (Cnt.d) inside the head's edge.
+    "poly_res_diff_space": 0.67,
+    "poly_res_head": 0.43,       # Rhi.d, Cnt.a and Cnt.d from the body's end
+    "poly_res_body_cut_space": 0.2,  # Rhi.d, both least and most
+    # Magic counts only the xpolyres body in l, as rhigh's model expects, and
+    # the heads' resistance is the model's own
+    "poly_res_cut_border": 0.0,
+})
+
+# Magic writes neither nSD nor EXTBlock over rhigh, and without both neither
+# the deck nor Magic's own GDS reader finds the resistor (Rhi.b, Rhi.e).  The
+# build copies the pSD over each PolyRes body onto both (hawkwake.gdsfix).
+RESISTOR_MARKS = {
+    "body": (128, 0),            # PolyRes
+    "implant": (14, 0),          # pSD
+    "clear_of": (1, 0),          # Activ
+    "add": ((7, 0), (111, 0)),   # nSD, EXTBlock
+}
+
+# cap_cmim
+RULES.update({
+    "mim_space": 0.6,            # MIM.b
+    "m4_mim_enclosure": 0.6,     # MIM.c
+    "mim_via4_enclosure": 0.36,  # MIM.d
+    "mim_contact_border": 0.36,  # MIM.d, Magic's border around each Vmim cut
+    # TopMetal1 is the Vmim contact itself; TopMetal1 past it over the MIM
+    # counts in Magic as unrelated metal (MIM.e)
+    "m5_mim_contact_enclosure": 0.36,
+    # Magic keeps a TopVia1 1.17 um from the MIM's Vmim contact (MIM.c with
+    # MIM.d and M5.b), here from the MIM's edge to the cut
+    "mim_via4_space": 1.27,
+})
 
 # The transistor ranges are the validity the model files state (L 0.13 to
 # 10 um, W 0.15 to 10 um, and L 0.45 to 10 um, W 0.3 to 10 um for the
@@ -48,13 +158,17 @@ DEVICES = {
     "nmos_thick_oxide": Device(
         model="sg13_hv_nmos", kind="mos", polarity="n", cox=4.65e-15, drain_cap=0.7e-15,
         l_min=0.45, l_max=10.0, w_min=0.3, w_max=10.0),
-    # 1360 ohm/sq poly
+    # 1360 ohm/sq poly, drawn at its least width (Rhi.a)
     "poly_res_high": Device(
         model="rhigh", kind="res",
+        body_layer="poly_res_1360", contact_layer="poly_res_contact", head_layer="poly",
+        tap_layer="ptap", tap_contact_layer="ptap_contact",
         w_min=0.5, w_max=1000.0, l_min=0.96, l_max=1000.0),
-    # metal3 top plate on PLUS
+    # top plate first, as Magic extracts it
     "mim": Device(
         model="cap_cmim", kind="cap",
+        body_layer="mim", contact_layer="mim_contact",
+        plate_layer="m4", top_layer="m5", plate_via_layer="via4",
         w_min=2.0, w_max=30.0, l_min=2.0, l_max=30.0),
 }
 

@@ -144,6 +144,8 @@ RULES = {
     "m3_mim_enclosure": 0.14,    # capm.3
     "mim_via3_enclosure": 0.14,  # capm.4
     "mim_via3_space": 0.14,      # capm.5
+    "mim_contact_border": 0.06,  # via3.4, Magic's border around each cut of the MIM contact
+    "m4_mim_contact_enclosure": 0.065,   # m4.3, the MIM contact being a via3
     "poly_res_space": 0.21,      # poly.2
     "poly_res_diff_space": 0.48,     # poly.9
     "poly_res_head": 2.16,       # licon.1c, with li.5 at both ends of the cut
@@ -195,6 +197,7 @@ DEVICES = {
     "mim": Device(
         model="sky130_fd_pr__cap_mim_m3_1", kind="cap",
         body_layer="mim", contact_layer="mim_contact",
+        plate_layer="m3", top_layer="m4", plate_via_layer="via3",
         w_min=2.0, w_max=30.0, l_min=2.0, l_max=30.0),
 }
 

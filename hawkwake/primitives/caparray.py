@@ -8,12 +8,13 @@ ring of dummy units with their top plates tied to the bottom plate surrounds
 the active units.
 
 Each top plate is contacted by one row of cuts along the edge that faces a
-vertical metal4 track in the gap beside its column.  Columns in the left half
-of the array use the gap on their left and those in the right half the gap on
-their right, so the centre gap stays empty and no two tracks cross.  The
-tracks of the first capacitor end on a bus below the array and those of the
-second on a bus above it.  A dummy's row of cuts faces the outside of the
-array, where a via3 beside the body ties it down to the bottom plate.
+vertical track, on the metal above the top plate, in the gap beside its
+column.  Columns in the left half of the array use the gap on their left and
+those in the right half the gap on their right, so the centre gap stays empty
+and no two tracks cross.  The tracks of the first capacitor end on a bus below
+the array and those of the second on a bus above it.  A dummy's row of cuts
+faces the outside of the array, where a via beside the body ties it down to
+the bottom plate.  The device record names the plate metals and that via.
 """
 
 import math
@@ -145,24 +146,36 @@ def build(kit, spec):
         raise LayoutError(f"{name}: dummy_ring must be true or false, not {spec.dummy_ring!r}")
     cell = Cell(name, drawing)
 
+    plate, top, via = device.plate_layer, device.top_layer, device.plate_via_layer
+    mim, contact_layer = device.body_layer, device.contact_layer
+    if not (plate and top and via):
+        raise LayoutError(f"{name}: device {spec.device} names no plate, top or via layer")
+
     # spacings
     rule = kit.rule
-    # magic draws a via3 or MIM contact as its cut grown by the via3.4 border,
-    # so every rule measured to the cut is shorter by that border here
-    border = rule("m3_via3_enclosure")
-    cut = snap(kit, rule("via3") + 2 * border)
-    contact_inset = snap(kit, rule("mim_via3_enclosure") - border)
-    pad_over = snap(kit, rule("m4_via3_enclosure") - border)
-    pad_inset = snap(kit, contact_inset - pad_over)
-    space = rule("m4_space")
-    track = rule("m4_width")
+    # magic draws a via or MIM contact as its cut grown by a border, so every
+    # rule measured to the cut is shorter by that border here
+    border = rule(f"{plate}_{via}_enclosure")
+    contact_border = rule(f"{contact_layer}_border")
+    space = rule(f"{top}_space")
+    track = rule(f"{top}_width")
+    cut = snap(kit, rule(via) + 2 * border)
+    # the row of contacts is at least a track wide, so that its own top metal
+    # may serve as the pad
+    contact_cut = snap(kit, max(rule(via) + 2 * contact_border, track))
+    contact_inset = snap(kit, rule(f"{mim}_{via}_enclosure") - contact_border)
+    pad_over = snap(kit, max(rule(f"{top}_{via}_enclosure") - border, (track - cut) / 2))
+    contact_over = snap(kit, rule(f"{top}_{contact_layer}_enclosure") - contact_border)
+    pad_inset = snap(kit, contact_inset - contact_over)
     bus = snap(kit, 2 * track)
-    tie_gap = snap(kit, rule("mim_via3_space") - border)
+    strap = snap(kit, min(bus, spec.unit_l))
+    tie_gap = snap(kit, rule(f"{mim}_{via}_space") - border)
     tie_reach = snap(kit, tie_gap + cut + pad_over)
-    plate_margin = snap(kit, max(rule("m3_mim_enclosure"),
-                                 tie_gap + cut + rule("m3_via3_enclosure_adjacent") - border))
-    gap_x = snap(kit, max(rule("mim_space"), 2 * pad_inset + 2 * space + track))
-    gap_y = snap(kit, max(rule("mim_space"), 2 * pad_inset + space))
+    plate_margin = snap(kit, max(rule(f"{plate}_{mim}_enclosure"),
+                                 tie_gap + cut + rule(f"{plate}_{via}_enclosure_adjacent") - border))
+    # a pad may stand out past the body's edge into the gap
+    gap_x = snap(kit, max(rule(f"{mim}_space"), 2 * abs(pad_inset) + 2 * space + track))
+    gap_y = snap(kit, max(rule(f"{mim}_space"), 2 * abs(pad_inset) + space))
     pitch_x = snap(kit, spec.unit_w + gap_x)
     pitch_y = snap(kit, spec.unit_l + gap_y)
 
@@ -198,25 +211,25 @@ def build(kit, spec):
         # magic writes w across x and l along y
         cell.add(device.model, (unit.net, COMMON), w=spec.unit_w, l=spec.unit_l)
 
-        # one row of cuts only, because magic counts a metal4 pad over the
-        # whole body as wiring capacitance to the bottom plate
+        # one row of cuts only, because magic counts a pad over the whole
+        # body as wiring capacitance to the bottom plate
         edge = side(unit)
-        contact = _along(kit, box, edge, contact_inset, cut)
-        drawing.rect(device.contact_layer, *contact)
-        pad = _grow(kit, contact, pad_over)
-        drawing.rect("m4", *pad)
+        contact = _along(kit, box, edge, contact_inset, contact_cut)
+        drawing.rect(contact_layer, *contact)
+        pad = _grow(kit, contact, contact_over)
+        drawing.rect(top, *pad)
         centre_y = snap(kit, (box[1] + box[3]) / 2)
 
         # dummies tied down beside the body, active units strapped to their track
         if unit.dummy:
-            via = _beside(kit, box, edge, tie_gap, cut)
-            drawing.rect("via3", *via)
-            drawing.rect("m4", *_join(_grow(kit, via, pad_over), pad, edge))
+            tie = _beside(kit, box, edge, tie_gap, cut)
+            drawing.rect(via, *tie)
+            drawing.rect(top, *_join(_grow(kit, tie, pad_over), pad, edge))
             continue
 
         left, right = track_x(unit.column - ring)
-        strap_y0 = snap(kit, centre_y - bus / 2)
-        drawing.rect("m4", *_join((left, strap_y0, right, snap(kit, strap_y0 + bus)), pad, edge))
+        strap_y0 = snap(kit, centre_y - strap / 2)
+        drawing.rect(top, *_join((left, strap_y0, right, snap(kit, strap_y0 + strap)), pad, edge))
 
     # tracks down to the first bus and up to the second
     _, _, _, top_y1 = body(0, last_row)
@@ -231,18 +244,18 @@ def build(kit, spec):
         net = ORDER[active_column % 4]
         spans[net].append((left, right))
         if net == PLATES[0]:
-            drawing.rect("m4", left, low_bus[0], right, snap(kit, last_y1 - pad_inset))
+            drawing.rect(top, left, low_bus[0], right, snap(kit, last_y1 - pad_inset))
         else:
-            drawing.rect("m4", left, snap(kit, first_y0 + pad_inset), right, high_bus[1])
+            drawing.rect(top, left, snap(kit, first_y0 + pad_inset), right, high_bus[1])
 
-    # ports: both buses on metal4, the bottom plate on metal3
+    # ports: both buses on the top metal, the bottom plate on its own metal
     for net, (y0, y1) in ((PLATES[0], low_bus), (PLATES[1], high_bus)):
         x0 = min(left for left, _ in spans[net])
         x1 = max(right for _, right in spans[net])
-        drawing.port(net, "m4", x0, y0, x1, y1)
+        drawing.port(net, top, x0, y0, x1, y1)
     left_x0, bottom_y0, _, _ = body(0, 0)
     _, _, right_x1, _ = body(last_column, 0)
-    drawing.port(COMMON, "m3", snap(kit, left_x0 - plate_margin), snap(kit, bottom_y0 - plate_margin),
+    drawing.port(COMMON, plate, snap(kit, left_x0 - plate_margin), snap(kit, bottom_y0 - plate_margin),
                  snap(kit, right_x1 + plate_margin), snap(kit, top_y1 + plate_margin))
     return cell
 

@@ -38,6 +38,31 @@ def extracted_length(kit, l):
     return round(l + 2 * kit.rule("poly_res_cut_border"), 6)
 
 
+def _head(kit, drawing, device, x, w, band, end):
+    """One contact head of a strip; end is the y where the body meets it."""
+    x1 = snap(kit, x + w)
+    if not device.head_layer:
+        drawing.rect(device.contact_layer, x, band[0], x1, band[1])
+        return
+
+    # one row of cuts at a fixed distance from the body, inside a head of its
+    # own layer, and li over the whole head
+    drawing.rect(device.head_layer, x, band[0], x1, band[1])
+    drawing.rect("li", x, band[0], x1, band[1])
+    gap = kit.rule("poly_res_body_cut_space")
+    cut = kit.rule("contact")
+    inset = kit.rule("poly_contact_enclosure")
+    if end == band[1]:
+        cut_y0 = snap(kit, end - gap - cut)
+    else:
+        cut_y0 = snap(kit, end + gap)
+    if cut_y0 < band[0] + inset - 1e-9 or cut_y0 + cut > band[1] - inset + 1e-9:
+        raise LayoutError(f"{drawing.name}: a head of {band[1] - band[0]:g} um has no room "
+                          "for its cuts")
+    drawing.rect(device.contact_layer, snap(kit, x + inset), cut_y0, snap(kit, x1 - inset),
+                 snap(kit, cut_y0 + cut))
+
+
 def build(kit, spec):
     try:
         device = kit.device(spec.device)
@@ -64,9 +89,12 @@ def build(kit, spec):
     tap_width = snap(kit, kit.rule("contact") + 2 * kit.rule("diff_contact_enclosure"))
     tap_gap = kit.rule("poly_res_diff_space")
     rail_width = 0.3
+    pad = 0.3
 
-    # rows: rail, lower heads, bodies, upper heads
-    y0 = snap(kit, rail_width + kit.rule("li_space"))
+    # rows: rail, lower heads, bodies, upper heads; a short head moves up so
+    # that the m1 pad over it clears the rail
+    y0 = snap(kit, max(rail_width + kit.rule("li_space"),
+                       rail_width + kit.rule("m1_space") + pad - head / 2))
     body_y0 = snap(kit, y0 + head)
     body_y1 = snap(kit, body_y0 + spec.l)
     y1 = snap(kit, body_y1 + head)
@@ -81,9 +109,9 @@ def build(kit, spec):
     right_x = snap(kit, right_tap + tap_width)
 
     for x in columns:
-        drawing.rect(device.contact_layer, x, y0, snap(kit, x + w), body_y0)
+        _head(kit, drawing, device, x, w, lower, body_y0)
         drawing.rect(device.body_layer, x, body_y0, snap(kit, x + w), body_y1)
-        drawing.rect(device.contact_layer, x, body_y1, snap(kit, x + w), y1)
+        _head(kit, drawing, device, x, w, upper, body_y1)
 
     # chain nets: strip j runs from node j to node j + 1, upward when j is even
     nodes = ["A"] + [f"{spec.name}_n{index}" for index in range(1, spec.strips)] + ["B"]
@@ -104,7 +132,6 @@ def build(kit, spec):
                             snap(kit, (band[0] + band[1]) / 2)))
 
     # A and B on m1 pads over their heads
-    pad = 0.3
     for net, index in (("A", 0), ("B", spec.strips - 1)):
         band = lower if ends[index]["bottom"] == net else upper
         xc = snap(kit, actives[index] + w / 2)
