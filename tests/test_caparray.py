@@ -1,3 +1,5 @@
+import dataclasses
+import os
 import re
 import shutil
 import subprocess
@@ -128,3 +130,109 @@ print cap_a cap_b
             * (table["unit_w"] + EDGE_GROWTH) * (table["unit_l"] + EDGE_GROWTH))
     for name in ("cap_a", "cap_b"):
         assert 1e15 * float(values[name]) == pytest.approx(1e15 * hand, rel=0.02, abs=0)
+
+
+# cap_cmim on sg13g2
+
+SG13G2_DESIGN = ROOT / "design" / "sg13g2" / "sizes.toml"
+
+# cmim_core in the kit's corner libraries: cap_carea per um2 (1.5 fF, times 0.9
+# at bcs and 1.1 at wcs) and a fixed 40 aF per um of perimeter.  Magic's own
+# cap_cmim generator sizes with 0.19 fF/um instead; no figure here uses it.
+CMIM_AREA = {"typ": 1.5, "bcs": 0.9 * 1.5, "wcs": 1.1 * 1.5}     # fF/um2
+CMIM_EDGE = 0.04                                                  # fF/um
+GENERATOR_EDGE = 0.19                                             # fF/um
+
+
+def cmim_ff(corner, w, l, edge=CMIM_EDGE):
+    return CMIM_AREA[corner] * w * l + edge * 2 * (w + l)
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return load("sg13g2")
+
+
+def _sg13g2_timing_cap():
+    with open(SG13G2_DESIGN, "rb") as handle:
+        return tomllib.load(handle)["cell"]["timing_cap"]
+
+
+def test_sg13g2_plates_come_from_the_device(sg13g2):
+    cell = caparray.from_table(sg13g2, "pair", _sg13g2_timing_cap())
+    device = sg13g2.device("mim")
+    layers = {rect.layer for rect in cell.drawing.rects}
+    assert layers == {device.body_layer, device.contact_layer, device.plate_layer,
+                      device.top_layer, device.plate_via_layer}
+    ports = {port.name: port.rect.layer for port in cell.drawing.ports}
+    assert ports == {"CA": device.top_layer, "CB": device.top_layer, "VSS": device.plate_layer}
+
+
+def test_a_capacitor_without_plates_fails(sg13g2, monkeypatch):
+    bare = dataclasses.replace(sg13g2.device("mim"), plate_via_layer="")
+    monkeypatch.setitem(sg13g2.devices, "mim", bare)
+    with pytest.raises(LayoutError, match="names no plate, top or via layer"):
+        caparray.from_table(sg13g2, "bad", _sg13g2_timing_cap())
+
+
+@pytest.mark.parametrize("table", [
+    _sg13g2_timing_cap(), _table(unit_w=2.5, unit_l=2.0, units=6, dummy_ring=False)])
+def test_sg13g2_array_is_drc_clean(sg13g2, table, tmp_path):
+    cell = caparray.from_table(sg13g2, "caparray_drc", table)
+    magicrun.write(sg13g2, cell, tmp_path)
+    assert magicrun.drc(sg13g2, cell.name, tmp_path) == []
+
+
+def _simulate_cmim(kit, folder, corner, lines):
+    folder.mkdir()
+    environment = dict(os.environ, **kit.spice.setup(folder))
+    deck = folder / "cmim.cir"
+    deck.write_text("\n".join([
+        f"* cap_cmim unit and timing capacitor at cap {corner}, 100 kHz",
+        kit.spice.header("tt", cap=corner).rstrip("\n"),
+        *lines,
+        ".control",
+        "set temp = 27",
+        "ac lin 1 100k 100k",
+        "let unit = abs(imag(i(vunit))) / (2 * pi * 100e3)",
+        "let cap_a = abs(imag(i(va))) / (2 * pi * 100e3)",
+        "let cap_b = abs(imag(i(vb))) / (2 * pi * 100e3)",
+        "print unit cap_a cap_b",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    values = dict(re.findall(r"^(unit|cap_a|cap_b) = (\S+)$", done.stdout, re.M))
+    assert set(values) == {"unit", "cap_a", "cap_b"}, log[-2000:]
+    return {name: float(value) for name, value in values.items()}
+
+
+@pytest.mark.parametrize("corner", ["typ", "bcs", "wcs"])
+def test_cmim_unit_and_timing_cap_match_hand_values(sg13g2, tmp_path, corner):
+    table = _sg13g2_timing_cap()
+    cell = caparray.from_table(sg13g2, "timing_cap", table)
+    spice = sg13g2.spice
+    side_w, side_l = table["unit_w"], table["unit_l"]
+
+    # the drawn units as the kit's instance lines; each plate is driven alone
+    # with the other plate and the dummies held at ground
+    lines = ["vunit unit 0 dc 0 ac 1",
+             spice.instance("unit", "mim", ("unit", "0"), w=side_w, l=side_l),
+             "va ca 0 dc 0 ac 1", "vb cb 0 dc 0 ac 1"]
+    nets = {"CA": "ca", "CB": "cb", "VSS": "0"}
+    for index, instance in enumerate(cell.instances):
+        lines.append(spice.instance(f"u{index}", "mim", [nets[net] for net in instance.nets],
+                                    w=instance.params["w"], l=instance.params["l"]))
+    values = _simulate_cmim(sg13g2, tmp_path / corner, corner, lines)
+
+    # in fF, because approx would let anything pass under its 1e-12 absolute floor
+    unit = cmim_ff(corner, side_w, side_l)
+    assert 1e15 * values["unit"] == pytest.approx(unit, rel=0.002, abs=0)
+    for name in ("cap_a", "cap_b"):
+        assert 1e15 * values[name] == pytest.approx(table["units"] * unit, rel=0.002, abs=0)
+
+    # the generator's edge term would read this unit 5 to 6 % high
+    assert cmim_ff(corner, side_w, side_l, GENERATOR_EDGE) > 1.05 * unit
