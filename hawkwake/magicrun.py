@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from hawkwake import gdsfix
+
 
 class MagicError(RuntimeError):
     pass
@@ -42,6 +44,10 @@ def write(kit, cell, workdir, labels=()):
     gds = Path(workdir) / f"{cell.name}.gds"
     if not gds.exists():
         raise MagicError(f"magic wrote no GDS for {cell.name}:\n{output[-2000:]}")
+    try:
+        gdsfix.apply(kit, gds, cell.name)
+    except gdsfix.GdsError as error:
+        raise MagicError(str(error)) from None
     texts = [(name, kit.gds_texts[layer], x, y)
              for name, layer, x, y in tuple(getattr(cell.drawing, "markers", ())) + tuple(labels)
              if layer in kit.gds_texts]
