@@ -150,8 +150,8 @@ The plan as changed by the rows above was reviewed again and probed at transisto
    * - 13
      - The gate line settles with a 5 us time constant, so a start-up leg that lets go at half the final current leaves the unit 5 % off 14.7 us later and 1 % off 22.4 us later.
      - high
-     - The sizing models the line as every unit and dummy at its inversion level (6.50 pF on SKY130, against the review's 7.97 pF of two thirds of the oxide without dummies) and reports the settling from the hand-over at every corner. From 50 % the SKY130 unit settles to 5 % and 1 % in 11.0 and 17.9 us at tt. The start-up leg lets go at 95 %, from where it takes 6.9 us at tt and 10.1 us at ff_hot to settle to 1 %, and the predicted first edge includes that time. To settle within the plan's 10 us the leg must let go at 95.1 % on SKY130 and 95.9 % on SG13G2, both set by ff_hot.
-     - ``tests/test_settling.py`` holds the hand settling against a transient of the reference loop from kit devices within 25 % on SKY130 (11.0 against 10.9 us). On SG13G2 the hand model is about 30 % slow (10.8 against 8.3 us), because the PSP cards give the unit less gate capacitance than the kit's oxide implies. That case is a listed miss. The first-edge gate of ``make sizes-check`` holds at 17.6 us on SKY130 and 15.9 us on SG13G2 against the 50 us row. The start-up leg itself belongs to the schematic step (``schematic:wakeosc``, ``bench:startup``).
+     - The sizing models the line as every unit and dummy at its inversion level (6.50 pF on SKY130, against the review's 7.97 pF of two thirds of the oxide without dummies) and reports the settling from the hand-over at every corner. From 50 % the SKY130 unit settles to 5 % and 1 % in 11.0 and 17.9 us at tt. The start-up leg lets go at 95 %, from where it takes 6.9 us at tt and 10.1 us at ff_hot to settle to 1 %, and the predicted first edge includes that time. To settle within the plan's 10 us the leg must let go at 95.1 % on SKY130 and 96.9 % on SG13G2, both set by ff_hot.
+     - ``tests/test_settling.py`` holds the hand settling against a transient of the reference loop from kit devices within 25 % on SKY130 (11.0 against 10.9 us). On SG13G2 the hand model is about 30 % slow (10.8 against 8.3 us), because the PSP cards give the unit less gate capacitance than the kit's oxide implies. That case is a listed miss. The first-edge gate of ``make sizes-check`` holds at 17.6 us on SKY130 and 18.8 us on SG13G2 against the 50 us row. The start-up leg itself belongs to the schematic step (``schematic:wakeosc``, ``bench:startup``).
    * - 14
      - A released sg13_lv_nmos 0.3/0.5 reset switch leaks 2.08 nA at tt and 10 nA at ff and 125 C, up to 21 % of the charging current.
      - high

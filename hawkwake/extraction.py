@@ -108,15 +108,22 @@ def ext_widths(text):
 
 
 def fill_widths(devices, widths):
-    """Give every extracted resistor without a w the width read from the .ext file."""
+    """Give every extracted resistor without a w the width read from the .ext file.
+
+    A resistor that the netlist already gives a w still takes its .ext entry,
+    so that every entry is accounted for.
+    """
     remaining = {key: list(values) for key, values in widths.items()}
     for dev in devices:
-        if len(dev.nets) != 3 or "w" in dev.params:
+        if len(dev.nets) != 3:
             continue
         key = (dev.model, tuple(sorted(dev.nets[:2])))
         if not remaining.get(key):
+            if "w" in dev.params:
+                continue
             raise NetlistError(f"no .ext width for {dev.model} on {dev.nets[:2]}")
-        dev.params["w"] = remaining[key].pop()
+        width = remaining[key].pop()
+        dev.params.setdefault("w", width)
     left = [key for key, values in remaining.items() if values]
     if left:
         raise NetlistError(f"resistors in the .ext file but not in the netlist: {left}")

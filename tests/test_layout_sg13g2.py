@@ -22,7 +22,8 @@ NMOS_PAIR = {"primitive": "pair", "device": "nmos", "w": 2.0, "l": 0.5,
 def _tables():
     with open(ROOT / "design" / "sg13g2" / "sizes.toml", "rb") as handle:
         cells = tomllib.load(handle)["cell"]
-    tables = {name: table for name, table in cells.items() if table["primitive"] in MOS}
+    tables = {name: table for name, table in cells.items()
+              if table["primitive"] in MOS or name == "timing_res"}
     tables["nmos_pair"] = NMOS_PAIR
     return tables
 
@@ -71,7 +72,7 @@ def test_the_committed_sizes_hold_the_mos_cells():
     assert {"bias_mirror", "comparator_pair", "reset_switch"} <= set(_tables())
 
 
-@pytest.mark.parametrize("name", ["bias_mirror", "comparator_pair", "nmos_pair"])
+@pytest.mark.parametrize("name", ["bias_mirror", "comparator_pair", "nmos_pair", "timing_res"])
 def test_ringed_cells_pass_the_rule(built, name):
     report = rule.check(built[name][1], name, "sg13g2")
     assert report.violations == [] and report.rings == 1
@@ -89,7 +90,7 @@ def test_unringed_switch_has_no_marker(built):
 
 
 @pytest.mark.parametrize("name,kind", [("comparator_pair", "n+ ring in n-well"),
-                                       ("nmos_pair", "p+ ring")])
+                                       ("nmos_pair", "p+ ring"), ("timing_res", "p+ ring")])
 def test_ring_deleted_fails(built, tmp_path, name, kind):
     layout = _layout(built, name)
     shapes = layout.cell(name).shapes(layout.find_layer(*GDS_LAYERS["tap"]))

@@ -204,7 +204,8 @@ def test_gate_factors_reach_strong_inversion():
 
 def test_kit_without_a_drawn_mirror_counts_two_dummies():
     _, design = _design("sg13g2")
-    assert settling.dummies(load("sg13g2"), design) == (2, design.unit.w / 2)
+    undrawn = replace(load("sg13g2"), rules={})
+    assert settling.dummies(undrawn, design) == (2, design.unit.w / 2)
 
 
 # hand-over for the start-up budget

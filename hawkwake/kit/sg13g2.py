@@ -92,6 +92,8 @@ GDS_LAYERS = {
     "diff": (1, 0),
     "tap": (1, 0),
     "poly": (5, 0),
+    # Magic writes an rhigh body on PolyRes alone, with no GatPoly under it
+    "res_body": (128, 0),
     "contact": (6, 0),
     "li": (8, 0),
     "mcon": (19, 0),

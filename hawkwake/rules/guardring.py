@@ -267,6 +267,10 @@ def check(path, name, kit_name="sky130", unringed=False):
 
     rings = _rings(shapes)
     diff, poly = shapes.region("diff"), shapes.region("poly")
+
+    # a kit may draw its resistor bodies on a layer of their own, not on poly
+    if "res_body" in shapes.layers:
+        poly = poly + shapes.region("res_body")
     m1, licon = shapes.region("m1"), shapes.region("contact")
     li, mcon = shapes.region("li"), shapes.region("mcon")
     labels = shapes.texts("m1_label") + shapes.texts("m1_pin")
