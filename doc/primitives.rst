@@ -3,7 +3,7 @@ Layout primitives
 
 Each primitive is one Python module under ``hawkwake/primitives`` that draws a cell in Magic Tcl and writes the cell's own subcircuit from the geometry it drew. ``python -m hawkwake.build KIT`` builds every cell of ``design/KIT/sizes.toml`` into ``build/KIT`` as Magic Tcl, GDS and SPICE. A cell table names its primitive and gives the parameters below; an unknown or missing key fails the build.
 
-Every primitive is held in CI by ``tests/test_extraction.py`` at two sizes, with the cases in ``tests/cases/extraction``. The test extracts the drawn cell with Magic and compares every device of the cell's own subcircuit with the extracted one. A 2 % change of ``w``, ``l``, ``ad``, ``as``, ``pd`` or ``ps`` in either direction, or one finger more, must make the comparison fail, and the test checks that it does. The committed cells are checked by ``signoff run signoff/wakeosc_sky130.toml`` for DRC, LVS and extraction.
+Every primitive is held in CI by ``tests/test_extraction.py`` at two sizes, with the cases in ``tests/cases/extraction``. The test extracts the drawn cell with Magic and compares every device of the cell's own subcircuit with the extracted one. A 2 % change of ``w``, ``l``, ``ad``, ``as``, ``pd`` or ``ps`` in either direction, or one finger more, must make the comparison fail, and the test checks that it does. The committed cells are checked by ``signoff run signoff/wakeosc_sky130.toml`` and ``signoff run signoff/wakeosc_sg13g2.toml`` for DRC, LVS and extraction. Each primitive draws on the project's own layer names, and everything that differs between the kits lives in ``hawkwake/kit``.
 
 Sizes are in um. Lengths must lie on the kit's grid, and every device must lie inside its model's range of ``w`` and ``l``.
 
@@ -227,3 +227,55 @@ Guard-ring rule
 ``python -m hawkwake.rules.guardring GDS CELL`` reads a cell's GDS with the klayout package and checks that every device marked as ringed lies inside a closed ring of tap diffusion of the right kind, contacted along every side with no gap between cuts wider than one contact pitch, under metal 1 that carries the marker's net and no other label. It prints each violation with its place in um and exits 1 on any, and exits 2 on a missing file, a garbled GDS or a cell that is not in the file. With ``--table`` it reads a sizes file and checks every built cell of it: a cell whose table sets ``ring`` must carry markers, and any other cell must carry none. ``make rules`` runs it on every SKY130 cell, and CI runs ``make rules`` after the build.
 
 ``tests/test_guardring_rule.py`` builds a small ringed resistor array with Magic and damages copies of its GDS with klayout. An intact ring passes. The ring deleted, one side cut by one contact pitch, the contacts of one side removed, the ring's metal labelled with another net, and a marked device moved outside the ring each fail. Two rings with contact gaps of unequal size report the larger in both orders, and a missing file, a garbled GDS and a missing cell each fail with a message. The fault ``ring_deleted`` of ``signoff/wakeosc_sky130.toml`` erases the ring of ``comparator_pair`` in a copy of the project (``tests/faults/ring_deleted.patch``), and ``make rules`` must fail on it, which sign-off checks in every run.
+
+LU.b rule
+---------
+
+``python -m hawkwake.rules.lu_b GDS CELL`` checks the SG13G2 latch-up rule LU.b (SG13G2 Layout Rules, section 7.2.2): every point of N+ diffusion outside an n-well lies within 20 um of a contacted substrate tie. N+ diffusion is Activ under nSD, where nSD is everything that is neither pSD nor blocked (SG13G2 Layout Rules, section 4.2), because Magic writes no nSD over diffusion. The distance is measured from every point of each N+ area, so a long area whose near end touches a tie still fails when its far part lies beyond the limit. The command prints the worst distance and where it falls, exits 1 past the limit, and exits 2 on a missing file, a garbled GDS or a missing cell. With ``--table`` it checks every built cell of a sizes file, and ``make rules`` runs it on every SG13G2 cell.
+
+The kit's KLayout deck flags only N+ areas that no tie reaches at all. A 25 um strip whose near end touches a tie and a part 20.1 um from one pass the deck and fail this rule, so the rule is the project's own check of LU.b. ``tests/test_lu_b.py`` holds a part at 19.9 um passing and at 20.1 um failing, the same for the far part of a long strip and for a point inside an area, N+ in an n-well ignored, two ties at unequal distances in both orders measured to the nearer, and a missing file, a garbled GDS and a missing cell failing.
+
+SG13G2
+------
+
+SG13G2 has no local interconnect, and its contacts join diffusion and poly to Metal1. The project's routing names therefore move up one level: ``li`` is Metal1, ``mcon`` is Via1, ``m1`` is Metal2, ``via1`` is Via2 and so on, up to ``m4`` on Metal5 and ``m5`` on TopMetal1. Every rule in ``hawkwake/kit/sg13g2.py`` names the IHP rule it comes from. Ports are on Metal2. The MIM capacitor lies between Metal5 and TopMetal1, and the capacitor array takes its plate layers from the kit's device record. The thick-oxide nMOS and its taps are drawn on Magic's thick-oxide layers, so one ThickGateOx covers the whole row.
+
+Magic writes rhigh without nSD and EXTBlock, which the kit's LVS needs to find the resistor. After Magic writes the GDS, ``hawkwake/gdsfix.py`` copies the pSD over each rhigh body onto nSD (7/0) and EXTBlock (111/0), and fails on a body without pSD or with pSD that reaches diffusion. Magic writes no text on an n-well label either, so the build adds the guard-ring markers of pMOS devices on NWell.label (31/1). Magic extracts an rhigh strip's ``l`` as its body alone, which is what the model's ``l`` means, so the sizing adds no cut border on SG13G2.
+
+The own subcircuits write ``ng`` for the finger count, and lengths and areas with their ``u`` and ``p`` suffixes, as the kit's models expect. ``tests/test_layout_sg13g2.py`` holds the ringed cells passing the guard-ring rule and failing it with the ring deleted or one side's contacts removed, Magic DRC clean on the MOS cells, the thick-oxide layer over the reset switch only, and the ports on Metal2. ``tests/test_resarray.py`` holds one rhigh strip and the timing resistor, simulated, against the sheet resistance at tt and at both resistor corners, and the GDS step. ``tests/test_caparray.py`` holds one cap_cmim unit and the timing capacitor against the model's area and edge terms (1.5 fF/um2 and 40 aF/um, not Magic's 0.19 fF/um), and the plate layers taken from the device record.
+
+.. list-table:: SG13G2 cells, from ``signoff run signoff/wakeosc_sg13g2.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Primitive
+     - Devices in the subcircuit
+     - Ports
+     - Area (um2)
+   * - ``bias_mirror``
+     - mirror, sg13_lv_pmos 4/10, ringed
+     - 10
+     - IM1 ITH ICHA ICHB ITAILA ITAILB ISTA ISTB IN VDD
+     - 1404.9
+   * - ``timing_res``
+     - resarray, 32 strips of rhigh 0.5/48.595 and two dummies, ringed
+     - 34
+     - A B VSS
+     - 1716.9
+   * - ``timing_cap``
+     - caparray, 8 units of cap_cmim 6.95 um square per capacitor, dummy ring
+     - 36
+     - CA CB VSS
+     - 4561.7
+   * - ``comparator_pair``
+     - pair, sg13_lv_pmos 4/2 each side, ringed
+     - 3
+     - DA DB GA GB S
+     - 231.13
+   * - ``reset_switch``
+     - devicerow, two sg13_hv_nmos 0.3/1 in series, with dummies
+     - 4
+     - D G S VSS
+     - 18.636
+
+The SG13G2 reference pair is not drawn, because ``M1`` (0.5/20 in two gates, two fingers) and ``M2`` (0.3/40 in four gates) differ in size and the pair draws one size for both devices. It is listed in ``signoff/pending``.
