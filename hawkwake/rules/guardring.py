@@ -320,8 +320,11 @@ def check(path, name, kit_name="sky130", unringed=False):
     return report
 
 
-def check_build(table_path, layout_folder, kit_name="sky130"):
-    """Every GDS of a build: ringed when its cell's table asks for a ring."""
+def read_build(table_path, layout_folder):
+    """The cell tables of a sizes file and the GDS of each in a build: (cells, paths).
+
+    A missing or garbled table, a cell not built, and a GDS with no table fail.
+    """
     try:
         with open(table_path, "rb") as handle:
             cells = tomllib.load(handle).get("cell")
@@ -331,18 +334,23 @@ def check_build(table_path, layout_folder, kit_name="sky130"):
         raise InputError(f"{table_path}: {error}") from None
     if not isinstance(cells, dict) or not cells:
         raise InputError(f"{table_path}: no [cell.NAME] tables")
-    found = sorted(Path(layout_folder).glob("*.gds"))
+    found = {path.stem: path for path in Path(layout_folder).glob("*.gds")}
     if not found:
         raise InputError(f"no GDS files in {layout_folder}")
-    names = {path.stem for path in found}
-    missing = sorted(set(cells) - names)
+    missing = sorted(set(cells) - set(found))
     if missing:
         raise InputError(f"not built in {layout_folder}: {', '.join(missing)}")
-    stray = sorted(names - set(cells))
+    stray = sorted(set(found) - set(cells))
     if stray:
         raise InputError(f"GDS files with no table in {table_path}: {', '.join(stray)}")
-    return [check(path, path.stem, kit_name, unringed=not cells[path.stem].get("ring", False))
-            for path in found]
+    return cells, found
+
+
+def check_build(table_path, layout_folder, kit_name="sky130"):
+    """Every GDS of a build: ringed when its cell's table asks for a ring."""
+    cells, found = read_build(table_path, layout_folder)
+    return [check(found[name], name, kit_name, unringed=not cells[name].get("ring", False))
+            for name in sorted(found)]
 
 
 def main(argv=None):

@@ -29,14 +29,12 @@ Exit status: 0 within the limit, 1 past it, 2 when the input cannot be read.
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
-from hawkwake.rules.guardring import InputError, read
+from hawkwake.rules.guardring import InputError, read, read_build
 
 LIMIT = 20.0    # um, LU.b
 
@@ -235,24 +233,7 @@ def check(path, name):
 
 def check_build(table_path, layout_folder):
     """Every cell of a cell table, each from its own GDS in the build."""
-    try:
-        with open(table_path, "rb") as handle:
-            cells = tomllib.load(handle).get("cell")
-    except FileNotFoundError:
-        raise InputError(f"no cell table at {table_path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{table_path}: {error}") from None
-    if not isinstance(cells, dict) or not cells:
-        raise InputError(f"{table_path}: no [cell.NAME] tables")
-    found = {path.stem: path for path in Path(layout_folder).glob("*.gds")}
-    if not found:
-        raise InputError(f"no GDS files in {layout_folder}")
-    missing = sorted(set(cells) - set(found))
-    if missing:
-        raise InputError(f"not built in {layout_folder}: {', '.join(missing)}")
-    stray = sorted(set(found) - set(cells))
-    if stray:
-        raise InputError(f"GDS files with no table in {table_path}: {', '.join(stray)}")
+    cells, found = read_build(table_path, layout_folder)
     return [check(found[name], name) for name in sorted(cells)]
 
 
