@@ -1,20 +1,28 @@
 """Common-centroid pair: two devices of one role in two rows of islands.
 
-Device A and device B each have their own finger count.  The fingers are
-dealt into two rows with half of each device in every row.  Both rows read
-the same from either end where the counts allow (ABBA over BAAB); a device
-with an odd count per row takes the middle, and when both are odd the
-middle is AB in the lower row and BA in the upper one.  Either way both
-centroids fall on the centre of the array.  When a finger count is odd,
-every finger is drawn as two parallel fingers of half its width.
+Device A and device B each have their own finger count, and B may have its
+own width and length.  The fingers are dealt into two rows with half of
+each device in every row.  Both rows read the same from either end where
+the counts allow (ABBA over BAAB); a device with an odd count per row takes
+the middle, and when both are odd the middle is AB in the lower row and BA
+in the upper one.  Either way both centroids fall on the centre of the
+array.  When a finger count is odd, every finger of both devices is drawn
+as two: as two parallel fingers of half its width where half the width can
+still be contacted, otherwise as two islands in series with half of its
+gates each, the source half in the lower row and the drain half in the
+upper one.
 
 Every island has its source at the bottom and its drain at the top.  Its
 gates are joined by a poly strip in the gap to its right and contacted
-above the island, so every gap holds one gate contact and the islands sit
-at one pitch.  Tap columns cut each row into groups of the same sizes in
-both rows, with a dummy at each end of every group.  Each row has its rails
-below and its drain and gate tracks above; m2 straps on the right join the
-two rows.
+above the row, so every gap holds one gate contact and the columns sit at
+one pitch, set by the widest island.  Islands of unequal size are aligned
+to the lower left of their column in the lower row and to the upper right
+in the upper row, which keeps the centroids on the centre.  Tap columns
+cut each row into groups of the same sizes in both rows, with a dummy at
+each end of every group the size of the finger beside it.  Each row has
+its rails below and its drain and gate tracks above the tallest island;
+m2 straps on the right join the two rows.  The middle nets of series
+halves run on tracks of their own between the rows.
 
 The taps and dummies sit on the body net: the common source for a pMOS
 pair in its own n-well, VSS for an nMOS pair.
@@ -39,11 +47,77 @@ SOURCE = "S"
 class PairSpec:
     name: str
     device: str            # kit device role, a pMOS or nMOS
-    w: float               # finger width, um
-    l: float               # length, um, split into series gates
+    w: float               # finger width of A, um
+    l: float               # length of A, um, split into series gates
     fingers: tuple         # fingers of A and of B
     body: str | None = None
     ring: bool = False     # a guard ring on the body around the whole pair
+    w_b: float | None = None   # B's own finger width and length, A's when absent
+    l_b: float | None = None
+
+
+@dataclass(frozen=True)
+class Form:
+    """How the fingers of one device are drawn."""
+    width: float           # of one island, um
+    gates: int             # series gates in one island
+    gate_l: float
+    series: bool           # each finger as two islands in series, one in each row
+
+
+def _form(kit, drawing, device, name, keys, w, l, split):
+    """The islands of a device of finger width w and length l; split is 1 or 2."""
+    key_w, key_l = keys
+    for key, value in ((key_w, w), (key_l, l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LayoutError(f"{name}: {key} = {value!r} is not a length")
+        try:
+            drawing.nm(value)
+        except LayoutError:
+            raise LayoutError(f"{name}: {key} = {value} um is off the "
+                              f"{kit.grid_nm} nm grid") from None
+
+    segments = max(1, math.ceil(l / device.l_max - 1e-9))
+    segment_l = l / segments
+    if drawing.nm(segment_l) * segments != drawing.nm(l):
+        raise LayoutError(f"{name}: {key_l} = {l} um does not split into "
+                          f"{segments} gates on the grid")
+    for key, value, low, high in ((key_w, w, device.w_min, device.w_max),
+                                  (key_l, segment_l, device.l_min, device.l_max)):
+        if not low <= value <= high:
+            raise LayoutError(f"{name}: {key} = {value} um is outside its model range "
+                              f"{low} to {high} um ({device.model})")
+    contactable = snap(kit, kit.rule("contact") + 2 * kit.rule("diff_contact_enclosure"))
+    if w < contactable:
+        raise LayoutError(f"{name}: {key_w} = {w} um is under the {contactable:g} um "
+                          "that a diffusion contact needs")
+    if split == 1:
+        return Form(w, segments, segment_l, False)
+
+    # odd counts: two of half the width, else two halves of the gates in series
+    finger_nm = drawing.nm(w)
+    half = finger_nm // 2 / 1000
+    if finger_nm % (2 * kit.grid_nm):
+        reason = f"drawn as two, and {finger_nm / 2000:g} um is off the {kit.grid_nm} nm grid"
+    elif half < device.w_min:
+        reason = (f"drawn as two of {half:g} um, under the {device.model} minimum "
+                  f"of {device.w_min} um")
+    elif half < contactable:
+        reason = (f"drawn as two of {half:g} um, under the {contactable:g} um "
+                  "that a diffusion contact needs")
+    else:
+        return Form(half, segments, segment_l, False)
+    if segments % 2 == 0:
+        return Form(w, segments // 2, segment_l, True)
+    raise LayoutError(f"{name}: a count is odd, so each finger of {key_w} = {w} um is "
+                      f"{reason}, and its {segments} series gates do not halve either")
+
+
+def _height(kit, form):
+    """Height of an island of the form, diffusion end to end."""
+    end = mosrow.region_length(kit, True, True)
+    plain = mosrow.region_length(kit, False, False)
+    return snap(kit, 2 * end + (form.gates - 1) * plain + form.gates * form.gate_l)
 
 
 def _deal(pairs, first):
@@ -133,26 +207,14 @@ def build(kit, spec):
                           f"so it cannot be the source {SOURCE}")
     separate = body != SOURCE
 
-    segments = max(1, math.ceil(spec.l / device.l_max - 1e-9))
-    segment_l = spec.l / segments
     drawing = Drawing(kit, spec.name)
-    finger_nm = drawing.nm(spec.w)
-    if drawing.nm(segment_l) * segments != drawing.nm(spec.l):
-        raise LayoutError(f"{spec.name}: l = {spec.l} um does not split into "
-                          f"{segments} gates on the grid")
-    mosrow.check_size(kit, device, spec.w, segment_l)
-
-    # odd counts: every finger as two of half the width
     split = 2 if any(count % 2 for count in spec.fingers) else 1
-    if finger_nm % (split * kit.grid_nm):
-        raise LayoutError(f"{spec.name}: a count is odd, so each finger of w = {spec.w} um is "
-                          f"drawn as two, and {finger_nm / split / 1000:g} um is off "
-                          f"the {kit.grid_nm} nm grid")
-    width = finger_nm // split / 1000
-    if width < device.w_min:
-        raise LayoutError(f"{spec.name}: a count is odd, so each finger of w = {spec.w} um is "
-                          f"drawn as two of {width:g} um, under the {device.model} minimum "
-                          f"of {device.w_min} um")
+    sizes = {"A": (("w", "l"), spec.w, spec.l),
+             "B": (("w_b", "l_b"), spec.w if spec.w_b is None else spec.w_b,
+                   spec.l if spec.l_b is None else spec.l_b)}
+    forms = {name: _form(kit, drawing, device, spec.name, keys, w, l, split)
+             for name, (keys, w, l) in sizes.items()}
+    middles = {name: f"{spec.name}_mid{name}" for name, form in forms.items() if form.series}
     rows = placement(*(count * split for count in spec.fingers))
     cell = Cell(spec.name, drawing)
     track_width, track_pitch = kit.rule("track_width"), kit.rule("track_pitch")
@@ -169,21 +231,24 @@ def build(kit, spec):
     half_li = kit.rule("li_width") / 2
 
     # no diffusion of a group farther from a tap than the latch-up distance
+    width = max(form.width for form in forms.values())
     reach = kit.rule("latchup_tap_distance") - LATCHUP_MARGIN
     most = math.floor((2 * reach - 2 * width - 3 * gap) / (width + gap) + 1e-9)
     if most < 1:
         raise LayoutError(f"{spec.name}: fingers of {width:g} um leave no diffusion within "
                           f"{reach:g} um of a tap")
-    sizes = group_sizes(len(rows[0]), most)
+    groups = group_sizes(len(rows[0]), most)
 
     # columns shared by both rows: tap, dummy, slots, dummy, tap, ...
+    # a dummy takes the size of the slot beside it
     taps = [well_margin]
     columns = []
     x = snap(kit, well_margin + tap_width + gap)
     start = 0
-    for size in sizes:
-        for slot in [None] + list(range(start, start + size)) + [None]:
-            columns.append((slot, x))
+    for size in groups:
+        slots = list(range(start, start + size))
+        for slot, beside in [(None, slots[0])] + list(zip(slots, slots)) + [(None, slots[-1])]:
+            columns.append((slot, beside, x))
             x = snap(kit, x + width + gap)
         taps.append(x)
         x = snap(kit, x + tap_width + gap)
@@ -196,12 +261,14 @@ def build(kit, spec):
     def middle(low, high):
         return snap(kit, (low + high) / 2)
 
-    # rows bottom up: body rail, source rail, islands, drain and gate tracks
+    # rows bottom up: body rail, source rail, islands, drain and gate tracks;
+    # the lower row sits on its rails and the upper row hangs from its tracks
     tracks = {}
+    middle_tracks = {}
     y = 0.0
     island_index = 0
     diffusion_y = []
-    for row in rows:
+    for row_index, row in enumerate(rows):
         rails = {}
         for net in ([body] if separate else []) + [SOURCE]:
             rails[net] = y
@@ -209,28 +276,39 @@ def build(kit, spec):
         y0 = snap(kit, y)
         source_y = snap(kit, rails[SOURCE] + track_width / 2)
         body_y = snap(kit, rails[body] + track_width / 2)
+        tallest = max(_height(kit, forms[row[beside]]) for _, beside, _ in columns)
 
         shapes = []
-        for slot, x0 in columns:
-            inner = tuple(f"{spec.name}_n{island_index}_{k}" for k in range(segments - 1))
+        for slot, beside, column_x in columns:
+            name = row[beside]
+            form = forms[name]
+            x0, island_y = column_x, y0
+            if row_index:
+                x0 = snap(kit, column_x + width - form.width)
+                island_y = snap(kit, y0 + tallest - _height(kit, form))
+            inner = tuple(f"{spec.name}_n{island_index}_{k}" for k in range(form.gates - 1))
             island_index += 1
             if slot is None:
                 nets, gate = (body,) + inner + (body,), body
             else:
-                nets = (SOURCE,) + inner + (DRAINS[row[slot]],)
-                gate = GATES[row[slot]]
-            island = mosrow.Island(nets, (gate,) * segments,
-                                   (True,) + (False,) * (segments - 1) + (True,))
-            shape = mosrow.island(drawing, cell, device, body, width, segment_l, x0, y0, island)
+                ends = (SOURCE, DRAINS[name])
+                if form.series:
+                    ends = (middles[name], DRAINS[name]) if row_index else (SOURCE, middles[name])
+                nets = ends[:1] + inner + ends[1:]
+                gate = GATES[name]
+            island = mosrow.Island(nets, (gate,) * form.gates,
+                                   (True,) + (False,) * (form.gates - 1) + (True,))
+            shape = mosrow.island(drawing, cell, device, body, form.width, form.gate_l,
+                                  x0, island_y, island)
             shapes.append((slot, shape))
             if slot is not None:
-                cell.fingers.append((DRAINS[row[slot]], (shape.x0 + shape.x1) / 2,
+                cell.fingers.append((DRAINS[name], (shape.x0 + shape.x1) / 2,
                                      (shape.y0 + shape.y1) / 2))
-        top = shapes[0][1].y1
-        band_top = shapes[0][1].gates[-1].y1
+        top = snap(kit, y0 + tallest)
+        band_top = max(shape.gates[-1].y1 for _, shape in shapes)
         diffusion_y.append((y0, top))
 
-        # gate strip beside the island, contact above it clear of the next island's gates
+        # gate strip beside the island, contact above the row clear of every gate
         contact_y = snap(kit, band_top + kit.rule("poly_space") + pad)
         pad_top = snap(kit, contact_y + pad)
         for _, shape in shapes:
@@ -238,18 +316,22 @@ def build(kit, spec):
                          snap(kit, shape.x1 + strip_x[1]), pad_top)
             wiring.poly_contact(drawing, snap(kit, shape.x1 + contact_offset), contact_y)
 
-        # tracks above the row, drains then gates
+        # tracks above the row, drains then gates, then the middle nets below the next row
         y = snap(kit, max(top, pad_top) + track_pitch - track_width)
         row_tracks = {}
         for net in (DRAINS["A"], DRAINS["B"], GATES["A"], GATES["B"]):
             row_tracks[net] = y
             y = snap(kit, y + track_pitch)
+        if row_index == 0:
+            for net in middles.values():
+                middle_tracks[net] = y
+                y = snap(kit, y + track_pitch)
         row_tracks.update(rails)
         for net, track_y in row_tracks.items():
             tracks.setdefault(net, []).append(track_y)
 
         def landing(net):
-            return snap(kit, row_tracks[net] + track_width / 2)
+            return snap(kit, {**middle_tracks, **row_tracks}[net] + track_width / 2)
 
         for slot, shape in shapes:
             xc = snap(kit, (shape.x0 + shape.x1) / 2)
@@ -263,15 +345,18 @@ def build(kit, spec):
                 strip(xc, body_y, middle(drain.y0, drain.y1))
                 wiring.via(drawing, "li", "m1", xc, body_y)
                 continue
-            name = row[slot]
-            drain_y = landing(DRAINS[name])
+            drain_y = landing(drain.net)
             strip(xc, middle(drain.y0, drain.y1), snap(kit, drain_y + track_width / 2))
             wiring.via(drawing, "li", "m1", xc, drain_y)
-            strip(xc, source_y, middle(source.y0, source.y1))
-            wiring.via(drawing, "li", "m1", xc, source_y)
-            gate_y = landing(GATES[name])
+            low_y = landing(source.net)
+            strip(xc, low_y, middle(source.y0, source.y1))
+            wiring.via(drawing, "li", "m1", xc, low_y)
+            gate_y = landing(GATES[row[slot]])
             strip(gate_x, contact_y, snap(kit, gate_y + track_width / 2))
             wiring.via(drawing, "li", "m1", gate_x, gate_y)
+            if drain.net in middle_tracks:
+                cell.probes.append((drain.net, device.diff_layer, xc,
+                                    middle(drain.y0, drain.y1)))
 
         # tap columns joined to the body rail
         for tap_x in taps:
@@ -295,6 +380,8 @@ def build(kit, spec):
         lower, upper = tracks[net]
         drawing.port(net, "m1", 0.0, lower, end_x, snap(kit, lower + track_width))
         drawing.rect("m1", 0.0, upper, end_x, snap(kit, upper + track_width))
+    for track_y in middle_tracks.values():
+        drawing.rect("m1", 0.0, track_y, right_x, snap(kit, track_y + track_width))
 
     if device.well_layer:
         drawing.rect(device.well_layer, 0.0, snap(kit, diffusion_y[0][0] - well_margin),
@@ -317,8 +404,9 @@ def outline(cell):
 
 def from_table(kit, name, table):
     """Build from a table of the sizes file."""
-    check_table(name, table, ("device", "w", "l", "fingers_a", "fingers_b"), ("body", "ring"))
+    check_table(name, table, ("device", "w", "l", "fingers_a", "fingers_b"),
+                ("w_b", "l_b", "body", "ring"))
     return build(kit, PairSpec(
         name=name, device=table["device"], w=table["w"], l=table["l"],
         fingers=(table["fingers_a"], table["fingers_b"]), body=table.get("body"),
-        ring=table.get("ring", False)))
+        ring=table.get("ring", False), w_b=table.get("w_b"), l_b=table.get("l_b")))
