@@ -79,7 +79,11 @@ def _form(kit, drawing, device, name, keys, w, l, split):
 
     segments = max(1, math.ceil(l / device.l_max - 1e-9))
     segment_l = l / segments
-    if drawing.nm(segment_l) * segments != drawing.nm(l):
+    try:
+        on_grid = drawing.nm(segment_l) * segments == drawing.nm(l)
+    except LayoutError:
+        on_grid = False
+    if not on_grid:
         raise LayoutError(f"{name}: {key_l} = {l} um does not split into "
                           f"{segments} gates on the grid")
     for key, value, low, high in ((key_w, w, device.w_min, device.w_max),
@@ -109,8 +113,9 @@ def _form(kit, drawing, device, name, keys, w, l, split):
         return Form(half, segments, segment_l, False)
     if segments % 2 == 0:
         return Form(w, segments // 2, segment_l, True)
+    gates = "its one gate" if segments == 1 else f"its {segments} series gates"
     raise LayoutError(f"{name}: a count is odd, so each finger of {key_w} = {w} um is "
-                      f"{reason}, and its {segments} series gates do not halve either")
+                      f"{reason}, and {gates} cannot be halved either")
 
 
 def _height(kit, form):
