@@ -121,7 +121,11 @@ Two matched MIM capacitors made of equal units on one bottom plate, which is the
 Common-centroid pair (pair)
 ---------------------------
 
-Two devices A and B of one role, each with its own finger count, in two rows of islands with half of each device in every row. Both rows read the same from either end where the counts allow (ABBA over BAAB). A device with an odd count per row takes the middle of the row, and when both are odd the middle is AB in the lower row and BA in the upper one. Either way both centroids fall on the centre of the array. When a finger count is odd, every finger is drawn as two parallel fingers of half its width. Every island has its source at the bottom and its drain at the top, and every gap between islands holds one gate contact, so dummies and active fingers stand at one pitch. Tap columns cut each row into groups within the latch-up distance, with a dummy at each end of every group. A pMOS pair sits in an n-well of its own, tied to the common source by the taps, so the well follows the source. An nMOS pair's body is VSS.
+Two devices A and B of one role, each with its own finger count, in two rows of islands with half of each device in every row. B has the size of A unless ``w_b`` or ``l_b`` gives it a size of its own. Both rows read the same from either end where the counts allow (ABBA over BAAB). A device with an odd count per row takes the middle of the row, and when both are odd the middle is AB in the lower row and BA in the upper one. Either way both centroids fall on the centre of the array. Every island has its source at the bottom and its drain at the top, and every gap between islands holds one gate contact, so dummies and active fingers stand at one column pitch, which is set by the widest island. Tap columns cut each row into groups within the latch-up distance, with a dummy at each end of every group. A pMOS pair sits in an n-well of its own, tied to the common source by the taps, so the well follows the source. An nMOS pair's body is VSS.
+
+When a finger count is odd, every finger of both devices is drawn as two. A finger whose half width is still at least the model's minimum and wide enough for a diffusion contact becomes two parallel fingers of half its width. Otherwise a finger with an even number of series gates becomes two islands in series with half of the gates each, the source half in the lower row and the drain half in the upper one, and the middle net runs on a metal 1 track of its own between the rows. A finger that fits neither is refused.
+
+When the sizes differ, islands of unequal width and height share a row. Every island is placed at the lower left of its column in the lower row and at the upper right in the upper row, so the centroids of both devices stay on the centre of the array. The gate contacts and the tracks of a row lie above its tallest island. A dummy has the width and gates of the finger beside it, so every end finger has a neighbour of its own size.
 
 .. list-table:: Parameters
    :header-rows: 1
@@ -132,6 +136,8 @@ Two devices A and B of one role, each with its own finger count, in two rows of 
      - Kit device role of a transistor
    * - ``w``, ``l``
      - Size of one finger, ``l`` split into equal series gates when it exceeds the model's longest gate
+   * - ``w_b``, ``l_b``
+     - Size of one finger of B, the same as ``w`` and ``l`` when absent
    * - ``fingers_a``, ``fingers_b``
      - Fingers of A and of B
    * - ``body``
@@ -158,7 +164,21 @@ Two devices A and B of one role, each with its own finger count, in two rows of 
      - metal 1 rail
      - body, taps and dummies of an nMOS pair
 
-``tests/test_pair.py`` holds both centroids equal in x and y on the committed cells and on cases with unequal counts (3 and 5, 5 and 3, 2 and 6, 4 and 12, and 1 and 15 over several groups), and fails with the rows placed AABB. It also holds the dummies at the active pitch and Magic DRC clean. The committed cells are ``comparator_pair`` (pfet_01v8_lvt 2/16 each side, drawn as four 1 um fingers, AB over BA), with 8 drawn fingers (four of them dummies) written as 3 merged devices and 509.36 um2 with its ring, and ``reference_pair`` (``M1`` against ``M2``, nfet_01v8 5/2 at one against seven fingers, drawn as 2 against 14 fingers of 2.5 um), with 24 drawn fingers (eight of them dummies) written as 3 merged devices and 642.07 um2 with its ring, from ``signoff run signoff/wakeosc_sky130.toml``.
+``tests/test_pair.py`` holds both centroids equal in x and y on the committed cells, on cases with unequal counts (3 and 5, 5 and 3, 2 and 6, 4 and 12, and 1 and 15 over several groups) and on cases with unequal sizes, and fails with the rows placed AABB. The unequal sizes are nfet_01v8 2/1 against 1/3 at two against six fingers, 0.6/40 (drawn as series halves) against 2/1 at one against three, pfet_01v8_lvt 1/16 against 2/8 at one finger each, and the SG13G2 reference pair below. It also holds the dummies at the active pitch and the size of their neighbours, Magic DRC clean, and refuses a ``w_b`` or ``l_b`` that is not a length, off the grid, outside the model's range, too narrow for a contact, or odd in a way that neither half can draw. The committed cells are ``comparator_pair`` (pfet_01v8_lvt 2/16 each side, drawn as four 1 um fingers, AB over BA), with 8 drawn fingers (four of them dummies) written as 3 merged devices and 509.36 um2 with its ring, and ``reference_pair`` (``M1`` against ``M2``, nfet_01v8 5/2 at one against seven fingers, drawn as 2 against 14 fingers of 2.5 um), with 24 drawn fingers (eight of them dummies) written as 3 merged devices and 642.07 um2 with its ring, from ``signoff run signoff/wakeosc_sky130.toml``.
+
+The SG13G2 reference pair (``M1`` sg13_lv_nmos 0.5/20 in two gates at two fingers, against ``M2`` 0.3/40 in four gates at one finger) is the table below. Since ``M2`` has an odd count and neither half width of 0.25 um or 0.15 um can be contacted, ``M1`` is drawn as four islands of one 10 um gate and ``M2`` as two islands of two gates, ABA over ABA.
+
+.. code-block:: toml
+
+   primitive = "pair"
+   device = "nmos"
+   w = 0.5
+   l = 20
+   fingers_a = 2
+   w_b = 0.3
+   l_b = 40
+   fingers_b = 1
+   ring = true
 
 Device row (devicerow)
 ----------------------
