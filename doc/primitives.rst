@@ -292,10 +292,15 @@ The own subcircuits write ``ng`` for the finger count, and lengths and areas wit
      - 3
      - DA DB GA GB S
      - 231.13
+   * - ``reference_pair``
+     - pair, sg13_lv_nmos 0.5/20 (two fingers) against 0.3/40 (one finger), ringed
+     - 7
+     - DA DB GA GB S VSS
+     - 643.46
    * - ``reset_switch``
      - devicerow, two sg13_hv_nmos 0.3/1 in series, with dummies
      - 4
      - D G S VSS
      - 18.636
 
-The SG13G2 reference pair is not drawn, because ``M1`` (0.5/20 in two gates, two fingers) and ``M2`` (0.3/40 in four gates) differ in size and the pair draws one size for both devices. It is listed in ``signoff/pending``.
+On SG13G2 ``M1`` (0.5/20 in two gates, two fingers) and ``M2`` (0.3/40 in four gates, one finger) differ in size, so ``reference_pair`` gives ``M2`` its own ``w_b`` and ``l_b``. ``M1`` is drawn as four islands of one 10 um gate and ``M2`` as two islands of two gates, ABA over ABA.

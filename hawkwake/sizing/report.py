@@ -41,13 +41,14 @@ def sizes(result, command):
              f"unit_w = {_number(d.cap_unit)}", f"unit_l = {_number(d.cap_unit)}",
              f"units = {d.cap_units}", ""]
     for name, first, second in (("comparator_pair", d.pair, d.pair), ("reference_pair", d.m1, d.m2)):
-        if first.key != second.key:
-            lines += [f"# no {name}: its two devices differ in size, so they are not one pair", ""]
-            continue
+        if first.role != second.role:
+            raise solve.SizingError(f"{name}: {first.role} and {second.role} are not one pair")
         lines += [f"[cell.{name}]", 'primitive = "pair"', f'device = "{first.role}"',
                   f"w = {_number(first.w)}", f"l = {_number(first.l)}",
-                  f"fingers_a = {first.fingers}", f"fingers_b = {second.fingers}", "ring = true",
-                  ""]
+                  f"fingers_a = {first.fingers}"]
+        if (second.w, second.l) != (first.w, first.l):
+            lines += [f"w_b = {_number(second.w)}", f"l_b = {_number(second.l)}"]
+        lines += [f"fingers_b = {second.fingers}", "ring = true", ""]
     switch = result.inputs["design"]["leakage"]["switch"]
     lines += ["[cell.reset_switch]", 'primitive = "devicerow"', f'device = "{switch["role"]}"',
               f"w = {_number(switch['w'])}", f"l = {_number(switch['l'])}", "fingers = 1",
