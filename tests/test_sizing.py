@@ -324,3 +324,24 @@ def test_sized_strip_is_the_extracted_strip():
                             text).group(1))
     assert resarray.extracted_length(kit, body) == pytest.approx(model, abs=1e-6)
     assert solve.cut_borders(kit) == pytest.approx(0.16, abs=1e-9)
+
+
+# the tables that ngspice writes
+
+@pytest.mark.parametrize("text,message", [
+    ("x a b\n1 2 3\n1 nan? 3\n", "is not a number"),
+    ("x a b\n1 2\n", "short row"),
+    ("x a\n1 2\n", "expected 3 columns"),
+    ("x a b\n", "no rows"),
+])
+def test_garbled_ngspice_table_fails(tmp_path, text, message):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep._read_table(path, 2)
+
+
+def test_ngspice_table_reads_its_rows(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text("x a b\n1 2 3\n4 5 6\n")
+    assert sweep._read_table(path, 2) == [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]

@@ -166,7 +166,10 @@ def _read_table(path, count):
     for row in rows[1:]:
         if not row.strip():
             continue
-        values = [float(value) for value in row.split()]
+        try:
+            values = [float(value) for value in row.split()]
+        except ValueError:
+            raise SweepError(f"{path}: a value is not a number in {row!r}") from None
         if len(values) != count + 1:
             raise SweepError(f"{path}: short row {row!r}")
         data.append(values)
