@@ -23,6 +23,39 @@ def _part(kit, name, part, what):
             f"segments = {part.segments}", f"nf = {part.fingers}", ""]
 
 
+def _row(name, device, w, l, fingers=1, stack=1):
+    return [f"[cell.{name}]", 'primitive = "devicerow"', f'device = "{device}"',
+            f"w = {_number(w)}", f"l = {_number(l)}", f"fingers = {fingers}",
+            f"stack = {stack}", ""]
+
+
+def _schematic_cells(result):
+    """The comparator load and the device rows of the oscillator schematic.
+
+    The load, the follower, the injector and the logic devices take their
+    sizes from the design; the other rows are sized in the inputs' [cells].
+    """
+    d = result.design
+    injector = result.inputs["design"]["leakage"]["injector"]
+    lines = ["[cell.comparator_load]", 'primitive = "mirror"', f'device = "{d.load.role}"',
+             f"w = {_number(d.load.w)}", f"l = {_number(d.load.l)}", "inputs = 1",
+             'supply = "VSS"', "outputs = {OUT = 1}", ""]
+    lines += _row("follower", d.follower.role, d.follower.w, d.follower.l, d.follower.fingers)
+    lines += _row("startup_injector", injector["role"], injector["w"], injector["l"],
+                  stack=injector["stack"])
+    lines += _row("logic_n", d.logic_n.role, d.logic_n.w, d.logic_n.l, d.logic_n.fingers)
+    lines += _row("logic_p", d.logic_p.role, d.logic_p.w, d.logic_p.l, d.logic_p.fingers)
+    for name, entry in result.inputs["cells"].items():
+        unknown = set(entry) - {"role", "w", "l", "fingers", "stack"}
+        missing = {"role", "w", "l"} - set(entry)
+        if unknown or missing:
+            raise solve.SizingError(f"cells.{name}: unknown keys {sorted(unknown)}, "
+                                    f"missing keys {sorted(missing)}")
+        lines += _row(name, entry["role"], entry["w"], entry["l"], entry.get("fingers", 1),
+                      entry.get("stack", 1))
+    return lines
+
+
 def sizes(result, command):
     """design/KIT/sizes.toml: the primitive cells and every other device."""
     kit, d = result.kit, result.design
@@ -53,6 +86,8 @@ def sizes(result, command):
     lines += ["[cell.reset_switch]", 'primitive = "devicerow"', f'device = "{switch["role"]}"',
               f"w = {_number(switch['w'])}", f"l = {_number(switch['l'])}", "fingers = 1",
               f"stack = {switch['stack']}", "dummies = true", ""]
+    if "cells" in result.inputs:
+        lines += _schematic_cells(result)
     for name, part, what in (("m1", d.m1, "reference nMOS, one mirror unit"),
                              ("m2", d.m2, "threshold diode, one mirror unit"),
                              ("follower", d.follower, "feeds the resistor leg"),
