@@ -6,7 +6,7 @@ SOURCES := $(shell find hawkwake -name '*.py') pyproject.toml
 
 SIZED := sky130 sg13g2
 
-.PHONY: all test signoff sizes sizes-check rules clean $(KITS)
+.PHONY: all test signoff sizes sizes-check symbols rules clean $(KITS)
 
 all: $(KITS)
 
@@ -21,6 +21,15 @@ $(KITS): %: build/%/built
 build/%/built: $(VENV)/installed $(SOURCES) design/%/sizes.toml
 	$(PYTHON) -m hawkwake.build $*
 	touch $@
+
+# the oscillator schematic, netlisted by xschem and joined with the cells it instantiates
+sky130: build/sky130/spice/wakeosc.spice
+
+build/sky130/spice/wakeosc.spice: build/sky130/built design/wakeosc.sch $(wildcard design/symbols/*.sym)
+	$(PYTHON) -m hawkwake.netlist sky130 --schematic design/wakeosc.sch --out $@
+
+symbols: $(VENV)/installed
+	$(PYTHON) -m hawkwake.symbols sky130
 
 sizes: $(VENV)/installed
 	for kit in $(SIZED); do $(PYTHON) -m hawkwake.sizing $$kit --cases tests/cases/sizing/$$kit || exit 1; done

@@ -1,0 +1,180 @@
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from hawkwake import build, netlist, symbols
+from hawkwake.kit import load
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GOOD = """** sch_path: top.sch
+.subckt top VDD VSS CLK
+*.PININFO VDD:B VSS:B CLK:B
+x1 CLK CLK VSS VSS reset_switch
+x2 VDD CLK VSS VSS reset_switch
+.ends
+"""
+SWITCH = """* reset_switch
+.subckt reset_switch D G S VSS
+X0 D G S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1
+.ends reset_switch
+"""
+
+
+@pytest.fixture
+def cells(tmp_path):
+    folder = tmp_path / "spice"
+    folder.mkdir()
+    (folder / "reset_switch.spice").write_text(SWITCH)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def design(tmp_path_factory):
+    """The committed schematic, netlisted and joined with subcircuits written from the sizes."""
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on the PATH")
+    folder = tmp_path_factory.mktemp("cells")
+    kit = load("sky130")
+    for cell in build.cells(kit, build.read_cells(ROOT / "design" / "sky130" / "sizes.toml")):
+        (folder / f"{cell.name}.spice").write_text(cell.subckt())
+    text = netlist.xschem(ROOT / "design" / "wakeosc.sch", ROOT / "design" / "symbols")
+    return netlist.join(text, folder), folder
+
+
+def test_join_puts_each_cell_once_ahead_of_the_top(cells):
+    text = netlist.join(GOOD.replace("top", "wakeosc"), cells, title="joined")
+    assert text.startswith("* joined\n")
+    assert text.count(".subckt reset_switch ") == 1
+    assert text.index(".subckt reset_switch") < text.index(".subckt wakeosc VDD VSS CLK")
+    assert text.rstrip().endswith(".ends wakeosc")
+
+
+@pytest.mark.parametrize("change,message", [
+    (("x2 VDD CLK VSS VSS reset_switch", "v1 VDD VSS 1.8"), "not an instance"),
+    (("x2 VDD CLK VSS VSS reset_switch", "r1 VDD VSS 1k"), "not an instance"),
+    (("x2 VDD CLK VSS VSS reset_switch", "x2 VDD CLK VSS VSS reset_switch m=2"), "parameter"),
+    (("VDD VSS CLK\n", "VSS VDD CLK\n"), "ports VSS VDD CLK"),
+    (("subckt wakeosc", "subckt other"), "opens subcircuit other"),
+    ((".ends", ""), "not closed"),
+    (("x2 VDD CLK VSS VSS reset_switch", "x2 VDD CLK VSS reset_switch"), "3 nets"),
+    (("reset_switch\n.ends", "no_cell\n.ends"), "no subcircuit file"),
+])
+def test_join_refuses(cells, change, message):
+    text = GOOD.replace("top", "wakeosc").replace(*change)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.join(text, cells)
+
+
+def test_join_refuses_m_in_a_cell(cells):
+    (cells / "reset_switch.spice").write_text(SWITCH.replace("nf=1", "nf=1 m=2"))
+    with pytest.raises(netlist.NetlistError, match="m="):
+        netlist.join(GOOD.replace("top", "wakeosc"), cells)
+
+
+def test_join_refuses_an_empty_netlist(cells):
+    with pytest.raises(netlist.NetlistError, match="does not open"):
+        netlist.join("** nothing\n", cells)
+
+
+def _schematic(folder, symbol):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{symbol}}} 0 0 0 0 {{name=x1}}"]
+    for index, (x, y, net) in enumerate([(-120, -10, "CAPA"), (-120, 10, "RSTA"),
+                                         (120, -10, "VSS"), (120, 10, "VSS")]):
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index} lab={net}}}")
+    for index, port in enumerate(("CAPA", "RSTA", "VSS")):
+        lines.append(f"C {{iopin.sym}} 300 {40 * index} 0 0 {{name=p{index} lab={port}}}")
+    path = folder / "one.sch"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_xschem_netlists_a_symbol_in_port_order(tmp_path):
+    sym = tmp_path / "symbols"
+    sym.mkdir()
+    (sym / "reset_switch.sym").write_text(
+        symbols.symbol("reset_switch", ["D", "G", "S", "VSS"], "test"))
+    text = netlist.xschem(_schematic(tmp_path, "reset_switch.sym"), sym)
+    assert netlist.parse(text, "one", ("CAPA", "RSTA", "VSS")) == [
+        ("x1", ("CAPA", "RSTA", "VSS", "VSS"), "reset_switch")]
+
+
+def test_xschem_fails_on_a_missing_symbol(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="not found"):
+        netlist.xschem(_schematic(tmp_path, "no_such_cell.sym"), tmp_path)
+
+
+def test_xschem_fails_on_a_missing_schematic(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="no schematic"):
+        netlist.xschem(tmp_path / "none.sch", tmp_path)
+
+
+def _devices(text):
+    """Instances of the top subcircuit as {name: (cell, {port: net})}."""
+    ports, devices, top = {}, {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            top = words[1] == "wakeosc"
+            ports[words[1]] = words[2:]
+        elif top and words and words[0].startswith("x"):
+            devices[words[0]] = (words[-1], dict(zip(ports[words[-1]], words[1:-1])))
+    return devices
+
+
+def test_schematic_counts(design):
+    counts = Counter(cell for cell, _ in _devices(design[0]).values())
+    assert counts["comparator_pair"] == 2
+    assert counts["comparator_load"] == 2
+    assert counts["reset_switch"] == 2
+    assert counts["stage_n"] == 2
+    assert counts["timing_cap"] == counts["timing_res"] == counts["bias_mirror"] == 1
+    assert counts["latch_p"] == counts["latch_p_skew"] == 2
+    assert "m=" not in design[0]
+
+
+def test_each_reset_switch_is_driven_by_the_inverse_of_the_other_latch_output(design):
+    check_reset_drive(_devices(design[0]))
+
+
+def test_reset_drive_check_fails_with_the_switches_swapped(design):
+    devices = _devices(design[0])
+    switches = [nets for cell, nets in devices.values() if cell == "reset_switch"]
+    switches[0]["G"], switches[1]["G"] = switches[1]["G"], switches[0]["G"]
+    with pytest.raises(AssertionError):
+        check_reset_drive(devices)
+
+
+def check_reset_drive(devices):
+
+    def driven(net, cell_prefix="logic"):
+        return [nets for cell, nets in devices.values()
+                if cell.startswith(cell_prefix) and nets.get("D") == net]
+
+    for side in ("CA", "CB"):
+        capacitor = next(nets[side] for cell, nets in devices.values() if cell == "timing_cap")
+        pair = next(nets for cell, nets in devices.values()
+                    if cell == "comparator_pair" and nets["GA"] == capacitor)
+        switch = next(nets for cell, nets in devices.values()
+                      if cell == "reset_switch" and nets["D"] == capacitor)
+        # the comparator's output through its stage and inverter is the latch input
+        stage = next(nets for cell, nets in devices.values()
+                     if cell == "stage_n" and nets["G"] == pair["DB"])
+        latch_input = driven_by_gate(devices, stage["D"])
+        # the switch gate is an inverter of the NOR output that this input pulls low
+        inverter_input = {nets["G"] for nets in driven(switch["G"])}
+        assert len(inverter_input) == 1
+        nor_output = inverter_input.pop()
+        nor_inputs = {nets["G"] for cell, nets in devices.values()
+                      if cell == "logic_n" and nets["D"] == nor_output}
+        assert latch_input in nor_inputs, (side, latch_input, nor_output)
+
+
+def driven_by_gate(devices, gate):
+    outputs = {nets["D"] for cell, nets in devices.values()
+               if cell in ("logic_n", "logic_p") and nets["G"] == gate}
+    assert len(outputs) == 1
+    return outputs.pop()
