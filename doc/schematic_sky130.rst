@@ -103,7 +103,7 @@ The comparator load is 5 um wide, not 4 um as first sized, because ngspice refus
 Simulation options
 ------------------
 
-Every run below uses ``.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6`` and completes at every corner, supply and temperature listed, both from the initial condition and from a 1 us supply ramp.
+Every run below uses ``.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6`` and completes at every corner, supply and temperature listed, from the initial condition, from a 1 us supply ramp and from a bare operating point.
 
 Simulated against predicted
 ---------------------------
@@ -172,6 +172,8 @@ The figures come from ``make sky130 && PYTHONPATH=. python3 studies/schematic_sk
 
 Every row holds at schematic level. The delay grows from 0.332 us at -40 C to 0.738 us at 125 C at tt (0.383 and 0.535 us at 0 and 85 C). It is 6 to 8 % of the half period at tt, ss_cold and at -40 C, but 14 % at tt and 125 C and 20 % at ff_hot, so the plan's aim of 10 % is missed there, as the sizing predicted (22 % at ff_hot). At ff_hot and 1.62 V the comparator output peaks at 0.49 V, and the starved stage still pulls its output down to 0.12 V, so the stage trips fully at that corner.
 
+Started from a bare operating point instead (``--start op``), with no initial condition, every run oscillates and lands within 0.2 % of the frequencies above, so the latch leaves any half-way state it is given.
+
 What explains the differences
 -----------------------------
 
@@ -194,6 +196,6 @@ The supply current between edges is 703 nA at tt, as the static branches of the 
 Start-up
 --------
 
-``PYTHONPATH=. python3 studies/schematic_sky130.py --ramp`` ramps the supply from 0 V over 1 us instead of starting from the initial condition. The oscillator starts in every run, at tt, ss_cold and ff_hot and at 1.62 and 1.98 V. Over the 80 us of these runs the mean frequency is up to 8 % above the settled figure at tt and 19 % at ff_hot, because the reference overshoots and then settles with the slow time constant of its gate line.
+``PYTHONPATH=. python3 studies/schematic_sky130.py --start ramp`` ramps the supply from 0 V over 1 us instead of starting from the initial condition. The oscillator starts in every run, at tt, ss_cold and ff_hot and at 1.62 and 1.98 V. Over the 80 us of these runs the mean frequency is up to 8 % above the settled figure at tt and 19 % at ff_hot, because the reference overshoots and then settles with the slow time constant of its gate line.
 
-The oscillator is not yet held reset until the reference is near its final current, so the first periods after a ramp are short. While the reference is off, the follower's gate crawls up to about 0.7 V at ss_cold, close to the start-up inverter's threshold, and an earlier sizing of that inverter (0.42 / 2 um nMOS, two 0.42 / 10 um pMOS in series) stayed off there at 1.98 V, so the reference started only after about 40 us. The margin of the inverter against that level has not been swept over corners. Both belong to the start-up bench.
+The oscillator is not yet held reset until the reference is near its final current, so the first periods after a ramp are short. While the reference is off, the follower's gate creeps up, and the start-up inverter must see it as low. The inverter fires in every one of these runs, but its margin against that state has not been swept over corners and supplies. Both belong to the start-up bench.

@@ -1,10 +1,12 @@
 """Transient runs of the SKY130 oscillator schematic at the sign-off corners.
 
-    make sky130 && PYTHONPATH=. python3 studies/schematic_sky130.py [--out FOLDER] [--ramp]
+    make sky130 && PYTHONPATH=. python3 studies/schematic_sky130.py [--out FOLDER]
+        [--start ic|ramp|op]
 
-Each run starts from an initial condition that sets the latch and discharges
-both capacitors, and reads whole periods after the first two.  With --ramp
-the supply ramps from 0 V over 1 us instead, to see the start-up leg act.
+Each run reads whole periods after the first two.  It starts from an initial
+condition that sets the latch and discharges both capacitors (ic), from a
+supply ramp of 1 us from 0 V, to see the start-up leg act (ramp), or from a
+bare operating point, to see the latch resolve (op).
 """
 
 import argparse
@@ -33,15 +35,16 @@ def cases():
     return runs
 
 
-def deck(kit, corner, vdd, temp, ramp=False):
+def deck(kit, corner, vdd, temp, start="ic"):
     process, res, cap, _ = CORNERS[corner]
-    supply = f"pwl(0 0 1u {vdd})" if ramp else f"{vdd}"
-    start = "" if ramp else f".ic v(xosc.q)={vdd} v(xosc.qb)=0 v(xosc.capa)=0 v(xosc.capb)=0\n"
+    supply = f"pwl(0 0 1u {vdd})" if start == "ramp" else f"{vdd}"
+    condition = (f".ic v(xosc.q)={vdd} v(xosc.qb)=0 v(xosc.capa)=0 v(xosc.capb)=0\n"
+                 if start == "ic" else "")
     return (f"* wakeosc schematic, {corner}, {vdd} V, {temp} C\n"
             f"{kit.spice.header(process, res, cap)}"
             f".include {NETLIST.resolve()}\n"
             f".temp {temp}\n.options {OPTIONS}\n"
-            f"vdd vdd 0 {supply}\nxosc vdd 0 clk wakeosc\ncload clk 0 50f\n{start}"
+            f"vdd vdd 0 {supply}\nxosc vdd 0 clk wakeosc\ncload clk 0 50f\n{condition}"
             f".tran 10n {STOP_US}u\n"
             ".control\nrun\nset wr_singlescale\n"
             f"wrdata wave.dat {' '.join(VECTORS)}\n.endc\n.end\n")
@@ -76,17 +79,17 @@ def figures(path, vdd):
             "t_d_us": 1e6 * float(np.mean(delays))}
 
 
-def run(kit, folder, case, ramp):
+def run(kit, folder, case, start):
     corner, vdd, temp = case
-    name = f"{corner}_{vdd:g}_{temp:g}" + ("_ramp" if ramp else "")
-    run_deck(kit, folder / name, "osc", deck(kit, corner, vdd, temp, ramp))
+    name = f"{corner}_{vdd:g}_{temp:g}_{start}"
+    run_deck(kit, folder / name, "osc", deck(kit, corner, vdd, temp, start))
     return case, figures(folder / name / "wave.dat", vdd)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/studies/schematic_sky130")
-    parser.add_argument("--ramp", action="store_true")
+    parser.add_argument("--start", choices=("ic", "ramp", "op"), default="ic")
     args = parser.parse_args(argv)
     try:
         kit = load("sky130")
@@ -94,7 +97,7 @@ def main(argv=None):
             raise SweepError(f"no {NETLIST}; run make sky130 first")
         # two ngspice runs at a time, one thread each
         with ThreadPoolExecutor(2) as pool:
-            results = list(pool.map(lambda case: run(kit, Path(args.out), case, args.ramp),
+            results = list(pool.map(lambda case: run(kit, Path(args.out), case, args.start),
                                     cases()))
     except (KitError, SweepError) as error:
         print(f"error: {error}", file=sys.stderr)
