@@ -23,7 +23,7 @@ NETLIST = Path("build/sky130/spice/wakeosc.spice")
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6"
 CORNERS = {"tt": ("tt", "typ", "typ", 27), "ss_cold": ("ss", "high", "high", -40),
            "ff_hot": ("ff", "low", "low", 125)}
-VECTORS = ("v(clk)", "i(vdd)", "v(xosc.capa)", "v(xosc.vth)")
+VECTORS = ("v(clk)", "i(vdd)", "v(xosc.capa)", "v(xosc.vth)", "v(xosc.oa)", "v(xosc.xa)")
 STOP_US = 80
 
 
@@ -59,10 +59,13 @@ def crossings(time, values, level, rising=True):
 
 def figures(path, vdd):
     """Frequency, supply current and duty over whole periods after the first two, the delay
-    from the capacitor crossing V_TH to the CLK edge that it causes, and how far below VSS
-    the capacitor starts its ramp."""
-    data = np.loadtxt(path)
-    time, clk, current, capacitor, threshold = data.T
+    from the capacitor crossing V_TH to the CLK edge that it causes, how far below VSS the
+    capacitor starts its ramp, the current between edges, and the swings of comparator A's
+    output and of its starved stage."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 1 + len(VECTORS):
+        raise SweepError(f"{path}: {data.shape[1]} columns, not {1 + len(VECTORS)}")
+    time, clk, current, capacitor, threshold, output, stage = data.T
     rises = crossings(time, clk, vdd / 2)[2:]
     if len(rises) < 3:
         raise SweepError(f"{path}: {len(rises)} rising edges after the first two, too few")
@@ -76,7 +79,10 @@ def figures(path, vdd):
     return {"freq_khz": 1e-3 / period, "dip_mv": -1e3 * float(capacitor[span].min()),
             "idd_ua": -1e6 * np.trapezoid(current[span], time[span]) / (rises[-1] - rises[0]),
             "duty_pct": 100 * high / period, "vth_mv": 1e3 * vth,
-            "t_d_us": 1e6 * float(np.mean(delays))}
+            "t_d_us": 1e6 * float(np.mean(delays)),
+            "static_ua": -1e6 * float(np.median(current[span])),
+            "output_peak_mv": 1e3 * float(output[span].max()),
+            "stage_low_mv": 1e3 * float(stage[span].min())}
 
 
 def run(kit, folder, case, start):
@@ -103,11 +109,12 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("corner   vdd (V)  temp (C)  freq (kHz)  idd (uA)  duty (%)  V_TH (mV)  t_d (us)"
-          "  dip (mV)")
+          "  dip (mV)  static (uA)  output peak (mV)  stage low (mV)")
     for (corner, vdd, temp), value in results:
         print(f"{corner:8s} {vdd:7.2f} {temp:9g} {value['freq_khz']:11.2f} {value['idd_ua']:9.3f} "
               f"{value['duty_pct']:9.2f} {value['vth_mv']:10.1f} {value['t_d_us']:9.3f} "
-              f"{value['dip_mv']:9.1f}")
+              f"{value['dip_mv']:9.1f} {value['static_ua']:12.3f} {value['output_peak_mv']:17.0f} "
+              f"{value['stage_low_mv']:15.0f}")
     return 0
 
 

@@ -34,8 +34,10 @@ def wave(path, periods=8, stop_after=None, swap=False, current=0.75e-6):
     ramp = PERIOD - HIGH
     since = (phase - HIGH) % PERIOD
     capacitor = np.where(since < ramp, -DIP + (VTH + DIP) * since / (ramp - DELAY), 0.0)
+    output = np.where(capacitor > VTH, 0.6, 0.01)
+    stage = np.where(capacitor > VTH, 0.02, VDD)
     data = np.column_stack([time, clk, np.full_like(time, -current), capacitor,
-                            np.full_like(time, VTH)])
+                            np.full_like(time, VTH), output, stage])
     np.savetxt(path, data)
     return path
 
@@ -48,6 +50,9 @@ def test_known_clock_reads_its_period_duty_current_delay_and_dip(tmp_path):
     assert figures["t_d_us"] == pytest.approx(1e6 * DELAY, rel=2e-2)
     assert figures["vth_mv"] == pytest.approx(1e3 * VTH, rel=1e-3)
     assert figures["dip_mv"] == pytest.approx(1e3 * DIP, rel=2e-2)
+    assert figures["static_ua"] == pytest.approx(0.75, rel=1e-3)
+    assert figures["output_peak_mv"] == pytest.approx(600)
+    assert figures["stage_low_mv"] == pytest.approx(20)
 
 
 def test_swapped_edges_read_the_other_duty(tmp_path):
@@ -64,4 +69,11 @@ def test_a_garbled_file_fails(tmp_path):
     path = tmp_path / "wave.dat"
     path.write_text("0 1.8 x\n")
     with pytest.raises(ValueError):
+        study.figures(path, VDD)
+
+
+def test_missing_vectors_fail(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("0 1.8 0 0 0.38\n1e-9 1.8 0 0 0.38\n")
+    with pytest.raises(SweepError, match="columns"):
         study.figures(path, VDD)
