@@ -108,7 +108,7 @@ Every run below uses ``.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6`
 Simulated against predicted
 ---------------------------
 
-The figures come from ``make sky130 && PYTHONPATH=. python3 studies/schematic_sky130.py``. Each run starts from an initial condition that sets the latch and discharges both capacitors, runs 80 us with 50 fF on CLK, and reads whole periods after the first two. The delay t_d runs from the capacitor crossing V_TH to the CLK edge. The dip is how far below VSS a released capacitor starts its ramp. The predictions are those of ``doc/sizing_sky130.rst`` (``python -m hawkwake.sizing sky130``).
+The figures come from ``make sky130 && PYTHONPATH=. python3 studies/schematic_sky130.py``. Each run starts from an initial condition that sets the latch and discharges both capacitors, runs 80 us with 50 fF on CLK, and reads whole periods after the first two. The delay t_d runs from the capacitor crossing V_TH to the CLK edge. The dip is how far below VSS a released capacitor starts its ramp. The predictions are those of Sizing on sky130A, sections Predicted rows, Temperature drift and Corners (``python -m hawkwake.sizing sky130``).
 
 .. list-table:: Corners at 1.8 V
    :header-rows: 1
