@@ -1,0 +1,43 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {wakeosc.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -20 0 0 {name=p1 lab=vdd}
+C {gnd.sym} -80 20 0 0 {name=l1 lab=GND}
+C {lab_pin.sym} 80 0 0 1 {name=p2 lab=clk}
+C {vsource.sym} -240 0 0 0 {name=vsupply value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -240 -30 0 0 {name=p3 lab=vdd}
+C {gnd.sym} -240 30 0 0 {name=l2 lab=GND}
+C {capa.sym} 160 30 0 0 {name=cload value=50f m=1}
+C {lab_pin.sym} 160 0 0 0 {name=p4 lab=clk}
+C {gnd.sym} 160 60 0 0 {name=l3 lab=GND}
+C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
+* inner nets of wakeosc that this bench assumes: the latch outputs q and qb, and the timing
+* node cb, which charges while q is high
+.param periods=3
+.ic v(xdut.q)=\{vdd\} v(xdut.qb)=0 v(xdut.cb)=0
+.tran 10n \{(periods + 3) * 12.5u\} 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd)
+option temp=27
+run
+wrdata temp_27.dat v(clk) v(vdd)
+option temp=-40
+run
+wrdata temp_-40.dat v(clk) v(vdd)
+option temp=0
+run
+wrdata temp_0.dat v(clk) v(vdd)
+option temp=85
+run
+wrdata temp_85.dat v(clk) v(vdd)
+option temp=125
+run
+wrdata temp_125.dat v(clk) v(vdd)
+.endc
+"}

@@ -1,0 +1,39 @@
+* temp bench of wakeosc, netlisted from benches/temp.sch by python3 benches/netlist.py
+**.subckt temp
+xdut vdd GND clk wakeosc
+vsupply vdd GND {vdd}
+cload clk GND 50f m=1
+**** begin user architecture code
+
+
+* inner nets of wakeosc that this bench assumes: the latch outputs q and qb, and the timing
+* node cb, which charges while q is high
+.param periods=3
+.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.cb)=0
+.tran 10n {(periods + 3) * 12.5u} 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd)
+option temp=27
+run
+wrdata temp_27.dat v(clk) v(vdd)
+option temp=-40
+run
+wrdata temp_-40.dat v(clk) v(vdd)
+option temp=0
+run
+wrdata temp_0.dat v(clk) v(vdd)
+option temp=85
+run
+wrdata temp_85.dat v(clk) v(vdd)
+option temp=125
+run
+wrdata temp_125.dat v(clk) v(vdd)
+.endc
+
+
+**** end user architecture code
+**.ends
+.GLOBAL GND
+.end

@@ -1,0 +1,291 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hawkwake import kit as kits
+from hawkwake import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+FIXTURE = ROOT / "tests" / "fixtures" / "other_res_high_po_0p69.spice"
+
+# a clock whose half periods are exact zero crossings of a sine, so the hand
+# value of every edge is known; rate is its frequency in Hz
+SMOOTH_CLOCK = "bclk CLK VSS v = v(VDD) / 2 * (1 + tanh(40 * sin(2 * pi * ({rate}) * time)))"
+LATCH_NETS = "rq q VSS 1g\nrqb qb VSS 1g\nrcb cb VSS 1g"
+
+
+def spiceinit(folder):
+    # the lines that sign-off's start-up file sets for SKY130 runs
+    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                          "set ngbehavior=hsa\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+
+def ngspice(folder, text, name="bench"):
+    env = spiceinit(folder)
+    Path(folder, f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                            timeout=300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"(?im)^\s*error|non-existent node", output), output[-3000:]
+    return output
+
+
+def bench_deck(name, standin, models=""):
+    """The committed deck with a stand-in wakeosc and the lines that sign-off adds."""
+    deck = (BENCHES / f"{name}.sp").read_text().splitlines()
+    assert deck[-1] == ".end"
+    return "\n".join([deck[0], models, ".param vdd=1.8", standin, *deck[1:]]) + "\n"
+
+
+def standin(*lines):
+    return "\n".join([".subckt wakeosc VDD VSS CLK", *lines, LATCH_NETS, ".ends wakeosc"])
+
+
+def post(folder, *args):
+    """The post command of a bench, as sign-off runs it: figures, or None when it fails."""
+    result = subprocess.run([sys.executable, "-m", "hawkwake.measure", "--dir", str(folder), *args], cwd=ROOT,
+                            capture_output=True, text=True)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
+    if result.returncode != 0:
+        assert not figures, result.stdout
+        return None
+    return {name: float(value) for name, value in figures.items()}
+
+
+def close(value, hand, share=1e-3):
+    return abs(value / hand - 1) <= share
+
+
+# tables
+
+def write_table(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def square(period, high, cycles, supply=1.8, step=1e-8):
+    """Rows of time, v(clk) and v(vdd) for a clock with instant edges on a fixed step."""
+    rows, count = [], round(cycles * period / step)
+    for index in range(count + 1):
+        time = index * step
+        phase = (time % period) / period
+        rows.append((time, supply if 0 < phase <= high / period else 0.0, supply))
+    return rows
+
+
+def test_table_reads_columns_by_name(tmp_path):
+    path = write_table(tmp_path / "a.dat", ["time", "v(clk)", "v(vdd)"], [(0, 0, 1.8), (1e-9, 1.8, 1.8)])
+    assert measure.read_table(path)["v(clk)"] == [0, 1.8]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("time v(clk)\n0 0\n1e-9 x\n", "not a number"),
+    ("time v(clk)\n0 0\n1e-9\n", "1 values, expected 2"),
+    ("v(clk) time\n0 0\n1 1\n", "header"),
+    ("time v(clk)\n0 0\n0 1\n", "does not rise"),
+    ("time v(clk)\n0 0\n1e-9 nan\n", "not finite"),
+])
+def test_garbled_table_fails(tmp_path, text, words):
+    path = tmp_path / "a.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_table(path)
+
+
+def test_missing_table_and_vector_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no table"):
+        measure.read_table(tmp_path / "none.dat")
+    path = write_table(tmp_path / "a.dat", ["time", "v(clk)"], [(0, 0), (1e-9, 1.8)])
+    with pytest.raises(measure.MeasureError, match="no vector v\\(vdd\\)"):
+        measure.frequency_khz(measure.read_table(path))
+
+
+def test_crossings_are_interpolated():
+    times, values = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 2.0, 0.0]
+    assert measure.crossings(times, values, 0.5, True) == [0.25]
+    assert measure.crossings(times, values, 0.5, False) == [2.75]
+
+
+def test_least_periods_is_a_limit(tmp_path):
+    # the first rising edge comes one step into the table, so cycles = edges
+    table = measure.read_table(write_table(tmp_path / "a.dat", ["time", "v(clk)", "v(vdd)"], square(1e-5, 4e-6, 5.5)))
+    assert len(measure.clock_edges(table)[0]) == 6
+    assert close(measure.frequency_khz(table, skip=2, least=3), 100)
+    with pytest.raises(measure.MeasureError, match="fewer than 4 whole periods"):
+        measure.frequency_khz(table, skip=2, least=4)
+
+
+def test_average_of_a_ramp():
+    assert math.isclose(measure.average([0, 1, 2], [0, 1, 2], 0.5, 1.5), 1.0)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.average([0, 1, 2], [0, 1, 2], 0.5, 2.5)
+
+
+@pytest.mark.parametrize("others, largest", [
+    ([102.0, 97.0], 3.0), ([97.0, 102.0], 3.0),      # the larger shift negative, both orders
+    ([103.0, 98.0], 3.0), ([98.0, 103.0], 3.0),      # the larger shift positive, both orders
+    ([101.0, 101.5, 99.2], 1.5),
+])
+def test_largest_shift_picks_the_largest_size(others, largest):
+    assert math.isclose(measure.largest_shift_pct(100.0, others), largest)
+
+
+def test_shift_without_conditions_or_with_no_frequency_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_shift_pct(100.0, [])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_shift_pct(100.0, [0.0, 101.0])
+
+
+# the osc bench on synthetic clocks
+
+def osc_standin(clock):
+    """A stand-in with a known load of 1 Mohm and the two charging devices of the probes at fixed bias."""
+    return "\n".join([
+        standin(clock, "rload VDD VSS 1meg", "xbias VDD VSS branches"),
+        *branches(),
+    ])
+
+
+def branches():
+    return [".subckt branches VDD VSS",
+            "x8 da ga VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
+            "x10 db gb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
+            "vga ga VSS 1.05", "vgb gb VSS 1.0", "vda da VSS 0", "vdb db VSS 0",
+            ".ends branches"]
+
+
+@pytest.fixture(scope="module")
+def models():
+    return kits.load("sky130").spice.header("tt")
+
+
+@pytest.fixture(scope="module")
+def branch_currents(tmp_path_factory, models):
+    """The two charging devices' currents from an operating point of their own."""
+    folder = tmp_path_factory.mktemp("branches")
+    output = ngspice(folder, "\n".join(["* branch currents", models, *branches(), "xb vdd 0 branches",
+                                        "vdd vdd 0 1.8", ".control", "op", "print i(v.xb.vda) i(v.xb.vdb)",
+                                        ".endc", ".end"]) + "\n")
+    found = dict(re.findall(r"(?m)^i\(v\.xb\.(vd[ab])\) = (\S+)", output))
+    return abs(float(found["vda"])), abs(float(found["vdb"]))
+
+
+def run_osc(folder, clock, models):
+    ngspice(folder, bench_deck("osc", osc_standin(clock), models))
+    return post(folder, "osc", "osc.dat")
+
+
+def test_osc_reads_a_known_clock(tmp_path, models, branch_currents):
+    # 10 us period; high from the middle of the rising edge to the middle of
+    # the falling edge, 2.98 us plus half of each 20 ns edge: 30.0 %
+    figures = run_osc(tmp_path, "vclk CLK VSS pulse(0 {vdd} 1u 20n 20n 2.98u 10u)", models)
+    assert close(figures["freq_khz"], 100.0)
+    assert close(figures["duty_pct"], 30.0)
+    assert close(figures["idd_ua"], 1.8 + sum(branch_currents) * 1e6)
+    assert close(figures["ich_na"], sum(branch_currents) / 2 * 1e9)
+
+
+def test_osc_with_swapped_edges_reads_the_other_duty(tmp_path, models):
+    figures = run_osc(tmp_path, "vclk CLK VSS pulse({vdd} 0 1u 20n 20n 2.98u 10u)", models)
+    assert close(figures["freq_khz"], 100.0)
+    assert close(figures["duty_pct"], 70.0)
+
+
+def test_osc_with_a_clock_that_stops_gives_no_figure(tmp_path, models):
+    clock = "vclk CLK VSS pwl(0 0 1u 0 1.02u {vdd} 4u {vdd} 4.02u 0 11u 0 11.02u {vdd} 14u {vdd} 14.02u 0)"
+    assert run_osc(tmp_path, clock, models) is None
+
+
+# the line and temp benches on clocks that follow the supply and the temperature
+
+def test_line_picks_the_largest_shift(tmp_path):
+    # scale s = supply / 1.8: -5 % at s = 0.9, +1 % at s = 1.1
+    rate = "100e3 * (1 + 0.3 * (v(VDD) / 1.8 - 1) - 2 * (v(VDD) / 1.8 - 1) * (v(VDD) / 1.8 - 1))"
+    ngspice(tmp_path, bench_deck("line", standin(SMOOTH_CLOCK.format(rate=rate))))
+    figures = post(tmp_path, "shift", "shift_pct", "line_nominal.dat", "line_low.dat", "line_high.dat")
+    assert close(figures["shift_pct"], 5.0)
+
+
+def test_temp_picks_the_largest_drift(tmp_path):
+    # d = T - 27: -1.568 % at -40 C, the largest, and -0.941 % at 125 C
+    rate = "100e3 * (1 + 1e-4 * (temper - 27) - 2e-6 * (temper - 27) * (temper - 27))"
+    ngspice(tmp_path, bench_deck("temp", standin(SMOOTH_CLOCK.format(rate=rate))))
+    figures = post(tmp_path, "shift", "drift_pct", "temp_27.dat", "temp_-40.dat", "temp_0.dat", "temp_85.dat",
+                   "temp_125.dat")
+    assert close(figures["drift_pct"], 1.5678)
+
+
+# the other library's resistor
+
+STRIPS = """* a stand-in for the sign-off netlist with two timing strips
+.subckt wakeosc VDD VSS CLK
+xr1 VDD n1 VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=99.695
+xr2 n1 VSS VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=99.695
+{clock}
+{nets}
+.ends wakeosc
+"""
+
+
+def strip_kohm(folder, models, model, extra=""):
+    output = ngspice(folder, "\n".join(["* one strip", models, extra, f"xs a 0 0 {model} l=100", "vs a 0 0.1",
+                                        ".control", "op", "print 0.1 / -i(vs) / 1e3", ".endc", ".end"]) + "\n",
+                     name="strip")
+    return float(re.search(r"(?m)^0\.1 / -i\(vs\) / 1e3 = (\S+)", output)[1])
+
+
+def test_fixture_is_the_other_library(tmp_path, models):
+    # 49.5 kohm per 100 um in the other library, 47.6 in the combined one,
+    # which lies outside the goal's 2 %
+    other = strip_kohm(tmp_path, models, "other_res_high_po_0p69",
+                       f'.include "{FIXTURE}"\n.param sky130_fd_pr__res_high_po__var_mult=0')
+    assert abs(other / 49.5 - 1) < 0.002
+    assert abs(strip_kohm(tmp_path, models, "sky130_fd_pr__res_high_po_0p69") / 49.5 - 1) > 0.02
+
+
+def test_other_library_command(tmp_path, models):
+    rate = "100e3 * (1 + 1e-4 * (temper - 27) - 2e-6 * (temper - 27) * (temper - 27))"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STRIPS.format(clock=SMOOTH_CLOCK.format(rate=rate), nets=LATCH_NETS))
+    header = tmp_path / "header.spice"
+    header.write_text(f"{models}\n.temp 27\n.param vdd=1.8\n")
+    env = spiceinit(tmp_path) | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
+                                 "SIGNOFF_HEADER": str(header), "SIGNOFF_RES": "typ"}
+    result = subprocess.run([sys.executable, "benches/other_library.py"], cwd=ROOT, env=env, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+    assert close(figures["freq_khz"], 100.0)
+    assert close(figures["drift_pct"], 1.5678)
+    # 99.695 um: 389.90 ohm of ends and 491.36 ohm per um of body
+    assert close(figures["strip_kohm"], (389.90 + 99.695 * 491.36) / 1e3)
+    assert "other_res_high_po_0p69" in (tmp_path / "other_cells.spice").read_text()
+
+
+def test_other_library_needs_a_strip():
+    sys.path.insert(0, str(BENCHES))
+    try:
+        import other_library
+    finally:
+        sys.path.remove(str(BENCHES))
+    renamed, length = other_library.renamed_netlist("xr1 a b VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=99.695\n")
+    assert "other_res_high_po_0p69" in renamed and length == 99.695
+    with pytest.raises(other_library.BenchError, match="no sky130_fd_pr__res_high_po_0p69 strip"):
+        other_library.renamed_netlist("xr1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=10\n")
+    with pytest.raises(other_library.BenchError, match="has no l"):
+        other_library.renamed_netlist("xr1 a b VSS sky130_fd_pr__res_high_po_0p69 w=0.69\n")
+
+
+def test_decks_are_the_netlisted_testbenches():
+    result = subprocess.run([sys.executable, str(BENCHES / "netlist.py"), "--check"], capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
