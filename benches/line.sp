@@ -7,10 +7,11 @@ cload clk GND 50f m=1
 
 
 * inner nets of wakeosc that this bench assumes: the latch outputs q and qb, and the timing
-* node cb, which charges while q is high
+* node capb, which charges while q is high
+* the run holds at least periods whole periods after the first two down to 67 kHz
 .param supply_scale=1 periods=3
-.ic v(xdut.q)={vdd * supply_scale} v(xdut.qb)=0 v(xdut.cb)=0
-.tran 10n {(periods + 3) * 12.5u} 0 20n
+.ic v(xdut.q)={vdd * supply_scale} v(xdut.qb)=0 v(xdut.capb)=0
+.tran 10n {(periods + 3) * 15u} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

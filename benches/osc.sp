@@ -7,17 +7,20 @@ cload clk GND 50f m=1
 
 
 * inner nets of wakeosc that this bench assumes: the latch outputs q and qb, the timing
-* node cb, which charges while q is high, and the charging mirror outputs x8 (ICHA) and
-* x10 (ICHB) of the bias mirror xbias
+* node capb, which charges while q is high, and the reset switches xreseta and xresetb with
+* their switching device x1
+* over whole periods each timing node returns to its charge, so the mean current of its
+* reset switch is the whole current of its charging branch
+* the run holds at least periods whole periods after the first two down to 67 kHz
 .param periods=4
-.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.cb)=0
-.tran 10n {(periods + 3) * 12.5u} 0 20n
+.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.capb)=0
+.tran 10n {(periods + 3) * 15u} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) i(vsupply) @m.xdut.xbias.x8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.x10.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(clk) v(vdd) i(vsupply) @m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xresetb.x1.msky130_fd_pr__nfet_01v8[id]
 run
-wrdata osc.dat v(clk) v(vdd) i(vsupply) @m.xdut.xbias.x8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.x10.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata osc.dat v(clk) v(vdd) i(vsupply) @m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xresetb.x1.msky130_fd_pr__nfet_01v8[id]
 .endc
 
 

@@ -16,10 +16,11 @@ C {lab_pin.sym} 160 0 0 0 {name=p4 lab=clk}
 C {gnd.sym} 160 60 0 0 {name=l3 lab=GND}
 C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
 * inner nets of wakeosc that this bench assumes: the latch outputs q and qb, and the timing
-* node cb, which charges while q is high
+* node capb, which charges while q is high
+* the run holds at least periods whole periods after the first two down to 67 kHz
 .param periods=3
-.ic v(xdut.q)=\{vdd\} v(xdut.qb)=0 v(xdut.cb)=0
-.tran 10n \{(periods + 3) * 12.5u\} 0 20n
+.ic v(xdut.q)=\{vdd\} v(xdut.qb)=0 v(xdut.capb)=0
+.tran 10n \{(periods + 3) * 15u\} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

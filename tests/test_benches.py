@@ -17,7 +17,7 @@ FIXTURE = ROOT / "tests" / "fixtures" / "other_res_high_po_0p69.spice"
 # a clock whose half periods are exact zero crossings of a sine, so the hand
 # value of every edge is known; rate is its frequency in Hz
 SMOOTH_CLOCK = "bclk CLK VSS v = v(VDD) / 2 * (1 + tanh(40 * sin(2 * pi * ({rate}) * time)))"
-LATCH_NETS = "rq q VSS 1g\nrqb qb VSS 1g\nrcb cb VSS 1g"
+LATCH_NETS = "rq q VSS 1g\nrqb qb VSS 1g\nrcapb capb VSS 1g"
 
 
 def spiceinit(folder):
@@ -148,19 +148,18 @@ def test_shift_without_conditions_or_with_no_frequency_fails():
 # the osc bench on synthetic clocks
 
 def osc_standin(clock):
-    """A stand-in with a known load of 1 Mohm and the two charging devices of the probes at fixed bias."""
+    """A stand-in with a known load of 1 Mohm and the two probed switches at fixed bias."""
     return "\n".join([
-        standin(clock, "rload VDD VSS 1meg", "xbias VDD VSS branches"),
-        *branches(),
+        standin(clock, "rload VDD VSS 1meg", "xreseta VDD VSS switch gate=0.55", "xresetb VDD VSS switch gate=0.6"),
+        *switch(),
     ])
 
 
-def branches():
-    return [".subckt branches VDD VSS",
-            "x8 da ga VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
-            "x10 db gb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20",
-            "vga ga VSS 1.05", "vgb gb VSS 1.0", "vda da VSS 0", "vdb db VSS 0",
-            ".ends branches"]
+def switch():
+    return [".subckt switch VDD VSS gate=0.5",
+            "x1 drain g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5",
+            "vg g VSS {gate}", "vd VDD drain 0",
+            ".ends switch"]
 
 
 @pytest.fixture(scope="module")
@@ -170,13 +169,14 @@ def models():
 
 @pytest.fixture(scope="module")
 def branch_currents(tmp_path_factory, models):
-    """The two charging devices' currents from an operating point of their own."""
+    """The two probed devices' currents from an operating point of their own."""
     folder = tmp_path_factory.mktemp("branches")
-    output = ngspice(folder, "\n".join(["* branch currents", models, *branches(), "xb vdd 0 branches",
-                                        "vdd vdd 0 1.8", ".control", "op", "print i(v.xb.vda) i(v.xb.vdb)",
-                                        ".endc", ".end"]) + "\n")
-    found = dict(re.findall(r"(?m)^i\(v\.xb\.(vd[ab])\) = (\S+)", output))
-    return abs(float(found["vda"])), abs(float(found["vdb"]))
+    output = ngspice(folder, "\n".join(["* switch currents", models, *switch(), "xa vdd 0 switch gate=0.55",
+                                        "xb vdd 0 switch gate=0.6", "vdd vdd 0 1.8", ".control", "op",
+                                        "print i(v.xa.vd) i(v.xb.vd)", ".endc", ".end"]) + "\n")
+    found = dict(re.findall(r"(?m)^i\(v\.(x[ab])\.vd\) = (\S+)", output))
+    assert len(found) == 2, output
+    return abs(float(found["xa"])), abs(float(found["xb"]))
 
 
 def run_osc(folder, clock, models):
