@@ -1,8 +1,4 @@
-"""Netlist the xschem testbenches of benches/ into the plain ngspice decks beside them.
-
-    python3 benches/netlist.py            write benches/NAME.sp for every bench
-    python3 benches/netlist.py --check    fail when a committed deck differs
-"""
+"""Netlist the xschem testbenches of benches/ into the plain ngspice decks beside them."""
 
 import argparse
 import difflib

@@ -1,10 +1,9 @@
 """The temp bench on the sign-off netlist with the timing resistor of the kit's other ngspice library.
 
-Sign-off drops every include of a kit library from a deck, so this runs as
-its command bench: it renames the resistor in $SIGNOFF_NETLIST to the copy in
-tests/fixtures, runs benches/temp.sp on it, and prints freq_khz (the 27 C
-run), drift_pct and strip_kohm, one timing strip of the netlist at the
-corner's temperature.
+Sign-off drops every include of a kit library from a deck, so the resistor is
+renamed to the copy in tests/fixtures.  freq_khz is the 27 C run of the sweep,
+and strip_kohm is one timing strip of the netlist at the corner's temperature,
+which shows that the other model was the one simulated.
 """
 
 import os

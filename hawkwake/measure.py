@@ -1,8 +1,6 @@
-"""Figures of the osc, line and temp benches, read from ngspice wrdata tables.
+"""Figures of the osc, line and temp benches from the tables that their decks write.
 
-The benches write their waveforms with wr_singlescale and wr_vecnames set,
-and this module prints the figures as "name = number" for sign-off.  It uses
-the standard library only, because sign-off runs it with the system Python.
+Sign-off runs this with the system Python, so it uses the standard library only.
 """
 
 import argparse
@@ -16,6 +14,8 @@ SUPPLY = "v(vdd)"
 SUPPLY_CURRENT = "i(vsupply)"
 SKIPPED_PERIODS = 2
 LEAST_PERIODS = 3
+# an edge is read at the middle level once CLK passes the outer one
+SWING = (0.3, 0.5, 0.7)
 
 
 class MeasureError(RuntimeError):
@@ -89,13 +89,30 @@ def average(times, values, start, stop):
 
 
 def clock_edges(table):
-    """Rising and falling CLK edges at half the supply."""
+    """Rising and falling CLK edges, each where it crosses half the supply.
+
+    An edge counts only once CLK has gone on past 70 % (or below 30 %) of the
+    supply, so a glitch or a clock that swings only part way makes no edge.
+    """
     times, clock = column(table, "time"), column(table, CLOCK)
-    supply = sorted(column(table, SUPPLY))[len(table["time"]) // 2]
+    supply = sorted(column(table, SUPPLY))[len(times) // 2]
     if supply <= 0:
         raise MeasureError(f"the supply is {supply:.4g} V")
-    level = supply / 2
-    return crossings(times, clock, level, True), crossings(times, clock, level, False)
+    middle, low, high = supply * SWING[1], supply * SWING[0], supply * SWING[2]
+    rising, falling = [], []
+    above = clock[0] >= middle
+    crossed = None
+    for index in range(1, len(times)):
+        before, after = clock[index - 1] - middle, clock[index] - middle
+        if (before < 0 <= after) or (before >= 0 > after):
+            crossed = times[index - 1] + before / (before - after) * (times[index] - times[index - 1])
+        if not above and clock[index] >= high and crossed is not None:
+            rising.append(crossed)
+            above = True
+        elif above and clock[index] <= low and crossed is not None:
+            falling.append(crossed)
+            above = False
+    return rising, falling
 
 
 def whole_periods(rising, skip=SKIPPED_PERIODS, least=LEAST_PERIODS):

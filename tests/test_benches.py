@@ -123,6 +123,21 @@ def test_least_periods_is_a_limit(tmp_path):
         measure.frequency_khz(table, skip=2, least=4)
 
 
+def test_glitch_and_part_swing_make_no_edge(tmp_path):
+    rows = square(1e-5, 4e-6, 7.5)
+    # a dip to 40 % of the supply in the middle of each high phase
+    glitched = [(time, 0.72 if 1.5e-6 < time % 1e-5 < 1.6e-6 else clock, supply) for time, clock, supply in rows]
+    table = measure.read_table(write_table(tmp_path / "a.dat", ["time", "v(clk)", "v(vdd)"], glitched))
+    assert close(measure.frequency_khz(table), 100)
+    assert close(measure.duty_pct(table), 40)
+    # a latch resting part way swings from 30 % to 65 % of the supply
+    part = [(time, 0.54 + 0.63 * clock / 1.8, supply) for time, clock, supply in rows]
+    table = measure.read_table(write_table(tmp_path / "b.dat", ["time", "v(clk)", "v(vdd)"], part))
+    assert measure.clock_edges(table) == ([], [])
+    with pytest.raises(measure.MeasureError, match="made 0 rising edges"):
+        measure.osc_figures(table)
+
+
 def test_average_of_a_ramp():
     assert math.isclose(measure.average([0, 1, 2], [0, 1, 2], 0.5, 1.5), 1.0)
     with pytest.raises(measure.MeasureError, match="outside"):
