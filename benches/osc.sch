@@ -20,7 +20,8 @@ C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
 * their switching device x1
 * over whole periods each timing node returns to its charge, so the mean current of its
 * reset switch is the whole current of its charging branch
-* the run holds at least periods whole periods after the first two down to 67 kHz
+* the run holds at least periods whole periods after the first two down to 67 kHz; the CI form
+* holds 4, and the long form sets periods=40
 .param periods=4
 .ic v(xdut.q)=\{vdd\} v(xdut.qb)=0 v(xdut.capb)=0
 .tran 10n \{(periods + 3) * 15u\} 0 20n

@@ -258,6 +258,13 @@ def strip_kohm(folder, models, model, extra=""):
     return float(re.search(r"(?m)^0\.1 / -i\(vs\) / 1e3 = (\S+)", output)[1])
 
 
+def test_fixture_is_the_kit_model_renamed():
+    kit_file = kits.pdk_root("sky130A") / "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po_0p69.model.spice"
+    copy = [line for line in FIXTURE.read_text().splitlines() if not line.startswith("* ") and line != "*"]
+    original = [line for line in kit_file.read_text().splitlines() if not line.startswith("* ") and line != "*"]
+    assert copy == [line.replace("sky130_fd_pr__res_high_po_0p69", "other_res_high_po_0p69") for line in original]
+
+
 def test_fixture_is_the_other_library(tmp_path, models):
     # 49.5 kohm per 100 um in the other library, 47.6 in the combined one,
     # which lies outside the goal's 2 %
