@@ -170,6 +170,11 @@ def largest_shift_pct(reference, others):
     return max(abs(value / reference - 1) * 100 for value in others)
 
 
+def _figure_name(table):
+    """temp_-40.dat gives temp_m40_khz."""
+    return Path(table).stem.replace("-", "m") + "_khz"
+
+
 def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -193,9 +198,10 @@ def main(argv=None):
         if args.command == "osc":
             _print(osc_figures(read_table(folder / args.table), args.skip, args.least))
         else:
-            reference = frequency_khz(read_table(folder / args.reference), args.skip, args.least)
-            others = [frequency_khz(read_table(folder / name), args.skip, args.least) for name in args.others]
-            _print({args.name: largest_shift_pct(reference, others)})
+            found = {name: frequency_khz(read_table(folder / name), args.skip, args.least)
+                     for name in [args.reference, *args.others]}
+            shift = largest_shift_pct(found[args.reference], [found[name] for name in args.others])
+            _print({args.name: shift} | {_figure_name(name): value for name, value in found.items()})
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

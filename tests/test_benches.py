@@ -228,6 +228,7 @@ def test_line_picks_the_largest_shift(tmp_path):
     ngspice(tmp_path, bench_deck("line", standin(SMOOTH_CLOCK.format(rate=rate))))
     figures = post(tmp_path, "shift", "shift_pct", "line_nominal.dat", "line_low.dat", "line_high.dat")
     assert close(figures["shift_pct"], 5.0)
+    assert close(figures["line_low_khz"], 95.0) and close(figures["line_high_khz"], 101.0)
 
 
 def test_temp_picks_the_largest_drift(tmp_path):
@@ -237,6 +238,7 @@ def test_temp_picks_the_largest_drift(tmp_path):
     figures = post(tmp_path, "shift", "drift_pct", "temp_27.dat", "temp_-40.dat", "temp_0.dat", "temp_85.dat",
                    "temp_125.dat")
     assert close(figures["drift_pct"], 1.5678)
+    assert close(figures["temp_m40_khz"], 98.4322) and close(figures["temp_27_khz"], 100.0)
 
 
 # the other library's resistor
