@@ -16,7 +16,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - The NOR latch powers up with S = R = 1, both capacitors are released and charge above the threshold, and the loop holds CLK low for ever. This is the only DC operating point, so a bench started from ``.op`` begins locked.
      - high
      - Reset switch A is driven by the inverse of Q̄ and reset switch B by the inverse of Q, so S = R = 1 resets both capacitors and the latch resolves. Benches start from a supply ramp or an initial condition.
-     - Not covered yet. The startup case with both capacitors precharged above the threshold and the osc bench belong to the schematic step (``bench:startup``, ``bench:osc``).
+     - The osc, line and temp benches start from an initial condition that sets the latch and discharges one capacitor, and ``tests/test_netlist.py`` fails with the two reset switches' drives swapped. The start-up case with both capacitors precharged above the threshold belongs to the start-up step (``bench:startup``).
    * - 2
      - Schematic and extracted runs of a free-running oscillator never compare, because the edges drift apart by more than half a step and inner nets are renamed.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - A doubled charging mirror adds about 0.1 uA and cannot fail the 1.0 uA supply row.
      - medium
      - The spec:idd fault entry is kept as a listed miss, and a goal on the charging current catches the doubled mirror.
-     - Not covered yet (``fault:mirror_doubled``).
+     - The goal on ``osc.ich_na`` within 25 % of the sized 50 nA holds at 50.1 nA in ``signoff run signoff/wakeosc_sky130.toml``. The planted doubled mirror that must fail it is not built yet (``fault:mirror_doubled``).
    * - 10
      - The two SKY130 libraries disagree on res_xhigh_po_0p35 by 22 % at 27 C, and only one applies a temperature coefficient.
      - medium
@@ -146,7 +146,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The capacitor-side gate of the SKY130 comparator pair takes 3.9 / 5.7 / 10.9 % of ``C V_TH`` over one ramp at -40 / 27 / 125 C, which the sizing left out, so tt landed near 95 kHz and the drift near +3.7 %.
      - high
      - The sizing sweeps the pair's gate charge over a ramp from 0 V to ``V_REF`` with its tail and mirror load (BSIM4 gate charge on SKY130, the integrated AC input capacitance on SG13G2's PSP cards), and adds it to the timing charge with the reset switch's and the charging source's drains and 10 fF of routing per node. ``C`` is recentred and the densities refitted, which moved ``M2`` from four to seven fingers on SKY130. The report prints ``Q_G`` against ``C V_TH`` per corner: 4.0 / 5.9 / 11.6 % at -40 / 27 / 125 C and tt on SKY130, 0.7 / 0.9 / 1.5 % on SG13G2.
-     - ``tests/test_gatecharge.py`` holds the DC sweep against a transient ramp within 10 % on both kits, and ``tests/test_timing_charge.py::test_sizing_gate_charge_against_a_ramp`` holds the sizing's own ``Q_G`` at tt and 27 C against a ramp. The corner-row test (case 20) fails when ``Q_G`` is dropped from the period.
+     - ``tests/test_gatecharge.py`` holds the DC sweep against a transient ramp within 10 % on both kits, and ``tests/test_timing_charge.py::test_sizing_gate_charge_against_a_ramp`` holds the sizing's own ``Q_G`` at tt and 27 C against a ramp. The corner-row test (case 20) fails when ``Q_G`` is dropped from the period. The osc bench measures 96.5 kHz at tt in ``signoff run signoff/wakeosc_sky130.toml`` against the sizing's 99.9 kHz; ``doc/schematic_sky130.rst`` explains the difference (the reset switch's charge injection, a faster ramp and a shorter delay).
    * - 13
      - The gate line settles with a 5 us time constant, so a start-up leg that lets go at half the final current leaves the unit 5 % off 14.7 us later and 1 % off 22.4 us later.
      - high
@@ -161,7 +161,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - Sign-off drops every include of a kit library, so a goal that includes the other SKY130 resistor library simulates the combined library and repeats the main figure.
      - medium
      - Run those goals as a command bench on the sign-off netlist with a renamed copy of the other library's resistor model, and print one strip's resistance held against 49.5 kohm.
-     - Not covered yet. It belongs to the schematic step (``bench:osc``, ``bench:temp``).
+     - The command bench ``other_res`` runs the temp bench on the sign-off netlist with a renamed copy of the other library's res_high_po_0p69 model (``tests/fixtures``). In ``signoff run signoff/wakeosc_sky130.toml`` its goals hold 93.0 kHz at tt, a 1.55 % largest shift, and one strip at 49.38 kohm against 49.5 kohm.
    * - 16
      - The plan said that ``M2`` runs at a higher density than ``M1`` on SKY130, which would add the resistor's drift to the period's.
      - medium
@@ -176,12 +176,12 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
      - The delay model now follows the pair's push into its output node, the reverse current near the pair's common source, the channel charge of the starved source and the latch input's rise, and the drift fit includes it. Against a transient of one comparator with its output stage it is within 20 % at tt over -40, 27 and 125 C, at ff and 125 C on both kits, and at ss and -40 C on SG13G2, and it predicts the growth of ``t_d`` from -40 to 125 C within 2 % on SKY130 (0.460 against 0.465 us) and 5 % on SG13G2. At SKY130 ss and -40 C it is 22 % long. On the refitted sizes the SKY130 delay is 8.8 % of the half period at tt and 21.7 % at ff_hot, over the plan's 10 %.
-     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench belongs to the schematic step.
+     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench measures a largest shift of 1.51 % at tt in ``signoff run signoff/wakeosc_sky130.toml``.
    * - 19
      - At ff and 125 C the SKY130 pair's output peaked at 0.50 V and the output stage barely tripped, and the headroom gate read the first slow corner only.
      - high
      - The gate takes the least margin of every stack over every corner of the limits file. On SKY130 the least is the comparator pair at ff_hot, 61 mV against the 50 mV bound.
-     - ``tests/test_sizing.py::test_headroom_gate_reads_every_corner`` (a pair 0.1 mV under the bound at ff_hot fails) and ``test_least_margin_over_corners_in_either_order``. That the output stage trips fully at ff_hot belongs to the osc bench at every corner (``bench:osc``, ``study:crossings``).
+     - ``tests/test_sizing.py::test_headroom_gate_reads_every_corner`` (a pair 0.1 mV under the bound at ff_hot fails) and ``test_least_margin_over_corners_in_either_order``. The osc and line benches run at ff_hot in ``signoff run signoff/wakeosc_sky130.toml``, and ``doc/schematic_sky130.rst`` shows the starved stage pulling its output down to 29 to 40 mV there. The crossings run belongs to the next step (``study:crossings``).
    * - 20
      - The SKY130 corner rows (78.6 and 132.4 kHz at ss_cold and ff_hot) did not follow from the same rows' ``I_R``, ``V_TH``, ``C`` and ``t_d``, and the probe simulated 100.8 and 85.3 kHz.
      - medium
@@ -191,7 +191,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - On SG13G2 ngspice stopped with "timestep too small" in 6 of about 30 runs, a symmetric NOR latch sat half-way in 3 of 5 runs at ff and 125 C, and a SKY130 bench from a bare operating point sat at a metastable latch point.
      - high
      - One fixed option set tested on every bench and corner, a small deliberate skew in the latch, and every bench started from a ramp or an initial condition.
-     - Not covered yet. It belongs to the schematic steps (``schematic:wakeosc``, ``bench:osc``, ``bench:startup``).
+     - Every bench carries the one option set ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6``, which completed every run of ``studies/schematic_sky130.py`` from an initial condition, a supply ramp and a bare operating point at tt, ss_cold and ff_hot, and the NOR that drives Q̄ carries a wider pull-up (``latch_p_skew``). The start-up bench belongs to the next step (``bench:startup``).
    * - 22
      - A 0.3/2 start-up injector on the SG13G2 gate line leaked 2.9 nA at tt and 11 nA at ff, 125 C, and raised every mirror copy and the frequency by 4.4 % at 125 C.
      - high
