@@ -12,7 +12,7 @@ def _run(tmp_path, failing):
     tools = tmp_path / "bin"
     tools.mkdir()
     log = tmp_path / "calls"
-    for tool in ("magic", "netgen", "ngspice", "klayout", "make"):
+    for tool in ("magic", "netgen", "ngspice", "klayout", "xschem", "make"):
         (tools / tool).write_text(f"#!/bin/sh\necho {tool} \"$@\" >> {log}\n")
     cases = "\n".join(f"    *{name}*) exit 1 ;;" for name in failing)
     (tools / "signoff").write_text(
