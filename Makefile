@@ -6,7 +6,7 @@ SOURCES := $(shell find hawkwake -name '*.py') pyproject.toml
 
 SIZED := sky130 sg13g2
 
-.PHONY: all test signoff sizes sizes-check symbols rules clean $(KITS)
+.PHONY: all test signoff sizes sizes-check symbols rules mc-full clean $(KITS)
 
 all: $(KITS)
 
@@ -44,6 +44,11 @@ rules: all
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
+
+# 300 mismatch samples of the osc bench, outside CI; JOBS cores for signoff sim
+JOBS ?= 2
+mc-full: sky130
+	$(PYTHON) studies/mc_full.py --jobs $(JOBS)
 
 signoff: all
 	status=0; for kit in $(KITS); do signoff run signoff/wakeosc_$$kit.toml || status=1; done; exit $$status

@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
-BENCHES = ("osc", "line", "temp")
+BENCHES = ("osc", "line", "temp", "startup")
 
 
 class NetlistError(RuntimeError):

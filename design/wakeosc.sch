@@ -35,7 +35,7 @@ C {lab_pin.sym} 120 480 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {startup_injector.sym} 0 590.0 0 0 {name=xinject}
 C {lab_pin.sym} -120 580 0 0 {name=l24 sig_type=std_logic lab=GL}
 C {lab_pin.sym} -120 600 0 0 {name=l25 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 120 580 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 580 0 1 {name=l26 sig_type=std_logic lab=IL}
 C {lab_pin.sym} 120 600 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {startup_sense_p.sym} 0 710.0 0 0 {name=xsensep}
 C {lab_pin.sym} -120 700 0 0 {name=l28 sig_type=std_logic lab=SU}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 120 720 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {startup_sense_n.sym} 0 830.0 0 0 {name=xsensen}
 C {lab_pin.sym} -120 820 0 0 {name=l32 sig_type=std_logic lab=SU}
 C {lab_pin.sym} -120 840 0 0 {name=l33 sig_type=std_logic lab=B}
-C {lab_pin.sym} 120 820 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 820 0 1 {name=l34 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 120 840 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {timing capacitors and reset switches} 440 -140 0 0 0.4 0.4 {}
 C {timing_cap.sym} 560 30.0 0 0 {name=xcap}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 2920 40 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {logic_n.sym} 2800 150.0 0 0 {name=xdriveAn}
 C {lab_pin.sym} 2680 140 0 0 {name=l131 sig_type=std_logic lab=RSTA}
 C {lab_pin.sym} 2680 160 0 0 {name=l132 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2920 140 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 140 0 1 {name=l133 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 2920 160 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {logic_p.sym} 2800 270.0 0 0 {name=xdriveBp}
 C {lab_pin.sym} 2680 260 0 0 {name=l135 sig_type=std_logic lab=RSTB}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 2920 280 0 1 {name=l138 sig_type=std_logic lab=VDD}
 C {logic_n.sym} 2800 390.0 0 0 {name=xdriveBn}
 C {lab_pin.sym} 2680 380 0 0 {name=l139 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 2680 400 0 0 {name=l140 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2920 380 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 380 0 1 {name=l141 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 2920 400 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {logic_p.sym} 2800 510.0 0 0 {name=xbuffer1p}
 C {lab_pin.sym} 2680 500 0 0 {name=l143 sig_type=std_logic lab=CLKB}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 2920 520 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {logic_n.sym} 2800 630.0 0 0 {name=xbuffer1n}
 C {lab_pin.sym} 2680 620 0 0 {name=l147 sig_type=std_logic lab=CLKB}
 C {lab_pin.sym} 2680 640 0 0 {name=l148 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2920 620 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 620 0 1 {name=l149 sig_type=std_logic lab=NCB}
 C {lab_pin.sym} 2920 640 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {buffer_p.sym} 2800 750.0 0 0 {name=xbuffer2p}
 C {lab_pin.sym} 2680 740 0 0 {name=l151 sig_type=std_logic lab=CLK}
@@ -209,3 +209,84 @@ C {lab_pin.sym} 2920 880 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=CLK}
+C {startup_limit.sym} 0 950.0 0 0 {name=xlimit}
+C {lab_pin.sym} -120 940 0 0 {name=l159 sig_type=std_logic lab=IL}
+C {lab_pin.sym} -120 960 0 0 {name=l160 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 120 940 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 960 0 1 {name=l162 sig_type=std_logic lab=VSS}
+C {startup_sense_a.sym} 0 1070.0 0 0 {name=xsensea}
+C {lab_pin.sym} -120 1060 0 0 {name=l163 sig_type=std_logic lab=SN}
+C {lab_pin.sym} -120 1080 0 0 {name=l164 sig_type=std_logic lab=A}
+C {lab_pin.sym} 120 1060 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1080 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {start-up hold} 3240 -140 0 0 0.4 0.4 {}
+C {hold_source.sym} 3360 30.0 0 0 {name=xholdsrc}
+C {lab_pin.sym} 3240 20 0 0 {name=l167 sig_type=std_logic lab=H}
+C {lab_pin.sym} 3240 40 0 0 {name=l168 sig_type=std_logic lab=GL}
+C {lab_pin.sym} 3480 20 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 40 0 1 {name=l170 sig_type=std_logic lab=VDD}
+C {hold_cap.sym} 3360 150.0 0 0 {name=xholdcap}
+C {lab_pin.sym} 3240 140 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3240 160 0 0 {name=l172 sig_type=std_logic lab=H}
+C {lab_pin.sym} 3480 140 0 1 {name=l173 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 160 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {hold_discharge.sym} 3360 270.0 0 0 {name=xholddis}
+C {lab_pin.sym} 3240 260 0 0 {name=l175 sig_type=std_logic lab=H}
+C {lab_pin.sym} 3240 280 0 0 {name=l176 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3480 260 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 280 0 1 {name=l178 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 390.0 0 0 {name=xholdinvp}
+C {lab_pin.sym} 3240 380 0 0 {name=l179 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3240 400 0 0 {name=l180 sig_type=std_logic lab=H}
+C {lab_pin.sym} 3480 380 0 1 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 400 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 510.0 0 0 {name=xholdinvn}
+C {lab_pin.sym} 3240 500 0 0 {name=l183 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3240 520 0 0 {name=l184 sig_type=std_logic lab=H}
+C {lab_pin.sym} 3480 500 0 1 {name=l185 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 520 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 630.0 0 0 {name=xreadyp}
+C {lab_pin.sym} 3240 620 0 0 {name=l187 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3240 640 0 0 {name=l188 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3480 620 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 640 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 750.0 0 0 {name=xreadyn}
+C {lab_pin.sym} 3240 740 0 0 {name=l191 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3240 760 0 0 {name=l192 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3480 740 0 1 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 760 0 1 {name=l194 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 870.0 0 0 {name=xdriveAr}
+C {lab_pin.sym} 3240 860 0 0 {name=l195 sig_type=std_logic lab=RSTA}
+C {lab_pin.sym} 3240 880 0 0 {name=l196 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 860 0 1 {name=l197 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 880 0 1 {name=l198 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 990.0 0 0 {name=xdriveAs}
+C {lab_pin.sym} 3240 980 0 0 {name=l199 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 3240 1000 0 0 {name=l200 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 980 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1000 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 1110.0 0 0 {name=xdriveBr}
+C {lab_pin.sym} 3240 1100 0 0 {name=l203 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 3240 1120 0 0 {name=l204 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 1100 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 1120 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 1230.0 0 0 {name=xdriveBs}
+C {lab_pin.sym} 3240 1220 0 0 {name=l207 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 3240 1240 0 0 {name=l208 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 1220 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1240 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {logic_n.sym} 3360 1350.0 0 0 {name=xlatchinit}
+C {lab_pin.sym} 3240 1340 0 0 {name=l211 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 3240 1360 0 0 {name=l212 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3480 1340 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1360 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 1470.0 0 0 {name=xbuffer1r}
+C {lab_pin.sym} 3240 1460 0 0 {name=l215 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 3240 1480 0 0 {name=l216 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 1460 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 1480 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 1590.0 0 0 {name=xbuffer1s}
+C {lab_pin.sym} 3240 1580 0 0 {name=l219 sig_type=std_logic lab=NCB}
+C {lab_pin.sym} 3240 1600 0 0 {name=l220 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 3480 1580 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1600 0 1 {name=l222 sig_type=std_logic lab=VSS}

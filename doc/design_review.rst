@@ -16,7 +16,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - The NOR latch powers up with S = R = 1, both capacitors are released and charge above the threshold, and the loop holds CLK low for ever. This is the only DC operating point, so a bench started from ``.op`` begins locked.
      - high
      - Reset switch A is driven by the inverse of Q̄ and reset switch B by the inverse of Q, so S = R = 1 resets both capacitors and the latch resolves. Benches start from a supply ramp or an initial condition.
-     - The osc, line and temp benches start from an initial condition that sets the latch and discharges one capacitor, and ``tests/test_netlist.py`` fails with the two reset switches' drives swapped. The start-up case with both capacitors precharged above the threshold belongs to the start-up step (``bench:startup``).
+     - The osc, line and temp benches start from an initial condition that sets the latch and discharges one capacitor, and ``tests/test_netlist.py`` fails with the two reset switches' drives swapped. In ``signoff run signoff/wakeosc_sky130.toml`` the ``startup_cases`` bench holds both capacitors at the supply until a 1 us ramp ends, and the block starts with a first edge of 34.8, 37.7 and 39.0 us at tt, ss_cold and ff_hot (goal 50 us). The hold now resets both capacitors until the reference is near its final current (``doc/startup_sky130.rst``).
    * - 2
      - Schematic and extracted runs of a free-running oscillator never compare, because the edges drift apart by more than half a step and inner nets are renamed.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - On a 100 us ramp the first edge falls before the ramp ends, and a CLK that follows the supply can pass a search that starts after the ramp.
      - high
      - Only a transition whose 10 % and 90 % crossings both lie after the ramp counts, and a stuck-CLK case must give no figure. R2 adds a run-on condition.
-     - Not covered yet (``bench:startup``).
+     - ``tests/test_startup.py``: a CLK that follows the supply gives no figure, an edge whose 10 % point lies 5 ns inside the ramp is skipped and one that starts 5 ns after it counts, and a normal start reads the placed edge within one step. The startup row gives a figure at all twelve combinations in ``signoff run signoff/wakeosc_sky130.toml``, the latest 38.4 us at ss_cold, 1.62 V and a 1 us ramp.
    * - 9
      - A doubled charging mirror adds about 0.1 uA and cannot fail the 1.0 uA supply row.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - A block that makes one CLK edge and then stops passes the startup row, because the bench reports the first edge only.
      - high
      - The startup bench must give ``first_edge_us`` only when several whole periods follow the first edge, each near the settled period at that corner and supply, and no figure otherwise.
-     - Not built yet. The rule is written into the ``bench:startup`` row of ``signoff/pending``.
+     - ``python3 -m hawkwake.measure startup`` prints ``first_edge_us`` only when the three whole periods after the first edge are each within 5 % of the settled period, the mean of the last two of the run. ``tests/test_startup.py`` holds it on hand-placed clocks: one edge and then none gives no figure, periods 6 % long or short in the first or third place give none, and 4 % give the figure. In ``signoff run signoff/wakeosc_sky130.toml`` the checked periods lie within 2.7 % at every combination.
    * - R3
      - The SKY130 design is centred on res_xhigh_po_0p35 as the combined library models it (737 kohm per 100 um, flat over temperature). If silicon follows the kit's other library (572 kohm, -1.2e-3/K), the clock runs near 127 kHz and drifts about 11 %, while every sign-off row passes.
      - high
@@ -151,7 +151,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The gate line settles with a 5 us time constant, so a start-up leg that lets go at half the final current leaves the unit 5 % off 14.7 us later and 1 % off 22.4 us later.
      - high
      - The sizing models the line as every unit and dummy at its inversion level (6.50 pF on SKY130, against the review's 7.97 pF of two thirds of the oxide without dummies) and reports the settling from the hand-over at every corner. From 50 % the SKY130 unit settles to 5 % and 1 % in 11.0 and 17.9 us at tt. The start-up leg lets go at 95 %, from where it takes 6.9 us at tt and 10.1 us at ff_hot to settle to 1 %, and the predicted first edge includes that time. To settle within the plan's 10 us the leg must let go at 95.1 % on SKY130 and 96.9 % on SG13G2, both set by ff_hot.
-     - ``tests/test_settling.py`` holds the hand settling against a transient of the reference loop from kit devices within 25 % on SKY130 (11.0 against 10.9 us). On SG13G2 the hand model is about 30 % slow (10.8 against 8.3 us), because the PSP cards give the unit less gate capacitance than the kit's oxide implies. That case is a listed miss. The first-edge gate of ``make sizes-check`` holds at 17.6 us on SKY130 and 18.8 us on SG13G2 against the 50 us row. The start-up leg itself belongs to the schematic step (``schematic:wakeosc``, ``bench:startup``).
+     - ``tests/test_settling.py`` holds the hand settling against a transient of the reference loop from kit devices within 25 % on SKY130 (11.0 against 10.9 us). On SG13G2 the hand model is about 30 % slow (10.8 against 8.3 us), because the PSP cards give the unit less gate capacitance than the kit's oxide implies. That case is a listed miss. The first-edge gate of ``make sizes-check`` holds at 17.6 us on SKY130 and 18.8 us on SG13G2 against the 50 us row. On the SKY130 schematic the startup bench prints the reference's settling to 1 % beside the first edge (``settle_us``, 29.7 to 38.3 us after a 1 us ramp in ``signoff run signoff/wakeosc_sky130.toml``). The loop there starts slower than the sizing's slew assumes and its injector lets go late, so the hold, not the hand-over, sets the first edge (``doc/startup_sky130.rst``).
    * - 14
      - A released sg13_lv_nmos 0.3/0.5 reset switch leaks 2.08 nA at tt and 10 nA at ff and 125 C, up to 21 % of the charging current.
      - high
@@ -170,8 +170,8 @@ The plan as changed by the rows above was reviewed again and probed at transisto
    * - 17
      - After a 1 us ramp both probes made their first edge before the reference had settled, and the periods that followed were 15 to 85 % short, so the startup bench gives no figure.
      - high
-     - The oscillator is held reset until the reference is within 1 % of its final current, and the sizing's first edge counts the slew, that settling and one half period (case 13).
-     - The first-edge gate of ``make sizes-check``. The hold and the startup bench belong to the schematic steps (``bench:startup``).
+     - The oscillator is held reset until the reference is near its final current, and the sizing's first edge counts the slew, that settling and one half period (case 13). On the schematic a hold charged by half a mirror unit keeps both capacitors reset, the latch cleared and CLK low for about 19 us from full current, and the start-up leg was reworked (cases S1 to S4).
+     - The startup row in ``signoff run signoff/wakeosc_sky130.toml`` gives a figure at all twelve combinations, at most 38.4 us, with the checked periods within 2.7 %. The crossings run (``doc/crossings_sky130.rst``) holds at every crossing, outside CI.
    * - 18
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
@@ -181,22 +181,57 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - At ff and 125 C the SKY130 pair's output peaked at 0.50 V and the output stage barely tripped, and the headroom gate read the first slow corner only.
      - high
      - The gate takes the least margin of every stack over every corner of the limits file. On SKY130 the least is the comparator pair at ff_hot, 61 mV against the 50 mV bound.
-     - ``tests/test_sizing.py::test_headroom_gate_reads_every_corner`` (a pair 0.1 mV under the bound at ff_hot fails) and ``test_least_margin_over_corners_in_either_order``. The osc and line benches run at ff_hot in ``signoff run signoff/wakeosc_sky130.toml``, and ``doc/schematic_sky130.rst`` shows the starved stage pulling its output down to 29 to 40 mV there. The crossings run belongs to the next step (``study:crossings``).
+     - ``tests/test_sizing.py::test_headroom_gate_reads_every_corner`` (a pair 0.1 mV under the bound at ff_hot fails) and ``test_least_margin_over_corners_in_either_order``. The osc and line benches run at ff_hot in ``signoff run signoff/wakeosc_sky130.toml``, and ``doc/schematic_sky130.rst`` shows the starved stage pulling its output down to 29 to 40 mV there. The crossings run (``python3 studies/crossings.py``, outside CI) runs the osc and startup benches at ff, 125 C and 1.62 V and at seven other crossings, and every one oscillates (``doc/crossings_sky130.rst``).
    * - 20
      - The SKY130 corner rows (78.6 and 132.4 kHz at ss_cold and ff_hot) did not follow from the same rows' ``I_R``, ``V_TH``, ``C`` and ``t_d``, and the probe simulated 100.8 and 85.3 kHz.
      - medium
      - Each row takes its own resistor and capacitor corner, and the MIM capacitor's high and low corners are 15 % above and 14 % below its typical value, but the report printed no ``C``. With the high corner's capacitance, about 635 fF, the ss_cold row of the earlier report gives its printed 78.9 kHz. The rows now print ``C``, ``Q_G``, ``I_U``, ``I_CH``, ``V_TH`` and ``t_d`` with the frequency that follows from them. On the refitted sizes the SKY130 rows are 78.7 and 116.8 kHz. The probe's figures are still not explained by the hand equations.
-     - ``tests/test_timing_charge.py::test_corner_rows_give_their_frequency`` holds every committed row within 1 % of its own figures. The probe's corner frequencies belong to the osc bench at every corner (``bench:osc``, ``study:crossings``).
+     - ``tests/test_timing_charge.py::test_corner_rows_give_their_frequency`` holds every committed row within 1 % of its own figures. The osc bench measures 77.8 and 114.9 kHz at ss_cold and ff_hot in ``signoff run signoff/wakeosc_sky130.toml``, against the sizing's 78.7 and 116.8 kHz, and the crossings run adds eight more corners.
    * - 21
      - On SG13G2 ngspice stopped with "timestep too small" in 6 of about 30 runs, a symmetric NOR latch sat half-way in 3 of 5 runs at ff and 125 C, and a SKY130 bench from a bare operating point sat at a metastable latch point.
      - high
      - One fixed option set tested on every bench and corner, a small deliberate skew in the latch, and every bench started from a ramp or an initial condition.
-     - Every bench carries the one option set ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6``, which completed every run of ``studies/schematic_sky130.py`` from an initial condition, a supply ramp and a bare operating point at tt, ss_cold and ff_hot, and the NOR that drives Q̄ carries a wider pull-up (``latch_p_skew``). The start-up bench belongs to the next step (``bench:startup``).
+     - Every bench carries the one option set ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6``, which completed every run of ``studies/schematic_sky130.py`` from an initial condition, a supply ramp and a bare operating point at tt, ss_cold and ff_hot, and the NOR that drives Q̄ carries a wider pull-up (``latch_p_skew``). The skew did not keep the latch from resting half-way when released from S = R = 1 at ff_hot (case S4), so the hold also clears the latch, and the ``startup_cases`` bench holds that case and both latch states in ``signoff run signoff/wakeosc_sky130.toml``. A run from a bare operating point at ff_hot now sits at the latch's half-way point, which a 0.1 fC kick resolves (``doc/startup_sky130.rst``).
    * - 22
      - A 0.3/2 start-up injector on the SG13G2 gate line leaked 2.9 nA at tt and 11 nA at ff, 125 C, and raised every mirror copy and the frequency by 4.4 % at 125 C.
      - high
      - The injector takes the same choice as the reset switch. On SG13G2 it is two sg13_hv_nmos 0.3/1 in series, which leak 0.84 pA at tt and 2.19 pA at ff, 125 C. The sizing adds its leakage to the input diode's current, so every mirror copy grows by its share, in the drift fit.
      - ``tests/test_timing_charge.py::test_injector_leak_raises_every_unit`` (the unit grows by a quarter of a leak into the four-unit diode, at two leak values). Drawing it belongs to the schematic and SG13G2 primitives steps.
+
+Start-up findings
+-----------------
+
+Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the forced starts of the ``startup_cases`` bench, found the cases S1 to S4. ``doc/startup_sky130.rst`` gives the probes' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - The 0.42 / 5 injector pulled the gate line about 1 V/us and let go only after B rose, so the line went 0.38 V past its final level and the first period after the ramp was 55 to 86 % short.
+     - high
+     - A stack of seven 0.42 / 10 devices in series with the injector (``startup_limit``), and the hold of case 17, cleared while the injector acts.
+     - The startup row in ``signoff run signoff/wakeosc_sky130.toml``, whose checked periods lie within 2.7 % of the settled period at every combination.
+   * - S2
+     - At ff, 125 C and 1.98 V the sense inverter left SU at 0.66 V in operation, so the injector stayed partly on and the period settled 9.7 % shorter than at 1.62 V after a ramp, while the line bench, started from an operating point, saw 1.1 %.
+     - high
+     - SU is pulled low through B and A in series (``startup_sense_n`` and ``startup_sense_a``) against a pull-up of ten 0.42 / 10 devices in series, so it rests below 0.05 V.
+     - The startup row at ff_hot and 1.98 V settles at 8.77 us against 8.61 us at 1.62 V (1.9 %), in line with the line bench's 1.07 %, in ``signoff run signoff/wakeosc_sky130.toml``.
+   * - S3
+     - A hold charged from the mirror from power-up ends early when the loop overshoots, and before the loop is up when it starts slowly.
+     - medium
+     - The hold counts half a unit into an accumulation capacitor from the moment SU falls.
+     - The startup row. ``doc/startup_sky130.rst`` holds the hold's slope against its hand value (42.5 against 43 mV/us).
+   * - S4
+     - Released from S = R = 1 at ff_hot the latch rested at Q = 0.76 V and Q̄ = 0.75 V with reset switch B half on, and clearing a latch held at Q high made a CLK edge 6 ns after the ramp that started a 41.9 us period.
+     - high
+     - The inverse of the hold node pulls Q low during the hold (``xlatchinit``), and CLK is Q AND READY.
+     - The ``latch_set_reset``, ``latch_q`` and ``latch_qb`` cases of the ``startup_cases`` bench in ``signoff run signoff/wakeosc_sky130.toml``, each with a goal of 50 us, and ``tests/test_netlist.py::test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock``.
 
 Checks that could not fail
 --------------------------

@@ -18,11 +18,11 @@ Oscillator schematic on SKY130
 Circuit
 -------
 
-The bias mirror's input carries the resistor leg. The follower holds the resistor's top node at the gate voltage of M1, which the mirror feeds with one unit, so the leg carries V_GS1 / R. The threshold diode M2 takes one unit and sets V_TH, the gate of both comparators' reference side. The start-up leg is an inverter of two long devices on the follower's gate node and an injector on the mirror's gate line. While the reference is off, the follower's gate is low, the inverter's output is high and the injector pulls the gate line down. Once the loop runs, the follower's gate is high enough to hold the inverter's output low, and the injector is off.
+The bias mirror's input carries the resistor leg. The follower holds the resistor's top node at the gate voltage of M1, which the mirror feeds with one unit, so the leg carries V_GS1 / R. The threshold diode M2 takes one unit and sets V_TH, the gate of both comparators' reference side. The start-up leg senses the follower's gate B and the resistor's top node A. While either is low, a long pull-up holds SU high and a slow injector pulls the gate line down. Once the loop runs, two devices in series on B and A hold SU low, and the injector is off. A hold keeps both capacitors reset, the latch cleared and CLK low until the reference is near its final current. ``doc/startup_sky130.rst`` describes the start-up leg and the hold.
 
 Each timing capacitor charges from one mirror unit and has its own reset switch and comparator. The comparator is the pMOS pair with its well on the common source, three tail units, and a 1:1 nMOS mirror load with its input on the capacitor side. Its output drives the starved stage, an nMOS (``stage_n``) whose pull-up is two mirror units. A pMOS (``stage_feedback``) from the tail node to the comparator output, gated by the stage output, turns on as the stage falls and pushes the rest of the tail current into the output node, so the stage snaps over and the latch sees a fast edge. An inverter follows each stage.
 
-The latch is two NOR gates. The gate that takes comparator A's output and drives Q̄ has wider pull-ups (``latch_p_skew``, 1.0 um against 0.84 um), so that the two halves never balance. Reset switch A is driven by the inverse of Q̄ and reset switch B by the inverse of Q, so a comparator that trips resets its own capacitor and releases the other. CLK is Q through two inverters, the second of ``buffer_n`` and ``buffer_p``.
+The latch is two NOR gates. The gate that takes comparator A's output and drives Q̄ has wider pull-ups (``latch_p_skew``, 1.0 um against 0.84 um), so that the two halves never balance. Reset switch A is driven by the inverse of Q̄ and reset switch B by the inverse of Q, so a comparator that trips resets its own capacitor and releases the other. Each driver is a NAND with the hold's READY, which turns both switches on during the hold. CLK is Q through a NAND with READY and an inverter of ``buffer_n`` and ``buffer_p``.
 
 .. list-table:: Cells added for the schematic
    :header-rows: 1
@@ -47,15 +47,40 @@ The latch is two NOR gates. The gate that takes comparator A's output and drives
      - 0.42 / 5
      - D G S VSS
      - 1
+   * - startup_limit
+     - devicerow, nfet_01v8
+     - 0.42 / 10, 7 in series
+     - D G S VSS
+     - 1
    * - startup_sense_n
      - devicerow, nfet_01v8
-     - 0.42 / 10
+     - 0.42 / 4
+     - D G S VSS
+     - 1
+   * - startup_sense_a
+     - devicerow, nfet_01v8
+     - 5 / 1
      - D G S VSS
      - 1
    * - startup_sense_p
      - devicerow, pfet_01v8
-     - 0.42 / 10
+     - 0.42 / 10, 10 in series
      - D G S VDD
+     - 1
+   * - hold_source
+     - devicerow, pfet_01v8_lvt
+     - 1 / 20, 2 in series
+     - D G S VDD
+     - 1
+   * - hold_cap
+     - devicerow, pfet_01v8
+     - 7 / 5, 2 fingers
+     - D G S VDD (VDD tied to VSS)
+     - 1
+   * - hold_discharge
+     - devicerow, nfet_01v8
+     - 0.42 / 5
+     - D G S VSS
      - 1
    * - stage_n
      - devicerow, nfet_01v8
@@ -71,12 +96,12 @@ The latch is two NOR gates. The gate that takes comparator A's output and drives
      - devicerow, nfet_01v8
      - 0.42 / 0.5
      - D G S VSS
-     - 11
+     - 15
    * - logic_p
      - devicerow, pfet_01v8
      - 0.42 / 0.5
      - D G S VDD
-     - 5
+     - 10
    * - latch_p
      - devicerow, pfet_01v8
      - 0.84 / 0.5

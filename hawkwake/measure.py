@@ -1,4 +1,4 @@
-"""Figures of the osc, line and temp benches from the tables that their decks write.
+"""Figures of the osc, line, temp and startup benches from the tables that their decks write.
 
 Sign-off runs this with the system Python, so it uses the standard library only.
 """
@@ -16,6 +16,17 @@ SKIPPED_PERIODS = 2
 LEAST_PERIODS = 3
 # an edge is read at the middle level once CLK passes the outer one
 SWING = (0.3, 0.5, 0.7)
+RAMP_END = "v(ramp_end)"
+REFERENCE = "v(xdut.a)"
+# the start-up rule of the specification: the 10 % and 90 % levels of a
+# full-swing edge, and the periods that must follow the first one
+EDGE_LEVELS = (0.1, 0.5, 0.9)
+CHECKED_PERIODS = 3
+PERIOD_TOLERANCE = 0.05
+SETTLED_PERIODS = 2
+# the last periods agree this closely, or the run is too short to call settled
+SETTLED_AGREEMENT = 0.01
+REFERENCE_BAND = 0.01
 
 
 class MeasureError(RuntimeError):
@@ -161,6 +172,110 @@ def osc_figures(table, skip=SKIPPED_PERIODS, least=LEAST_PERIODS):
     return figures
 
 
+def full_swing_edges(table):
+    """CLK transitions from below 10 % to above 90 % of the final supply, or back.
+
+    Each is (t10, t50, t90, rising): the last crossing of the level that the
+    transition leaves, its middle crossing and the crossing of the far level.
+    A clock that only follows the supply up makes a rising transition too.
+    """
+    times, clock = column(table, "time"), column(table, CLOCK)
+    supply = column(table, SUPPLY)[-1]
+    if supply <= 0:
+        raise MeasureError(f"the final supply is {supply:.4g} V")
+    low, middle, high = (supply * share for share in EDGE_LEVELS)
+    edges = []
+    region = "low" if clock[0] < low else "high" if clock[0] > high else None
+    left = centre = None
+    for index in range(1, len(times)):
+        before, after = clock[index - 1], clock[index]
+
+        def at(level):
+            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+
+        rising = after > before
+        leaves, far = (low, high) if rising else (high, low)
+        if (before < leaves <= after) if rising else (before > leaves >= after):
+            left, centre = at(leaves), None
+        if (before < middle <= after) if rising else (before > middle >= after):
+            centre = at(middle)
+        if (before < far <= after) if rising else (before > far >= after):
+            if region == ("low" if rising else "high") and left is not None and centre is not None:
+                edges.append((left, centre, at(far), rising))
+            region = "high" if rising else "low"
+            left = centre = None
+    return edges
+
+
+def _running_mean(times, values, span):
+    """Mean over the span that ends at each point from times[0] + span on, as (time, mean) pairs."""
+    area = [0.0]
+    for index in range(1, len(times)):
+        area.append(area[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def area_at(time):
+        low, high = 0, len(times) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if times[middle] <= time else (low, middle)
+        share = (time - times[low]) / (times[high] - times[low])
+        value = values[low] + share * (values[high] - values[low])
+        return area[low] + (time - times[low]) * (values[low] + value) / 2
+
+    return [(time, (area_here - area_at(time - span)) / span)
+            for time, area_here in zip(times, area) if time >= times[0] + span]
+
+
+def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
+    """first_edge_us, period_us and settle_us of one supply-ramp run.
+
+    first_edge_us runs from the end of the ramp to the middle of the first
+    full-swing CLK transition that lies wholly after it, and is given only
+    when the next checked whole periods of the same sense are each within
+    tolerance of the settled period, the mean of the last periods of the
+    run.  settle_us is the time after the ramp that the reference node,
+    averaged over one settled period, last lies outside 1 % of its final
+    mean (0 when it had settled before the ramp ended).
+    """
+    times = column(table, "time")
+    ends = set(column(table, RAMP_END))
+    if len(ends) != 1:
+        raise MeasureError(f"the {RAMP_END} column holds {len(ends)} values, not one")
+    ramp_end = ends.pop()
+    if not times[0] <= ramp_end < times[-1]:
+        raise MeasureError(f"the ramp ends at {ramp_end:.6g} s, outside the run")
+    after = [edge for edge in full_swing_edges(table) if edge[0] > ramp_end and edge[2] > ramp_end]
+    if not after:
+        raise MeasureError("CLK makes no full-swing transition after the ramp")
+    first = after[0]
+    same = [edge[1] for edge in after if edge[3] == first[3]]
+    periods = [later - earlier for earlier, later in zip(same, same[1:])]
+    if len(periods) < checked + SETTLED_PERIODS:
+        raise MeasureError(f"{len(periods)} whole periods follow the first edge; the rule needs {checked} "
+                           f"and {SETTLED_PERIODS} more to settle")
+    last = periods[-SETTLED_PERIODS:]
+    if max(last) > min(last) * (1 + SETTLED_AGREEMENT):
+        raise MeasureError(f"the last periods ({', '.join(f'{value * 1e6:.4g}' for value in last)} us) "
+                           f"differ by more than {SETTLED_AGREEMENT:.0%}, so the run ends unsettled")
+    settled = sum(last) / len(last)
+    figures = {"period_us": settled * 1e6}
+
+    reference = column(table, REFERENCE)
+    means = _running_mean(times, reference, settled)
+    final = means[-1][1]
+    outside = [time for time, mean in means if abs(mean - final) > REFERENCE_BAND * abs(final)]
+    figures["settle_us"] = max(0.0, (outside[-1] if outside else times[0]) - ramp_end) * 1e6
+
+    misses = [index for index, period in enumerate(periods[:checked]) if abs(period / settled - 1) > tolerance]
+    if misses:
+        worst = max(periods[:checked], key=lambda period: abs(period / settled - 1))
+        print(f"measure: period {misses[0] + 1} after the first edge is off the settled {settled * 1e6:.4g} us "
+              f"by more than {tolerance:.0%} (worst {worst * 1e6:.4g} us), so no first_edge_us", file=sys.stderr)
+    else:
+        figures["first_edge_us"] = (first[1] - ramp_end) * 1e6
+    return figures
+
+
 def largest_shift_pct(reference, others):
     """The shift of largest size against the reference, in per cent, without its sign."""
     if not others:
@@ -192,11 +307,15 @@ def main(argv=None):
     shift.add_argument("name", help="the figure's name, such as shift_pct")
     shift.add_argument("reference")
     shift.add_argument("others", nargs="+")
+    startup = commands.add_parser("startup", help="first_edge_us, period_us and settle_us of one ramp run")
+    startup.add_argument("table")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
         if args.command == "osc":
             _print(osc_figures(read_table(folder / args.table), args.skip, args.least))
+        elif args.command == "startup":
+            _print(startup_figures(read_table(folder / args.table)))
         else:
             found = {name: frequency_khz(read_table(folder / name), args.skip, args.least)
                      for name in [args.reference, *args.others]}

@@ -133,6 +133,8 @@ def test_schematic_counts(design):
     assert counts["stage_n"] == 2
     assert counts["timing_cap"] == counts["timing_res"] == counts["bias_mirror"] == 1
     assert counts["latch_p"] == counts["latch_p_skew"] == 2
+    assert counts["hold_source"] == counts["hold_cap"] == counts["hold_discharge"] == 1
+    assert counts["startup_injector"] == counts["startup_limit"] == counts["startup_sense_a"] == 1
     assert "m=" not in design[0]
 
 
@@ -164,13 +166,32 @@ def check_reset_drive(devices):
         stage = next(nets for cell, nets in devices.values()
                      if cell == "stage_n" and nets["G"] == pair["DB"])
         latch_input = driven_by_gate(devices, stage["D"])
-        # the switch gate is an inverter of the NOR output that this input pulls low
+        # the switch gate is a NAND of the hold's READY and the NOR output that this input pulls low
         inverter_input = {nets["G"] for nets in driven(switch["G"])}
+        assert "READY" in inverter_input
+        inverter_input.discard("READY")
         assert len(inverter_input) == 1
         nor_output = inverter_input.pop()
         nor_inputs = {nets["G"] for cell, nets in devices.values()
                       if cell == "logic_n" and nets["D"] == nor_output}
         assert latch_input in nor_inputs, (side, latch_input, nor_output)
+
+
+def test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock(design):
+    devices = _devices(design[0])
+    # READY is H through two inverters, and H charges from the gate line into the hold capacitor
+    hold = next(nets for cell, nets in devices.values() if cell == "hold_source")
+    inverse = driven_by_gate(devices, hold["D"])
+    outputs = {nets["D"] for cell, nets in devices.values() if cell.startswith("logic") and nets["G"] == inverse}
+    assert hold["G"] == "GL" and outputs == {"READY", "Q"}
+    assert any(cell == "hold_cap" and nets["G"] == hold["D"] for cell, nets in devices.values())
+    assert any(cell == "hold_discharge" and nets["D"] == hold["D"] and nets["G"] == "SU"
+               for cell, nets in devices.values())
+    # while H is low its inverse pulls Q down
+    assert any(cell == "logic_n" and nets["D"] == "Q" and nets["G"] == inverse for cell, nets in devices.values())
+    # the first buffer stage is a NAND of Q and READY
+    gates = {nets["G"] for cell, nets in devices.values() if cell.startswith("logic") and nets["D"] == "CLKB"}
+    assert gates == {"Q", "READY"}
 
 
 def driven_by_gate(devices, gate):

@@ -1,0 +1,29 @@
+* startup bench of wakeosc, netlisted from benches/startup.sch by python3 benches/netlist.py
+**.subckt startup
+xdut vdd GND clk wakeosc
+vsupply vdd GND pwl(0 0 {ramp_us * 1u} {vdd})
+cload clk GND 50f m=1
+vramp ramp_end GND {ramp_us * 1u}
+**** begin user architecture code
+
+
+* inner net of wakeosc that this bench assumes: the timing resistor's top a, whose
+* voltage follows the reference current
+* the supply rises from 0 V over ramp_us to vdd, and every node starts at 0 V; the
+* source vramp only carries the ramp's end time into the table
+* the run gives the hold, the first edge and five periods at the slowest corner
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6
+.tran 10n {ramp_us * 1u + 150u} 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(vdd) v(ramp_end) v(xdut.a)
+run
+wrdata startup.dat v(clk) v(vdd) v(ramp_end) v(xdut.a)
+.endc
+
+
+**** end user architecture code
+**.ends
+.GLOBAL GND
+.end

@@ -1,0 +1,172 @@
+Start-up on SKY130
+==================
+
+The reference of the oscillator is a self-biased loop, and its gate line carries the gates of every mirror unit (6.5 pF in the sizing). Near its operating point the loop's gain is close to one, so it settles slowly, with a time constant of 5 to 9 us in the probes below, longest at ff and 125 C. An oscillator that starts while the reference is still moving makes periods that are several per cent short or long, which the startup row does not accept (design review, R2). The start-up circuit therefore starts the reference, holds the oscillator until the reference is close to its final current, and only then releases the timing capacitors and CLK.
+
+Circuit
+-------
+
+.. list-table:: Start-up and hold devices of ``design/wakeosc.sch``
+   :header-rows: 1
+
+   * - Instance
+     - Cell and size (um)
+     - Nets
+     - Function
+   * - xinject, xlimit
+     - startup_injector 0.42 / 5 and startup_limit 7 x 0.42 / 10 in series, nfet_01v8
+     - GL to VSS, gate SU
+     - pulls the gate line down while SU is high
+   * - xsensep
+     - startup_sense_p, 10 x 0.42 / 10 in series, pfet_01v8
+     - VDD to SU, gate B
+     - weak pull-up of SU
+   * - xsensen, xsensea
+     - startup_sense_n 0.42 / 4 and startup_sense_a 5 / 1 in series, nfet_01v8
+     - SU to VSS, gates B and A
+     - pulls SU low once the follower's gate B and the resistor node A are both up
+   * - xholdsrc
+     - hold_source, 2 x 1 / 20 in series, pfet_01v8_lvt
+     - VDD to H, gate GL
+     - half a mirror unit into the hold node
+   * - xholdcap
+     - hold_cap, 2 fingers of 7 / 5, pfet_01v8 with its well at VSS
+     - gate H, the rest VSS
+     - accumulation capacitor of about 0.58 pF
+   * - xholddis
+     - hold_discharge 0.42 / 5, nfet_01v8
+     - H to VSS, gate SU
+     - clears H while the injector acts
+   * - xholdinvp/n, xreadyp/n
+     - logic_p and logic_n
+     - H to HB to READY
+     - two inverters
+   * - xdriveAr/As, xdriveBr/Bs
+     - logic_p and logic_n
+     - a parallel pull-up and a series pull-down in each reset driver
+     - RSTA = NAND(QB, READY) and RSTB = NAND(Q, READY), so both capacitors stay reset until READY
+   * - xlatchinit
+     - logic_n
+     - Q to VSS, gate HB
+     - holds Q low until READY
+   * - xbuffer1r/1s
+     - logic_p and logic_n
+     - a parallel pull-up and a series pull-down in the first buffer stage
+     - CLK = Q AND READY, so CLK stays low until READY
+
+H starts at 0 V on power-up, because its capacitor is tied to VSS. Once current flows in the mirror, H charges at half a unit over 0.58 pF, about 43 mV/us at 25 nA. When H passes the trip point of the first inverter (about 0.8 V at 1.8 V), READY rises, the capacitor on the side that Q selects starts to charge, and the first CLK edge follows one half period later. If the injector acts, SU clears H, so the hold is counted from the moment the injector lets go. From the final current the hold lasts about 0.58 pF x 0.8 V / 25 nA = 18.6 us. Because the hold current is a mirror copy, it scales with the unit current, as the period and the loop's time constant do.
+
+In steady state SU rests below 0.05 V, H at VDD and READY high, so the additions draw no static current beyond the sense pull-up, and the osc, line and temp figures are those of the schematic without the hold (96.54 kHz and 0.748 uA at tt in ``signoff run signoff/wakeosc_sky130.toml``).
+
+A probe of the hold at tt, 1.8 V and a 1 us ramp (the startup bench of ``signoff sim signoff/wakeosc_sky130.toml startup --schematic --corner tt --at vdd=1.8 --at ramp_us=1`` with H, SU and READY saved) saw H rise at 42.5 mV/us between 20 and 30 us, against the 43 mV/us of the hand value above, and READY rise at 30.5 us. In that run SU never rose. The supply ramp couples the follower's gate up, so the loop starts by itself and comes up over about 20 us, and the hold counts from the first current. The injector acts where the loop rests in a near-zero state after the ramp, as it did at ff and 125 C and 1.98 V in the probes.
+
+Startup bench
+-------------
+
+``benches/startup.sch`` ramps the supply from 0 V to ``vdd`` over ``ramp_us`` with every node at 0 V, runs 150 us past the ramp, and writes CLK, the supply, the ramp's end time (the source ``vramp``) and the resistor node A. ``python3 -m hawkwake.measure startup startup.dat`` then prints three figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - first_edge_us
+     - time from the end of the ramp to the middle (50 %) of the first CLK transition from below 10 % to above 90 % of the final supply, or back, whose 10 % and 90 % crossings both lie after the end of the ramp. It is printed only when the next three whole periods of the same sense are each within 5 % of the settled period.
+   * - period_us
+     - the settled period, the mean of the last two whole periods of the run. The run fails when these differ by more than 1 %, or when fewer than five whole periods follow the first edge.
+   * - settle_us
+     - time from the end of the ramp at which the mean of v(a) over one settled period last lies more than 1 % from its final mean, 0 when it had settled before the ramp ended.
+
+The measurement is held on hand-placed waveforms in ``tests/test_startup.py``: a normal start reads the placed edge within one step, a CLK that follows the supply and a CLK that makes one edge give no figure, an edge whose 10 % point lies 5 ns inside the ramp is skipped while one that starts 5 ns after it counts, periods 6 % off in either direction give no figure and 4 % off give it, and the settling time of a step seen through the window matches its hand value of 23.1 us.
+
+Figures
+-------
+
+From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic, first edge / reference settling / settled period, all in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Ramp 1 us
+     - Ramp 100 us
+   * - tt
+     - 1.62
+     - 34.27 / 31.45 / 10.30
+     - 3.71 / 0 / 10.28
+   * - tt
+     - 1.98
+     - 35.43 / 29.98 / 10.41
+     - 5.17 / 0 / 10.41
+   * - ss_cold
+     - 1.62
+     - 38.39 / 32.65 / 12.82
+     - 11.71 / 5.70 / 12.82
+   * - ss_cold
+     - 1.98
+     - 38.15 / 29.69 / 12.90
+     - 0.83 / 0 / 12.90
+   * - ff_hot
+     - 1.62
+     - 32.82 / 38.30 / 8.61
+     - 3.83 / 6.47 / 8.61
+   * - ff_hot
+     - 1.98
+     - 33.35 / 37.00 / 8.77
+     - 0.27 / 5.85 / 8.78
+
+The latest first edge is 38.4 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.7 % from the settled period (at ff_hot, from the tables of the run), and at most 3.8 % in the crossings run (``doc/crossings_sky130.rst``). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
+
+Forced starts
+-------------
+
+``benches/startup_cases.py`` (the ``startup_cases`` bench of sign-off) runs the startup bench with a 1 us ramp on a copy of the sign-off netlist in which ideal switches of 10 ohm hold nodes of the block to a rail until the ramp ends. The block itself is unchanged, and a case fails when a forced node was more than 5 % of the supply from its rail when the ramp ended.
+
+.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml``
+   :header-rows: 1
+
+   * - Case
+     - Held until the ramp ends
+     - tt
+     - ss_cold
+     - ff_hot
+   * - caps_high
+     - CAPA and CAPB at VDD
+     - 34.76
+     - 37.69
+     - 39.04
+   * - latch_q
+     - Q at VDD, QB at VSS
+     - 34.76
+     - 37.69
+     - 39.06
+   * - latch_qb
+     - Q at VSS, QB at VDD
+     - 34.76
+     - 37.69
+     - 39.05
+   * - latch_set_reset
+     - SA and SB at VDD (S = R = 1)
+     - 34.76
+     - 37.69
+     - 39.05
+
+Every case gives the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each case has a stretch row and a goal at the row's 50 us.
+
+Changes found on the way
+------------------------
+
+The first schematic's start-up leg, a 0.42 / 5 injector and a sense inverter of two 0.42 / 10 devices on B, failed the rule in three ways, each seen in transient probes of the schematic at 1.62 and 1.98 V with a 1 us ramp and the kit's corner libraries (``tt`` at 27 C, ``ss`` at -40 C and ``ff`` at 125 C of the combined library, outside sign-off), and a fourth showed up in the forced starts.
+
+- The injector pulls the gate line at about 1 V/us, and SU lets go only after B rises, so at tt the line went 0.38 V below its final level and v(a) rose 18 % above its own. The first period after the ramp was 55 % (ss, 1.62 V) to 86 % (ff, 1.98 V) short. The 7 x 0.42 / 10 stack in series slows the pull-down about fifteenfold.
+- At ff, 125 C and 1.98 V, B rests at 0.74 V, and the sense inverter left SU at 0.66 V in operation, so the injector stayed partly on. After the ramp the period settled at 9.86 us against 10.92 us at 1.62 V, 9.7 % shorter, while the line bench, which starts from an operating point with SU low, sees 1.1 % at ff_hot. The sense now pulls SU down through B and A in series against a 100 um pull-up, and SU rests below 0.05 V there. With it the same probe settles at 11.10 and 10.92 us.
+- A hold charged from the mirror is shortened by the same overshoot, and a hold that starts at power-up can end before the loop is up. The hold is therefore cleared by SU and counts half a unit.
+- Released from S = R = 1 at ff_hot, the NOR latch came to rest at Q = 0.76 V and QB = 0.75 V for the whole run, with reset switch B half on, and with the latch held at Q high until the ramp ended, clearing it made a CLK edge 6 ns after the ramp whose next period was 41.9 us. The latch is now cleared during the hold and CLK is gated by READY.
+
+Limits of these runs
+--------------------
+
+A bench started from a bare operating point at ff_hot and 1.8 V sits at the latch's half-way point (Q = 0.76 V, QB = 0.75 V), which ngspice finds as the DC solution and keeps, since a transient has no noise. A current of 10 pA for 10 ns into Q (0.1 fC) moves it off, and the block then oscillates, so the point is unstable. Every sign-off bench starts from a supply ramp or an initial condition.
+
+The sizing's first-edge figure (18.8 us at ff_hot in ``doc/sizing_sky130.rst``) models the slew, the settling from a 95 % hand-over and one half period, but not the hold, so it is about half of the simulated first edge.
