@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/wakeosc_sky130.toml"
 SAMPLES = 300
+ROW_SAMPLES = 30
 LIMIT = 0.03
 FIGURE = re.compile(r"^freq_khz = (\S+)$", re.M)
 
@@ -66,7 +67,7 @@ def read_run(folder, samples=SAMPLES):
     return found
 
 
-def report(figures, command, commit):
+def report(figures, command, commit, first=None):
     stopped = ", ".join(str(number) for number in figures["stopped"]) or "none"
     lines = [
         "Monte Carlo over 300 samples (SKY130 schematic)",
@@ -94,8 +95,11 @@ def report(figures, command, commit):
         f"({100 * (figures['worst_khz'] / figures['mean'] - 1):+.2f} %)",
         "   * - Samples that did not oscillate",
         f"     - {len(figures['stopped'])} ({stopped})",
-        "",
     ]
+    if first is not None:
+        lines += ["   * - Sigma / mean of samples 1 to 30 alone",
+                  f"     - {100 * first['spread']:.3f} %, to compare with the mc row of sign-off"]
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -119,11 +123,13 @@ def main(argv=None):
                                capture_output=True, text=True).stdout.strip()
         if dirty:
             commit += " with uncommitted changes"
-        figures = statistics(read_run(Path(ROOT, args.out, "spec", "osc")))
+        found = read_run(Path(ROOT, args.out, "spec", "osc"))
+        figures = statistics(found)
+        first = statistics({number: found[number] for number in range(1, ROW_SAMPLES + 1)})
     except (StudyError, OSError) as error:
         print(f"mc_full: {error}", file=sys.stderr)
         return 1
-    Path(ROOT, args.report).write_text(report(figures, command, commit))
+    Path(ROOT, args.report).write_text(report(figures, command, commit, first))
     print(f"sigma/mean {100 * figures['spread']:.3f} %, worst sample {figures['worst']} at "
           f"{figures['worst_khz']:.3f} kHz, {len(figures['stopped'])} did not oscillate")
     return 1 if figures["stopped"] or figures["spread"] > LIMIT else 0

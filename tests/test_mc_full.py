@@ -56,3 +56,10 @@ def test_run_folder_counts_a_missing_sample_as_stopped(tmp_path):
     assert found == {1: 99.0, 2: 101.0, 3: None}
     text = mc_full.report(mc_full.statistics(found), "signoff sim x", "abc1234")
     assert "1 (3)" in text and "sample 1, 99.000 kHz" in text and "abc1234" in text
+
+
+def test_report_gives_the_row_samples_when_asked():
+    figures = mc_full.statistics({1: 99.0, 2: 101.0, 3: 100.0})
+    first = mc_full.statistics({1: 99.0, 2: 101.0})
+    assert "samples 1 to 30 alone" in mc_full.report(figures, "x", "abc", first)
+    assert "samples 1 to 30" not in mc_full.report(figures, "x", "abc")

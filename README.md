@@ -12,7 +12,7 @@ Each primitive is one Python file in `hawkwake/primitives/`. It writes the Magic
 
 ## Status
 
-The sizing code fits hand equations to ngspice sweeps of both kits and writes the sizes for 100 kHz. On SKY130 the timing-core cells are built from those sizes and pass DRC, LVS and extraction in sign-off: the bias mirror, the timing resistor and the timing capacitors. The oscillator schematic, its benches, the other primitives and the SG13G2 layouts are not built yet. Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The sizing code fits hand equations to ngspice sweeps of both kits and writes the sizes for 100 kHz. Every primitive cell is built from those sizes on both kits and passes DRC, LVS and extraction in sign-off. On SKY130 the oscillator schematic (`design/wakeosc.sch`) is drawn from those cells and holds the freq, idd, line, temp, mc and startup rows at schematic level in sign-off, with a start-up hold that keeps the oscillator reset until its reference has settled (`doc/startup_sky130.rst`). The block layouts and the SG13G2 schematic are not built yet. Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Setting up and building
 
@@ -23,7 +23,9 @@ Two commands set up a fresh machine of this kind and do the work. Each creates t
 | `make` | builds every layout and netlist of the kits built so far, from source, into `build/` |
 | `make test` | runs the tests with pytest |
 
-`make sizes` runs the operating-point sweeps of both kits, fits the hand equations and writes `design/KIT/sizes.toml` and `doc/sizing_KIT.rst`. `make sizes-check` does the same into `build/` and fails when the committed sizes differ from the ones it built, or when a sizing gate does not hold. `make signoff` builds and then runs `signoff run signoff/wakeosc_sky130.toml`. `.ci/run` runs the tests, the build and sign-off in that order and prints the open items.
+`make sizes` runs the operating-point sweeps of both kits, fits the hand equations and writes `design/KIT/sizes.toml` and `doc/sizing_KIT.rst`. `make sizes-check` does the same into `build/` and fails when the committed sizes differ from the ones it built, or when a sizing gate does not hold. `make signoff` builds and then runs `signoff run` on the configuration of each kit. `.ci/run` runs the tests, the build and sign-off in that order and prints the open items.
+
+Two studies run outside CI. `make mc-full JOBS=N` runs the osc bench over 300 mismatch samples and writes `doc/mc_full_sky130.rst`, and `python3 studies/crossings.py --jobs N` runs the osc and startup benches at the corners of `studies/crossings_sky130.toml` and writes `doc/crossings_sky130.rst`.
 
 ## Tools
 
