@@ -148,20 +148,20 @@ The figures come from ``make sky130 && PYTHONPATH=. python3 studies/schematic_sk
      - 98.19 / 99.93
      - 0.451 / 0.458
      - 381.0 / 378.5
-     - 17.0
+     - 16.9
      - 0.752 / 0.727
    * - ss_cold
-     - 78.68 / 78.72
+     - 78.69 / 78.72
      - 0.406 / 0.435
      - 487.3 / 487.6
-     - 14.7
+     - 14.6
      - 0.808
    * - ff_hot
-     - 117.31 / 117.44
-     - 0.727 / 0.947
-     - 220.7 / 217.6
-     - 18.7
-     - 0.754
+     - 117.36 / 117.44
+     - 0.728 / 0.947
+     - 220.6 / 217.6
+     - 18.6
+     - 0.653
 
 .. list-table:: Rows
    :header-rows: 1
@@ -179,25 +179,25 @@ The figures come from ``make sky130 && PYTHONPATH=. python3 studies/schematic_sk
      - 0.727 uA
      - at most 1.0 uA
    * - line, tt
-     - +0.54 % at 1.62 V, -0.53 % at 1.98 V
+     - +0.54 % at 1.62 V, -0.52 % at 1.98 V
      - 0.01 %
      - at most 3 %
    * - line, ss_cold
-     - +0.33 % at 1.62 V, -0.32 % at 1.98 V
+     - +0.32 % at 1.62 V, -0.33 % at 1.98 V
      - 0.01 %
      - at most 3 %
    * - line, ff_hot
-     - +0.86 % at 1.62 V, -0.67 % at 1.98 V
+     - +0.82 % at 1.62 V, -0.89 % at 1.98 V
      - 0.01 %
      - at most 3 %
    * - temp, tt
-     - +0.99 / +0.43 / -0.88 / -1.00 % at -40 / 0 / 85 / 125 C
+     - +1.00 / +0.43 / -0.87 / -1.00 % at -40 / 0 / 85 / 125 C
      - +0.14 / +0.08 / -0.78 / -1.30 % (period shifts of the report, as frequency)
      - within 8 %
 
 Every row holds at schematic level. At tt the delay grows from 0.360 us at -40 C to 0.700 us at 125 C (0.412 and 0.558 us at 0 and 85 C). It is 6 to 9 % of the half period at tt, at ss_cold and at -40 C, but 14 % at tt and 125 C and 17 % at ff_hot, so the plan's aim of 10 % is missed there, as the sizing predicted (22 % at ff_hot). At ff_hot the comparator output peaks at only 466 mV, and the starved stage still pulls its output down to 29 to 40 mV, so the stage trips fully at that corner.
 
-Started from a bare operating point instead (``--start op``), with no initial condition, every run oscillates and lands within 0.2 % of the frequencies above, so the latch leaves any half-way state it is given.
+Started from a bare operating point instead (``--start op``), with no initial condition, the runs at tt (1.62, 1.8 and 1.98 V) and at ss_cold oscillate and land within 0.1 % of the frequencies above. At ff_hot and 1.8 V the operating point that ngspice finds is the latch's half-way point (Q at 0.76 V, Q̄ at 0.75 V), which a transient without noise keeps, and the study stops there. A charge of 0.1 fC into Q moves the latch off that point (``doc/startup_sky130.rst``). With the first start-up leg every run from an operating point oscillated.
 
 What explains the differences
 -----------------------------
@@ -216,11 +216,9 @@ The dip's share of the swing grows from 3.8 % at -40 C to 7.0 % at 125 C because
 
 The sizing models no channel-length modulation, so it predicts no line shift. The dip grows with the supply (13.9 to 19.9 mV at tt from 1.62 to 1.98 V), because the switch's gate swing does, and that alone would lower the frequency by about 1.5 % over the range at tt. The simulated change is 1.1 %, so the other supply terms, among them the drain conductance of the charging outputs, partly cancel it.
 
-The supply current between edges (the static column of the study) is 0.703 uA at tt, as the static branches of the budget predict. The remaining 49 nA is switching charge, about 0.50 pC a period against 0.24 pC in the budget, which counts the latch, the buffer and its load but not the two reset-switch gates (about 19 fF each, charged to 1.8 V every period), the starving current that flows while a tripped stage waits for its capacitor to reset, or the feedback pMOS. At ff_hot the current between edges grows from 0.572 uA at 1.62 V to 0.819 uA at 1.98 V. Most of that growth is the start-up inverter's pMOS conducting against its nMOS, because the follower's gate sits lowest at that corner. The idd row holds at tt only.
+The supply current between edges (the static column of the study) is 0.703 uA at tt, as the static branches of the budget predict. The remaining 49 nA is switching charge, about 0.50 pC a period against 0.24 pC in the budget, which counts the latch, the buffer and its load but not the two reset-switch gates (about 19 fF each, charged to 1.8 V every period), the starving current that flows while a tripped stage waits for its capacitor to reset, or the feedback pMOS. At ff_hot the current between edges grows from 0.549 uA at 1.62 V to 0.572 uA at 1.98 V. With the first start-up sense it grew to 0.819 uA, because that sense inverter's pMOS conducted against its nMOS where the follower's gate sits lowest (design review, S2). The idd row holds at tt only.
 
 Start-up
 --------
 
-``PYTHONPATH=. python3 studies/schematic_sky130.py --start ramp`` ramps the supply from 0 V over 1 us instead of starting from the initial condition. The oscillator starts in every run, at tt, ss_cold and ff_hot and at 1.62 and 1.98 V. Over the 80 us of these runs the mean frequency is 2.7 to 4.7 % above the settled figure at ss_cold, 6.0 to 14.8 % at tt and 13.1 to 19.2 % at ff_hot, because the reference overshoots and then settles with the slow time constant of its gate line.
-
-The oscillator is not yet held reset until the reference is near its final current, so the first periods after a ramp are short. While the reference is off, the follower's gate creeps up, and the start-up inverter must see it as low. The inverter fires in every one of these runs, but its margin against that state has not been swept over corners and supplies. Both belong to the start-up bench.
+``PYTHONPATH=. python3 studies/schematic_sky130.py --start ramp`` ramps the supply from 0 V over 1 us instead of starting from the initial condition, and runs 160 us, because the start-up hold keeps the oscillator reset for up to 40 us. The oscillator starts in every run, at every corner, supply and temperature of the table above, and the mean frequency over the periods after the first two lies within 0.15 % of the figures from the initial condition. With the first start-up leg, which had no hold, the same runs over 80 us were 2.7 to 19.2 % fast, because the reference overshot and then settled with the slow time constant of its gate line. ``doc/startup_sky130.rst`` describes the start-up leg, the hold and the startup bench that holds them to the startup row.

@@ -25,6 +25,8 @@ CORNERS = {"tt": ("tt", "typ", "typ", 27), "ss_cold": ("ss", "high", "high", -40
            "ff_hot": ("ff", "low", "low", 125)}
 VECTORS = ("v(clk)", "i(vdd)", "v(xosc.capa)", "v(xosc.vth)", "v(xosc.oa)", "v(xosc.xa)")
 STOP_US = 80
+# after a ramp the start-up hold keeps the oscillator reset for up to 40 us
+HOLD_US = 80
 
 
 def cases():
@@ -45,7 +47,7 @@ def deck(kit, corner, vdd, temp, start="ic"):
             f".include {NETLIST.resolve()}\n"
             f".temp {temp}\n.options {OPTIONS}\n"
             f"vdd vdd 0 {supply}\nxosc vdd 0 clk wakeosc\ncload clk 0 50f\n{condition}"
-            f".tran 10n {STOP_US}u\n"
+            f".tran 10n {STOP_US + (HOLD_US if start == 'ramp' else 0)}u\n"
             ".control\nrun\nset wr_singlescale\n"
             f"wrdata wave.dat {' '.join(VECTORS)}\n.endc\n.end\n")
 
