@@ -94,6 +94,12 @@ def report(found, runs, command, commit):
                     worst = (first, where)
             lines += [f"   * - {corner['name']}", f"     - {vdd}", f"     - {cells[0]}", f"     - {cells[1]}"]
     lines.append("")
+    oscs = [runs[("osc", corner["name"], "")] for corner in found]
+    for name, words, unit in (("freq_khz", "The frequency", "kHz"), ("idd_ua", "the supply current", "uA")):
+        values = [figures[name] for figures in oscs if name in figures]
+        if values:
+            lines.append(f"{words[0].upper() + words[1:]} ranges from {min(values):g} to {max(values):g} {unit} "
+                         "over these corners.")
     if misses:
         lines.append(f"The startup row ({FIRST_EDGE_MAX:g} us) is missed or gives no figure at: "
                      + "; ".join(misses) + ".")
@@ -108,22 +114,26 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings/sky130")
     parser.add_argument("--report", default="doc/crossings_sky130.rst")
+    parser.add_argument("--reuse", action="store_true", help="read the output of an earlier run in --out")
     args = parser.parse_args(argv)
     try:
         found = corners()
         names = [corner["name"] for corner in found]
         command = (f"signoff sim {CONFIG} osc startup --schematic --samples 0 --corner {','.join(names)} "
                    f"-j {args.jobs} --out {args.out}")
-        result = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
-        Path(ROOT, args.out).mkdir(parents=True, exist_ok=True)
-        Path(ROOT, args.out, "sim.txt").write_text(result.stdout + result.stderr)
-        runs = parse(result.stdout, names)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip():
-            commit += " with uncommitted changes"
-        text, misses = report(found, runs, command, commit)
+        out = Path(ROOT, args.out)
+        if not args.reuse:
+            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                    text=True).stdout.strip() or "unknown"
+            if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                              capture_output=True, text=True).stdout.strip():
+                commit += " with uncommitted changes"
+            result = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
+            out.mkdir(parents=True, exist_ok=True)
+            (out / "sim.txt").write_text(result.stdout)
+            (out / "commit.txt").write_text(commit + "\n")
+        output, commit = (out / "sim.txt").read_text(), (out / "commit.txt").read_text().strip()
+        text, misses = report(found, parse(output, names), command, commit)
     except (StudyError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -112,18 +112,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = (f"signoff sim {CONFIG} osc --schematic --corner tt --samples {SAMPLES} "
                f"-j {args.jobs} --out {args.out}")
+    out = Path(ROOT, args.out)
     try:
+        # the commit is read before the run, so that work done meanwhile does not stamp it
         if not args.reuse:
+            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                    text=True).stdout.strip() or "unknown"
+            if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                              capture_output=True, text=True).stdout.strip():
+                commit += " with uncommitted changes"
             result = subprocess.run(command.split(), cwd=ROOT)
             if result.returncode != 0:
                 raise StudyError(f"signoff sim exited with {result.returncode}")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        if dirty:
-            commit += " with uncommitted changes"
-        found = read_run(Path(ROOT, args.out, "spec", "osc"))
+            (out / "commit.txt").write_text(commit + "\n")
+        commit = (out / "commit.txt").read_text().strip()
+        found = read_run(out / "spec" / "osc")
         figures = statistics(found)
         first = statistics({number: found[number] for number in range(1, ROW_SAMPLES + 1)})
     except (StudyError, OSError) as error:

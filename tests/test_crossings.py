@@ -53,3 +53,9 @@ def test_report_lists_a_startup_miss(first, missed):
     text, misses = crossings.report(CORNERS, crossings.parse(output(first_cold=first), ["hot", "cold"]), "x", "abc")
     assert (misses == ["cold, 1.62 V, 1 us ramp"]) == missed
     assert ("none / 30.10 / 10.20" in text) == (first is None)
+
+
+def test_report_gives_the_ranges_of_the_osc_figures():
+    text, _ = crossings.report(CORNERS, crossings.parse(output(), ["hot", "cold"]), "x", "abc")
+    assert "The frequency ranges from 77.76 to 116.15 kHz" in text
+    assert "The supply current ranges from 0.60399 to 0.80463 uA" in text
