@@ -10,7 +10,6 @@ ramp, because then the case was not exercised.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hawkwake.measure import MeasureError, column, read_table, startup_figures  # noqa: E402
+from other_library import BenchError, run  # noqa: E402
 
 DECK = ROOT / "benches" / "startup.sp"
 RAMP_US = 1.0
@@ -34,10 +34,6 @@ CASES = {
 # a forced node lies this close to its rail, as a share of the supply, at the end of the ramp
 FORCED_WITHIN = 0.05
 SWITCH_MODEL = ".model force_switch sw vt=0.5 vh=0.1 ron=10 roff=1e13"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def forced_netlist(text, pairs):
@@ -85,15 +81,6 @@ def check_forced(table, pairs):
         target = supply[index] if rail == "VDD" else 0.0
         if abs(value - target) > FORCED_WITHIN * supply[-1]:
             raise BenchError(f"{node} was {value:.3f} V, not at {rail}, when the ramp ended")
-
-
-def run(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|on non-existent node", output):
-        raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
 
 
 def main():

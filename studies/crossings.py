@@ -15,6 +15,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from mc_full import source_commit
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("studies/crossings_sky130.toml")
 SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -123,11 +125,7 @@ def main(argv=None):
                    f"-j {args.jobs} --out {args.out}")
         out = Path(ROOT, args.out)
         if not args.reuse:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                    text=True).stdout.strip() or "unknown"
-            if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                              capture_output=True, text=True).stdout.strip():
-                commit += " with uncommitted changes"
+            commit = source_commit()
             result = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
             out.mkdir(parents=True, exist_ok=True)
             (out / "sim.txt").write_text(result.stdout)

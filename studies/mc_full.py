@@ -67,6 +67,16 @@ def read_run(folder, samples=SAMPLES):
     return found
 
 
+def source_commit():
+    """The checked-out commit, marked when tracked files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                      capture_output=True, text=True).stdout.strip():
+        commit += " with uncommitted changes"
+    return commit
+
+
 def report(figures, command, commit, first=None):
     stopped = ", ".join(str(number) for number in figures["stopped"]) or "none"
     lines = [
@@ -116,11 +126,7 @@ def main(argv=None):
     try:
         # the commit is read before the run, so that work done meanwhile does not stamp it
         if not args.reuse:
-            commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                    text=True).stdout.strip() or "unknown"
-            if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                              capture_output=True, text=True).stdout.strip():
-                commit += " with uncommitted changes"
+            commit = source_commit()
             result = subprocess.run(command.split(), cwd=ROOT)
             if result.returncode != 0:
                 raise StudyError(f"signoff sim exited with {result.returncode}")
