@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,8 @@ from pathlib import Path
 
 SYMBOLS = Path("design/symbols")
 PORTS = ("VDD", "VSS", "CLK")
+# ngspice drops blanks around = and joins + lines, so m = 2 and +m=2 are multipliers too
+MULTIPLIER = re.compile(r"(?:^|[\s+])m\s*=", re.IGNORECASE)
 
 
 class NetlistError(Exception):
@@ -88,12 +91,12 @@ def parse(text, name, ports=PORTS):
     return instances
 
 
-def _cell_ports(text, cell):
+def _cell_ports(text, cell, path):
     for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", cell]:
             return words[2:]
-    raise NetlistError(f"no subcircuit {cell} in its file")
+    raise NetlistError(f"{path} holds no subcircuit {cell}")
 
 
 def join(text, cells_folder, name="wakeosc", ports=PORTS, title=""):
@@ -105,17 +108,17 @@ def join(text, cells_folder, name="wakeosc", ports=PORTS, title=""):
         if not path.is_file():
             raise NetlistError(f"{instance}: no subcircuit file {path}")
         body = path.read_text()
-        cell_ports = _cell_ports(body, cell)
+        cell_ports = _cell_ports(body, cell, path)
         if len(cell_ports) != len(nets):
             raise NetlistError(f"{instance}: {len(nets)} nets on {cell}, which has "
                                f"{len(cell_ports)} ports")
         if cell not in used:
             used.append(cell)
             parts.append(body.rstrip("\n"))
-    for body in parts:
+    for cell, body in zip(used, parts):
         for line in body.splitlines():
-            if any(word.lower().startswith("m=") for word in line.split()):
-                raise NetlistError(f"a primitive subcircuit carries m=: {line!r}")
+            if MULTIPLIER.search(line):
+                raise NetlistError(f"{cell} carries a multiplier (m=): {line!r}")
     top = [f".subckt {name} {' '.join(ports)}"]
     top += [f"{instance} {' '.join(nets)} {cell}" for instance, nets, cell in instances]
     top.append(f".ends {name}")

@@ -1,3 +1,4 @@
+import os
 import shutil
 from collections import Counter
 from pathlib import Path
@@ -68,15 +69,81 @@ def test_join_refuses(cells, change, message):
         netlist.join(text, cells)
 
 
-def test_join_refuses_m_in_a_cell(cells):
-    (cells / "reset_switch.spice").write_text(SWITCH.replace("nf=1", "nf=1 m=2"))
+@pytest.mark.parametrize("element", [
+    "m1 VDD CLK VSS VSS sky130_fd_pr__nfet_01v8",
+    "M1 VDD CLK VSS VSS sky130_fd_pr__nfet_01v8",
+    "c1 CLK VSS 1p",
+    "C1 CLK VSS 1p",
+    "i1 VDD CLK 1u",
+    "I1 VDD CLK 1u",
+    "b1 CLK VSS V=1",
+    "B1 CLK VSS V=1",
+    "e1 CLK VSS VDD VSS 2",
+    "E1 CLK VSS VDD VSS 2",
+])
+def test_join_refuses_an_element_in_the_top(cells, element):
+    text = GOOD.replace("top", "wakeosc").replace("x2 VDD CLK VSS VSS reset_switch", element)
+    with pytest.raises(netlist.NetlistError, match="not an instance"):
+        netlist.join(text, cells)
+
+
+def test_join_takes_an_upper_case_instance(cells):
+    text = GOOD.replace("top", "wakeosc").replace("x2 ", "X2 ")
+    assert "X2 VDD CLK VSS VSS reset_switch" in netlist.join(text, cells)
+
+
+def test_join_refuses_more_nets_than_ports(cells):
+    text = GOOD.replace("top", "wakeosc").replace("x2 VDD CLK VSS VSS", "x2 VDD CLK VSS VSS VDD")
+    with pytest.raises(netlist.NetlistError, match="5 nets on reset_switch, which has 4 ports"):
+        netlist.join(text, cells)
+
+
+@pytest.mark.parametrize("body", [
+    SWITCH.replace("reset_switch", "other_switch"),
+    "* reset_switch\n",
+    "",
+])
+def test_join_refuses_a_cell_file_without_its_subcircuit(cells, body):
+    (cells / "reset_switch.spice").write_text(body)
+    with pytest.raises(netlist.NetlistError, match="holds no subcircuit reset_switch"):
+        netlist.join(GOOD.replace("top", "wakeosc"), cells)
+
+
+@pytest.mark.parametrize("multiplier", ["m=2", "M=2", "m = 2", "\n+ m=2", "\n+m=2"])
+def test_join_refuses_m_in_a_cell(cells, multiplier):
+    (cells / "reset_switch.spice").write_text(SWITCH.replace("nf=1", f"nf=1 {multiplier}"))
     with pytest.raises(netlist.NetlistError, match="m="):
         netlist.join(GOOD.replace("top", "wakeosc"), cells)
+
+
+@pytest.mark.parametrize("multiplier", ["m=2", "M=2"])
+def test_join_refuses_m_in_the_second_cell(cells, multiplier):
+    stage = SWITCH.replace("reset_switch", "stage_n").replace("nf=1", f"nf=1 {multiplier}")
+    (cells / "stage_n.spice").write_text(stage)
+    text = GOOD.replace("top", "wakeosc").replace("VSS VSS reset_switch\n.ends",
+                                                  "VSS VSS stage_n\n.ends")
+    message = f"stage_n carries a multiplier .*nf=1 {multiplier}"
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.join(text, cells)
+
+
+def test_join_takes_two_cells_without_m(cells):
+    (cells / "stage_n.spice").write_text(SWITCH.replace("reset_switch", "stage_n"))
+    text = GOOD.replace("top", "wakeosc").replace("VSS VSS reset_switch\n.ends",
+                                                  "VSS VSS stage_n\n.ends")
+    joined = netlist.join(text, cells)
+    assert joined.index(".subckt reset_switch") < joined.index(".subckt stage_n")
 
 
 def test_join_refuses_an_empty_netlist(cells):
     with pytest.raises(netlist.NetlistError, match="does not open"):
         netlist.join("** nothing\n", cells)
+
+
+def test_join_refuses_a_top_without_instances(cells):
+    text = ".subckt wakeosc VDD VSS CLK\n*.PININFO VDD:B VSS:B CLK:B\n.ends\n"
+    with pytest.raises(netlist.NetlistError, match="no instances"):
+        netlist.join(text, cells)
 
 
 def _schematic(folder, symbol):
@@ -105,6 +172,62 @@ def test_xschem_netlists_a_symbol_in_port_order(tmp_path):
 def test_xschem_fails_on_a_missing_symbol(tmp_path):
     with pytest.raises(netlist.NetlistError, match="not found"):
         netlist.xschem(_schematic(tmp_path, "no_such_cell.sym"), tmp_path)
+
+
+def _stub(folder, monkeypatch, log, stream, status, writes=True):
+    """An xschem that writes GOOD as its netlist, logs one line and exits with status."""
+    binary = folder / "stub" / "bin"
+    binary.mkdir(parents=True)
+    (folder / "stub" / "share" / "xschem" / "xschem_library" / "devices").mkdir(parents=True)
+    redirect = " >&2" if stream == "stderr" else ""
+    write = f"cat > \"$out/$name\" <<'EOF'\n{GOOD}EOF\n" if writes else ""
+    script = binary / "xschem"
+    script.write_text(
+        "#!/bin/sh\n"
+        "while [ $# -gt 0 ]; do\n"
+        "  case \"$1\" in\n"
+        "    -o) out=$2; shift ;;\n"
+        "    -N) name=$2; shift ;;\n"
+        "  esac\n"
+        "  shift\n"
+        "done\n"
+        f"{write}"
+        f"echo '{log}'{redirect}\n"
+        f"exit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    schematic = folder / "top.sch"
+    schematic.write_text("v {xschem version=3.4.7 file_version=1.2}\n")
+    return schematic
+
+
+def test_xschem_stub_with_a_clean_log_is_taken(tmp_path, monkeypatch):
+    schematic = _stub(tmp_path, monkeypatch, "Sourcing xschemrc init file", "stdout", 0)
+    assert netlist.xschem(schematic, tmp_path) == GOOD
+
+
+@pytest.mark.parametrize("log,stream", [
+    ("Error: undefined symbol", "stdout"),
+    ("ERROR: undefined symbol", "stderr"),
+    ("symbol cell.sym not found", "stdout"),
+    ("Cannot open file cell.sym", "stderr"),
+])
+def test_xschem_fails_on_an_error_logged_with_exit_0(tmp_path, monkeypatch, log, stream):
+    schematic = _stub(tmp_path, monkeypatch, log, stream, 0)
+    with pytest.raises(netlist.NetlistError, match=f"xschem on .*{log}"):
+        netlist.xschem(schematic, tmp_path)
+
+
+def test_xschem_fails_on_exit_1_with_a_clean_log(tmp_path, monkeypatch):
+    schematic = _stub(tmp_path, monkeypatch, "Sourcing xschemrc init file", "stdout", 1)
+    with pytest.raises(netlist.NetlistError, match="xschem failed"):
+        netlist.xschem(schematic, tmp_path)
+
+
+def test_xschem_fails_on_exit_0_without_a_netlist(tmp_path, monkeypatch):
+    schematic = _stub(tmp_path, monkeypatch, "done", "stdout", 0, writes=False)
+    with pytest.raises(netlist.NetlistError, match="xschem failed"):
+        netlist.xschem(schematic, tmp_path)
 
 
 def test_xschem_fails_on_a_missing_schematic(tmp_path):
