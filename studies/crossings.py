@@ -5,7 +5,8 @@
 It runs signoff sim on the schematic at every corner of that file beyond the
 three of the specification and writes doc/crossings_sky130.rst from what the
 runs print.  A run that printed no figure is written as such, and the study
-exits 1 when any startup run gave no first edge or one over 50 us.
+exits 1 when signoff sim failed, an osc run gave no frequency above 0, or a
+startup run gave no first edge or one over 50 us.
 """
 
 import argparse
@@ -23,6 +24,7 @@ SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 FIRST_EDGE_MAX = 50.0
 LINE = re.compile(r"^(osc|startup) (\w+)((?: \w+=[\d.]+)*): (.*)$")
 FIGURE = re.compile(r"(\w+)=([-+\d.eE]+)(?:,|$)")
+CLOSING = re.compile(r"^Not a sign-off\.", re.M)
 
 
 class StudyError(RuntimeError):
@@ -55,6 +57,15 @@ def parse(output, names):
     return runs
 
 
+def check_exit(output, code):
+    # signoff sim also exits 1 when a row misses, as the freq and idd rows do at most of these corners.
+    # 1 is taken once the closing line is printed, since a failed run then shows as missing figures.
+    if code not in (0, 1):
+        raise StudyError(f"signoff sim exited with {code}")
+    if not CLOSING.search(output):
+        raise StudyError(f"signoff sim exited with {code} before its closing line")
+
+
 def _cell(figures, name, digits):
     return f"{figures[name]:.{digits}f}" if name in figures else "none"
 
@@ -73,8 +84,12 @@ def report(found, runs, command, commit):
                   f"     - {corner['vdd']}", f"     - {corner.get('res', 'typical')}"]
     lines += ["", ".. list-table:: osc bench", "   :header-rows: 1", "", "   * - Corner",
               "     - Frequency (kHz)", "     - Duty (%)", "     - Supply current (uA)", "     - Charging current (nA)"]
+    stopped = []
     for corner in found:
         figures = runs[("osc", corner["name"], "")]
+        frequency = figures.get("freq_khz")
+        if frequency is None or frequency <= 0:
+            stopped.append(corner["name"])
         lines += [f"   * - {corner['name']}", f"     - {_cell(figures, 'freq_khz', 2)}",
                   f"     - {_cell(figures, 'duty_pct', 2)}", f"     - {_cell(figures, 'idd_ua', 3)}",
                   f"     - {_cell(figures, 'ich_na', 1)}"]
@@ -102,13 +117,15 @@ def report(found, runs, command, commit):
         if values:
             lines.append(f"{words[0].upper() + words[1:]} ranges from {min(values):g} to {max(values):g} {unit} "
                          "over these corners.")
+    if stopped:
+        lines.append("The osc bench gives no positive frequency at: " + ", ".join(stopped) + ".")
     if misses:
         lines.append(f"The startup row ({FIRST_EDGE_MAX:g} us) is missed or gives no figure at: "
                      + "; ".join(misses) + ".")
     if worst is not None:
         lines.append(f"The latest first edge that meets the row is {worst[0]:.2f} us, at {worst[1]}.")
     lines.append("")
-    return "\n".join(lines), misses
+    return "\n".join(lines), [f"{name}, osc bench" for name in stopped] + misses
 
 
 def main(argv=None):
@@ -130,9 +147,11 @@ def main(argv=None):
             out.mkdir(parents=True, exist_ok=True)
             (out / "sim.txt").write_text(result.stdout)
             (out / "commit.txt").write_text(commit + "\n")
+            (out / "exit.txt").write_text(f"{result.returncode}\n")
         output, commit = (out / "sim.txt").read_text(), (out / "commit.txt").read_text().strip()
+        check_exit(output, int((out / "exit.txt").read_text()))
         text, misses = report(found, parse(output, names), command, commit)
-    except (StudyError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (StudyError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     Path(ROOT, args.report).write_text(text)
