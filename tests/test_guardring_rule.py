@@ -1,3 +1,4 @@
+import importlib
 import subprocess
 import sys
 
@@ -303,3 +304,132 @@ def test_bad_input_fails_with_a_clear_message(built, tmp_path):
         assert result.stdout == ""
     result = _run(built)
     assert result.returncode == 2 and "give GDS and CELL" in result.stderr
+
+
+# drawn rings, in um: a 2 um square opening in a 0.5 um wide ring, one device inside
+SIDE, WIDTH = 2.0, 0.5
+MIDDLE = -WIDTH / 2
+DEVICE = (0.5, 0.5, 1.5, 1.5)
+
+
+def _draw(layout, name, kit_name="sky130", kind="ptap", marker=None, net="VSS", label=True,
+          nwell=None):
+    """A ring of one kind around one device, the device marked for the ring's net.
+
+    marker is the ring kind the device asks for, the ring's own unless given,
+    and nwell a box of n-well in place of the one an n+ ring gets over all.
+    """
+    kit = load(kit_name)
+    layers = importlib.import_module(f"hawkwake.kit.{kit_name}").GDS_LAYERS
+    cell = layout.create_cell(name)
+
+    def put(key, shape):
+        cell.shapes(layout.layer(*layers[key])).insert(shape)
+
+    ring = db.DPolygon(db.DBox(-WIDTH, -WIDTH, SIDE + WIDTH, SIDE + WIDTH))
+    ring.insert_hole([db.DPoint(x, y) for x, y in ((0, 0), (0, SIDE), (SIDE, SIDE), (SIDE, 0))])
+    for key in ("tap", "li", "m1"):
+        put(key, ring)
+
+    # contacts on the middle line of every side, one pitch apart
+    size = kit.rule("contact")
+    pitch = size + kit.rule("contact_space")
+    along = 0.0
+    while along + size <= SIDE:
+        for across in (MIDDLE, SIDE - MIDDLE):
+            put("contact", db.DBox(across - size / 2, along, across + size / 2, along + size))
+            put("contact", db.DBox(along, across - size / 2, along + size, across + size / 2))
+        along += pitch
+    put("mcon", db.DBox(MIDDLE - size / 2, SIDE / 2 - size / 2,
+                        MIDDLE + size / 2, SIDE / 2 + size / 2))
+    if label:
+        put("m1_label", db.DText(net, db.DTrans(MIDDLE, SIDE / 2)))
+
+    put("diff", db.DBox(*DEVICE))
+    label_layer = "nwell_label" if (marker or kind) == "ntap" else "pwell_label"
+    put(label_layer, db.DText(net, db.DTrans(SIDE / 2, SIDE / 2)))
+    if nwell is None and kind == "ntap":
+        nwell = (-1.0, -1.0, SIDE + 1.0, SIDE + 1.0)
+    if nwell is not None:
+        put("nwell", db.DBox(*nwell))
+    return cell
+
+
+def _drawn(tmp_path, name="drawn", **options):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _draw(layout, name, **options)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return rule.check(path, name, options.get("kit_name", "sky130"))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("kind,net", [("ptap", "VSS"), ("ntap", "VDD")])
+def test_drawn_ring_passes(tmp_path, kit_name, kind, net):
+    report = _drawn(tmp_path, kit_name=kit_name, kind=kind, net=net)
+    assert report.violations == [] and report.markers == 1 and report.rings == 1
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_nplus_marker_inside_a_pplus_ring_fails(tmp_path, kit_name):
+    # a pMOS in its own n-well, ringed by a p+ ring whose metal carries the right net
+    report = _drawn(tmp_path, kit_name=kit_name, kind="ptap", marker="ntap", net="VDD",
+                    nwell=(0.2, 0.2, SIDE - 0.2, SIDE - 0.2))
+    assert _messages(report) == "device marked for VDD lies in no closed n+ ring in n-well"
+
+
+@pytest.mark.parametrize("marker,name", [("ntap", "n+ ring in n-well"), ("ptap", "p+ ring")])
+def test_ring_across_the_nwell_edge_is_neither_kind(tmp_path, marker, name):
+    # the n-well ends inside the opening, so the right side of the ring is on the substrate
+    report = _drawn(tmp_path, kind="ntap", marker=marker, net="VDD",
+                    nwell=(-1.0, -1.0, SIDE - 0.2, SIDE + 1.0))
+    assert _messages(report) == f"device marked for VDD lies in no closed {name}"
+    assert report.rings == 0
+
+
+@pytest.mark.parametrize("where", ["none", "off the ring"])
+def test_ring_metal_without_a_net_label_fails(tmp_path, where):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = _draw(layout, "unlabelled", label=False)
+    if where == "off the ring":
+        # the net's label sits on metal of its own, not joined to the ring
+        cell.shapes(_index(layout, "m1")).insert(db.DBox(4.0, 0.0, 5.0, 1.0))
+        cell.shapes(_index(layout, "m1_label")).insert(db.DText("VSS", db.DTrans(4.5, 0.5)))
+    path = tmp_path / "unlabelled.gds"
+    layout.write(str(path))
+    report = rule.check(path, "unlabelled")
+    assert _messages(report) == ("the ring's metal 1 carries no net label, "
+                                 "its devices are marked for VSS")
+
+
+def _build(folder, kit_name, cells):
+    """One GDS per cell in folder, and a table that asks a ring of every cell."""
+    folder.mkdir()
+    for name, options in cells.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        _draw(layout, name, kit_name=kit_name, **options)
+        layout.write(str(folder / f"{name}.gds"))
+    table = folder.parent / "sizes.toml"
+    table.write_text("".join(f"[cell.{name}]\nring = true\n" for name in cells))
+    return _run("--kit", kit_name, "--table", table, "--layout", folder)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("bad", ["a_ring", "b_ring"])
+def test_build_with_one_bad_cell_fails(tmp_path, kit_name, bad):
+    clean = "b_ring" if bad == "a_ring" else "a_ring"
+    result = _build(tmp_path / "layout", kit_name, {bad: {"label": False}, clean: {}})
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert f"{bad}: 1 guard-ring violation" in result.stdout
+    assert f"{clean}: 1 marked devices inside 1 guard rings" in result.stdout
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_build_of_clean_cells_passes(tmp_path, kit_name):
+    result = _build(tmp_path / "layout", kit_name, {"a_ring": {}, "b_ring": {}})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert [line.endswith("clean") for line in result.stdout.splitlines()] == [True, True]

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 import sys
@@ -50,7 +51,7 @@ def _run(*args):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("far,failed", [(19.9, False), (20.0, False), (20.1, True)])
+@pytest.mark.parametrize("far,failed", [(19.9, False), (20.0, False), (20.001, True), (20.1, True)])
 def test_small_part_at_the_limit(tmp_path, far, failed):
     result = _check(tmp_path, WALL + nplus(far - 0.5, -0.25, far, 0.25))
     assert result.worst * result.dbu == pytest.approx(far, abs=1e-6)
@@ -84,6 +85,52 @@ def test_worst_point_off_the_corners_and_centre(tmp_path, gap, failed):
     assert result.worst * result.dbu == pytest.approx(gap / 2, abs=3e-3)
     assert result.at[0] * result.dbu == pytest.approx(gap / 2, abs=3e-3)
     assert result.failed == failed
+
+
+@pytest.mark.parametrize("touching", ["wall", "far tie"])
+@pytest.mark.parametrize("gap,worst,failed", [(40.0, 20000, False), (40.002, 20001, True)])
+def test_worst_point_between_two_ties_is_exact_to_the_grid(tmp_path, touching, gap, worst, failed):
+    # a 20.1 um strip from one tie toward the other, so its far end comes within
+    # 0.1 um of the worst point and only the bisection finds that point
+    start = 0.0 if touching == "wall" else gap - 20.1
+    shapes = WALL + tie(gap, -30.0, gap + 1.0, 30.0) + nplus(start, -0.25, start + 20.1, 0.25)
+    result = _check(tmp_path, shapes)
+    assert result.worst == worst
+    assert result.at[0] == worst
+    assert result.failed == failed
+
+
+def _slant(tie_x, rise):
+    """A strip from the wall, and a tie whose lower left corner lies rise above the strip's foot."""
+    bottom = rise - 0.25
+    return WALL + tie(tie_x, bottom, tie_x + 1.0, bottom + 1.0) + nplus(0.0, -0.25, 25.0, 0.25)
+
+
+# the worst point lies on the strip's lower edge, as far from the wall as from the
+# tie's corner, and each case gives its x and its distance to that corner in dbu
+SLANTS = [
+    pytest.param(32.0, 16.0, 20000, 20000.0, id="at the limit"),
+    pytest.param(32.003, 16.0, 20001, math.hypot(12002, 16000), id="one step past"),
+]
+SLANTS_SHORT = [
+    pytest.param(32.002, 16.0, 20001, math.hypot(12001, 16000), id="under a step past",
+                 marks=pytest.mark.xfail(strict=True, reason=(
+                     "worst grid point (20.001, -0.250) lies 20.0006 um from the tie, "
+                     "reported 20.000 um, so LU.b holds"))),
+    pytest.param(39.825, 2.655, 20001, 20001.0, id="one step past, shallow",
+                 marks=pytest.mark.xfail(strict=True, reason=(
+                     "worst grid point (20.001, -0.250) lies 20.001 um from both ties, "
+                     "reported 20.000009 um at (20.002, -0.250)"))),
+]
+
+
+@pytest.mark.parametrize("tie_x,rise,worst_x,to_corner", SLANTS + SLANTS_SHORT)
+def test_worst_point_on_a_slant_is_exact_to_the_grid(tmp_path, tie_x, rise, worst_x, to_corner):
+    result = _check(tmp_path, _slant(tie_x, rise))
+    worst = min(worst_x, to_corner)
+    assert result.worst == pytest.approx(worst, abs=1e-6)
+    assert result.at == (worst_x, -250)
+    assert result.failed == (worst > result.limit)
 
 
 @pytest.mark.parametrize("corner,failed", [(20.0, False), (20.14, True)])
@@ -156,6 +203,41 @@ def test_what_is_not_a_tie(tmp_path, kind):
     assert result.ties == 1
     assert result.worst * result.dbu == pytest.approx(25.0, abs=1e-6)
     assert result.failed
+
+
+# nSD:drawing and PWell:drawing win over pSD, nSD:block, NWell and PWell:block
+# where both are drawn, as section 4.2 of the rules derives the layers
+@pytest.mark.parametrize("cover,measured", [
+    pytest.param((), True, id="activ"),
+    pytest.param(("psd",), False, id="psd"),
+    pytest.param(("nsd_block",), False, id="nsd block"),
+    pytest.param(("psd", "nsd"), True, id="nsd over psd"),
+    pytest.param(("nsd_block", "nsd"), True, id="nsd over nsd block"),
+    pytest.param(("nwell",), False, id="nwell"),
+    pytest.param(("pwell_block",), False, id="pwell block"),
+    pytest.param(("nwell", "pwell"), True, id="pwell over nwell"),
+    pytest.param(("pwell_block", "pwell"), True, id="pwell over pwell block"),
+    pytest.param(("psd", "nsd", "nwell", "pwell"), True, id="nsd and pwell over psd and nwell"),
+])
+def test_nplus_in_pwell_derivation(tmp_path, cover, measured):
+    shapes = WALL + nplus(24.5, -0.25, 25.0, 0.25)
+    shapes += [(key, (23.0, -3.0, 27.0, 3.0)) for key in cover]
+    result = _check(tmp_path, shapes)
+    if measured:
+        assert result.areas == 1 and result.failed
+        assert result.worst * result.dbu == pytest.approx(25.0, abs=1e-6)
+    else:
+        assert result.areas == 0 and not result.failed
+
+
+@pytest.mark.parametrize("cover", [("nwell", "pwell"), ("pwell_block", "pwell")],
+                         ids=["pwell over nwell", "pwell over pwell block"])
+def test_tie_under_drawn_pwell_counts(tmp_path, cover):
+    shapes = (WALL + nplus(24.5, -0.25, 25.0, 0.25) + tie(26.0, -1.0, 27.0, 1.0)
+              + [(key, (25.5, -3.0, 30.0, 3.0)) for key in cover])
+    result = _check(tmp_path, shapes)
+    assert result.ties == 2 and not result.failed
+    assert result.worst * result.dbu == pytest.approx(1.5, abs=1e-6)
 
 
 def test_nsd_block_is_not_nplus(tmp_path):
