@@ -3,9 +3,9 @@
 Each case adds ideal switches inside a copy of the wakeosc subcircuit, closed
 from time 0 to the end of the supply ramp and open after it, and then reads
 the startup figures of the committed bench.  The block itself is unchanged.
-A case prints its first edge only when the start-up rule of the startup
-bench holds, and fails when a forced node missed its level at the end of the
-ramp, because then the case was not exercised.
+The command fails when a case breaks the start-up rule of the startup bench,
+which leaves it no first edge, and when a forced node missed its level at the
+end of the ramp, because then the case was not exercised.
 """
 
 import os
@@ -91,7 +91,7 @@ def main():
     except KeyError as error:
         print(f"startup_cases: {error} is not set", file=sys.stderr)
         return 1
-    figures = {}
+    figures, broken = {}, []
     try:
         for name, pairs in CASES.items():
             cells = folder / f"{name}_cells.spice"
@@ -105,9 +105,12 @@ def main():
             if "first_edge_us" in found:
                 figures[f"{name}_first_edge_us"] = found["first_edge_us"]
             else:
-                print(f"startup_cases: {name} breaks the start-up rule", file=sys.stderr)
+                print(f"startup_cases: {name} breaks the start-up rule, so it gives no first edge", file=sys.stderr)
+                broken.append(name)
     except (BenchError, MeasureError, OSError) as error:
         print(f"startup_cases: {error}", file=sys.stderr)
+        return 1
+    if broken:
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -14,6 +14,8 @@ SUPPLY = "v(vdd)"
 SUPPLY_CURRENT = "i(vsupply)"
 SKIPPED_PERIODS = 2
 LEAST_PERIODS = 3
+# one probed reset switch for each timing capacitor
+BRANCHES = 2
 # an edge is read at the middle level once CLK passes the outer one
 SWING = (0.3, 0.5, 0.7)
 RAMP_END = "v(ramp_end)"
@@ -166,8 +168,9 @@ def osc_figures(table, skip=SKIPPED_PERIODS, least=LEAST_PERIODS):
     figures = {"freq_khz": frequency_khz(table, skip, least), "duty_pct": duty_pct(table, skip, least),
                "idd_ua": -average(times, column(table, SUPPLY_CURRENT), start, stop) * 1e6}
     branches = [name for name in table if name.startswith("@")]
-    if not branches:
-        raise MeasureError("no charging-branch probe (a vector written with @) in the table")
+    if len(branches) != BRANCHES:
+        raise MeasureError(f"{len(branches)} charging-branch probes (vectors written with @) in the table, "
+                           f"not {BRANCHES}")
     figures["ich_na"] = sum(abs(average(times, table[name], start, stop)) for name in branches) / len(branches) * 1e9
     return figures
 

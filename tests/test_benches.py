@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -160,6 +161,99 @@ def test_shift_without_conditions_or_with_no_frequency_fails():
         measure.largest_shift_pct(100.0, [0.0, 101.0])
 
 
+# the osc figures at sign-off's defaults
+
+OSC_NAMES = ["time", "v(clk)", "v(vdd)", "i(vsupply)", "@m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id]",
+             "@m.xdut.xresetb.x1.msky130_fd_pr__nfet_01v8[id]"]
+# (period, high, supply current while high and while low, branch a, branch b), times in 10 ns steps
+EARLY = (700, 200, -9e-6, -7e-6, 60e-9, -80e-9)
+SETTLED = (1000, 400, -6e-6, -4e-6, 20e-9, -30e-9)
+# 10 us at 40 %, 6 uA for 4 us and 4 uA for 6 us, and the branches' 20 nA and 30 nA
+SETTLED_FIGURES = {"freq_khz": 100.0, "duty_pct": 40.0, "idd_ua": 4.8, "ich_na": 25.0}
+
+
+def osc_rows(periods, tail=100, step=1e-8):
+    """A start-up clock and its currents, changing together at the samples of each edge.
+
+    Each rising edge lies half a step after a period's start, so a window of whole
+    periods takes exactly the mean of the periods it spans.
+    """
+    starts = [0]
+    for period in periods:
+        starts.append(starts[-1] + period[0])
+    rows, index = [], 0
+    for sample in range(starts[-1] + tail + 1):
+        while index + 1 < len(periods) and sample >= starts[index + 1]:
+            index += 1
+        period, high, when_high, when_low, branch_a, branch_b = periods[index]
+        # the tail starts one more period of the last kind
+        phase = sample - (starts[index] if sample < starts[-1] else starts[-1])
+        is_high = 0 < phase <= high
+        rows.append((sample * step, 1.8 if is_high else 0.0, 1.8, when_high if is_high else when_low,
+                     branch_a, branch_b))
+    return rows
+
+
+def osc_table(path, periods=(EARLY, EARLY, SETTLED, SETTLED, SETTLED), names=OSC_NAMES, columns=None):
+    rows = osc_rows(periods)
+    if columns is not None:
+        rows = [tuple(row[index] for index in columns) for row in rows]
+    return write_table(path, names, rows)
+
+
+def signoff_osc(folder):
+    """The osc post command exactly as sign-off gives it, from the root with SIGNOFF_DIR set."""
+    result = subprocess.run([sys.executable, "-m", "hawkwake.measure", "osc", "osc.dat"], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+    return result.returncode, figures, result.stderr
+
+
+def test_signoff_defaults_skip_two_and_keep_three():
+    assert (measure.SKIPPED_PERIODS, measure.LEAST_PERIODS) == (2, 3)
+
+
+def test_osc_defaults_read_only_the_settled_periods(tmp_path):
+    table = measure.read_table(osc_table(tmp_path / "osc.dat"))
+    assert measure.osc_figures(table) == pytest.approx(SETTLED_FIGURES, rel=1e-9)
+    code, figures, error = signoff_osc(tmp_path)
+    assert code == 0, error
+    assert figures == pytest.approx(SETTLED_FIGURES, rel=1e-6)
+
+
+@pytest.mark.parametrize("skip", [0, 1])
+def test_osc_start_up_periods_change_every_figure(tmp_path, skip):
+    # the stand-in's own check: a window that takes in an early period reads other figures
+    table = measure.read_table(osc_table(tmp_path / "osc.dat", periods=(EARLY, EARLY, SETTLED, SETTLED, SETTLED,
+                                                                         SETTLED)))
+    figures = measure.osc_figures(table, skip=skip)
+    assert all(abs(figures[name] / value - 1) > 0.01 for name, value in SETTLED_FIGURES.items()), figures
+
+
+def test_osc_defaults_need_three_settled_periods(tmp_path):
+    osc_table(tmp_path / "osc.dat", periods=(EARLY, EARLY, SETTLED, SETTLED))
+    with pytest.raises(measure.MeasureError, match="fewer than 3 whole periods follow the first 2"):
+        measure.osc_figures(measure.read_table(tmp_path / "osc.dat"))
+    code, figures, error = signoff_osc(tmp_path)
+    assert code == 1 and not figures and "fewer than 3 whole periods" in error
+
+
+@pytest.mark.parametrize("columns, names, words", [
+    ([0, 1, 2, 4, 5], OSC_NAMES[:3] + OSC_NAMES[4:], "no vector i\\(vsupply\\)"),
+    ([0, 1, 2, 3], OSC_NAMES[:4], "0 charging-branch probes"),
+    ([0, 1, 2, 3, 4], OSC_NAMES[:5], "1 charging-branch probes"),
+    ([0, 1, 2, 3, 4, 4], OSC_NAMES[:5] + OSC_NAMES[4:5], "distinct vector names"),
+    ([0, 1, 2, 3, 3, 4, 5], OSC_NAMES[:4] + OSC_NAMES[3:], "distinct vector names"),
+], ids=["no_supply_current", "no_branch", "one_branch", "repeated_branch", "repeated_supply_current"])
+def test_osc_table_without_its_probes_fails(tmp_path, columns, names, words):
+    osc_table(tmp_path / "osc.dat", names=names, columns=columns)
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.osc_figures(measure.read_table(tmp_path / "osc.dat"))
+    code, figures, error = signoff_osc(tmp_path)
+    assert code == 1 and not figures
+    assert re.search(words, error), error
+
+
 # the osc bench on synthetic clocks
 
 def osc_standin(clock):
@@ -276,23 +370,70 @@ def test_fixture_is_the_other_library(tmp_path, models):
     assert abs(strip_kohm(tmp_path, models, "sky130_fd_pr__res_high_po_0p69") / 49.5 - 1) > 0.02
 
 
-def test_other_library_command(tmp_path, models):
+def other_library(folder, models, res="typ", path=None):
+    """benches/other_library.py on a stand-in with two strips: exit status, figures and messages."""
     rate = "100e3 * (1 + 1e-4 * (temper - 27) - 2e-6 * (temper - 27) * (temper - 27))"
-    netlist = tmp_path / "cells.spice"
+    netlist = folder / "cells.spice"
     netlist.write_text(STRIPS.format(clock=SMOOTH_CLOCK.format(rate=rate), nets=LATCH_NETS))
-    header = tmp_path / "header.spice"
+    header = folder / "header.spice"
     header.write_text(f"{models}\n.temp 27\n.param vdd=1.8\n")
-    env = spiceinit(tmp_path) | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
-                                 "SIGNOFF_HEADER": str(header), "SIGNOFF_RES": "typ"}
+    env = spiceinit(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(netlist),
+                               "SIGNOFF_HEADER": str(header), "SIGNOFF_RES": res}
+    if path is not None:
+        env["PATH"] = f"{path}:{env['PATH']}"
     result = subprocess.run([sys.executable, "benches/other_library.py"], cwd=ROOT, env=env, capture_output=True,
                             text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+# 99.695 um: 389.90 ohm of ends and 491.36 ohm per um of body
+STRIP_TYP_KOHM = (389.90 + 99.695 * 491.36) / 1e3
+# the high and low corners move a strip by 5 sigma, sqrt(2 * 28.13^2 + (15.71 * l)^2) ohm each
+STRIP_SIGMA_KOHM = math.sqrt(2 * 28.13 ** 2 + (15.71 * 99.695) ** 2) / 1e3
+
+
+def test_other_library_command(tmp_path, models):
+    code, figures, output = other_library(tmp_path, models)
+    assert code == 0, output
     assert close(figures["freq_khz"], 100.0)
     assert close(figures["drift_pct"], 1.5678)
-    # 99.695 um: 389.90 ohm of ends and 491.36 ohm per um of body
-    assert close(figures["strip_kohm"], (389.90 + 99.695 * 491.36) / 1e3)
+    assert close(figures["strip_kohm"], STRIP_TYP_KOHM)
     assert "other_res_high_po_0p69" in (tmp_path / "other_cells.spice").read_text()
+
+
+@pytest.mark.parametrize("res, sigmas", [("high", 5), ("low", -5)])
+def test_other_library_strip_follows_the_resistor_corner(tmp_path, models, res, sigmas):
+    code, figures, output = other_library(tmp_path, models, res)
+    assert code == 0, output
+    assert close(figures["strip_kohm"], STRIP_TYP_KOHM + sigmas * STRIP_SIGMA_KOHM)
+    assert close(figures["freq_khz"], 100.0)
+
+
+def test_other_library_unknown_corner_fails(tmp_path, models):
+    code, figures, output = other_library(tmp_path, models, "nominal")
+    assert code == 1 and not figures
+    assert "other_library: 'nominal' is not set or not known" in output
+
+
+def failing_ngspice(folder, deck, how):
+    """An ngspice that runs the real one and then fails on one deck, by its exit status or by an error line."""
+    stub = folder / "bin" / "ngspice"
+    stub.parent.mkdir()
+    failure = "sys.exit(1)" if how == "status" else "print('Error: stand-in failure')"
+    stub.write_text(f"#!{sys.executable}\nimport subprocess, sys\n"
+                    f"result = subprocess.run([{shutil.which('ngspice')!r}, *sys.argv[1:]])\n"
+                    f"if sys.argv[-1] == {deck!r}:\n    {failure}\nsys.exit(result.returncode)\n")
+    stub.chmod(0o755)
+    return stub.parent
+
+
+@pytest.mark.parametrize("deck", ["strip.sp", "temp.sp"])
+@pytest.mark.parametrize("how", ["status", "line"])
+def test_other_library_fails_when_ngspice_fails(tmp_path, models, deck, how):
+    code, figures, output = other_library(tmp_path, models, path=failing_ngspice(tmp_path, deck, how))
+    assert code == 1 and not figures, output
+    assert f"other_library: ngspice failed on {deck}" in output
 
 
 def test_other_library_needs_a_strip():

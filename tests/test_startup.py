@@ -100,6 +100,13 @@ def test_edge_that_begins_just_after_the_ramp_counts(tmp_path):
     ([9.6e-6, 10e-6], True),
     ([10e-6, 10e-6, 10.4e-6, 10e-6], True),
     ([10e-6, 10e-6, 9.6e-6, 10e-6], True),
+    # 5.1 % and 4.9 % off the settled period, both ways
+    ([10.51e-6, 10e-6], False),
+    ([9.49e-6, 10e-6], False),
+    ([10.49e-6, 10e-6], True),
+    ([9.51e-6, 10e-6], True),
+    ([10e-6, 10e-6, 10.51e-6, 10e-6], False),
+    ([10e-6, 10e-6, 10.49e-6, 10e-6], True),
     # the fourth period is not one of the three that the rule checks
     ([10e-6, 10e-6, 10e-6, 10.6e-6, 10e-6], True),
 ])
@@ -116,6 +123,20 @@ def test_run_that_ends_unsettled_fails(tmp_path):
     toggles = [toggle for toggle in toggles if toggle <= 120e-6] + [toggle + 0.2e-6 for toggle in last]
     with pytest.raises(measure.MeasureError, match="differ by more than 1%"):
         measure.startup_figures(table_of(tmp_path, rows(toggles)))
+
+
+@pytest.mark.parametrize("delay, settled", [(0.09e-6, True), (0.11e-6, False)])
+def test_last_periods_just_inside_and_past_the_agreement(tmp_path, delay, settled):
+    # the last whole period but one is 0.9 % or 1.1 % longer than the last
+    toggles = [toggle + (delay if toggle > 120e-6 else 0.0) for toggle in clock(20e-6, [10e-6])]
+    table = table_of(tmp_path, rows(toggles))
+    if settled:
+        figures = measure.startup_figures(table)
+        assert figures["period_us"] == pytest.approx(10.0 + delay * 1e6 / 2, abs=STEP * 1e6)
+        assert "first_edge_us" in figures
+    else:
+        with pytest.raises(measure.MeasureError, match="differ by more than 1%"):
+            measure.startup_figures(table)
 
 
 def test_too_short_a_run_fails(tmp_path):
@@ -222,3 +243,71 @@ def test_forced_node_must_reach_its_rail(tmp_path, value, rail, holds):
     else:
         with pytest.raises(startup_cases.BenchError, match="not at"):
             startup_cases.check_forced(table, (("Q", rail),))
+
+
+@pytest.mark.parametrize("shares, missed", [((1.0, 0.5), "QB"), ((0.5, 0.0), "Q")])
+def test_every_forced_node_is_checked(tmp_path, shares, missed):
+    # Q is forced to VDD and QB to VSS, and one of them sits at half the supply
+    names = NAMES + ["v(xdut.q)", "v(xdut.qb)"]
+    data = [row + (shares[0] * row[2], shares[1] * row[2]) for row in rows([], stop=3e-6)]
+    with pytest.raises(startup_cases.BenchError, match=f"^{missed} was 0.900 V, not at"):
+        startup_cases.check_forced(table_of(tmp_path, data, names=names), (("Q", "VDD"), ("QB", "VSS")))
+
+
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+def test_forced_node_is_read_when_the_ramp_ends(tmp_path, rail):
+    # off its rail at every sample but the one at the end of the ramp, and then the other way
+    at_end = [abs(row[0] - RAMP) < STEP / 2 for row in rows([], stop=3e-6)]
+    assert sum(at_end) == 1
+    level = (lambda supply: supply) if rail == "VDD" else (lambda supply: 0.0)
+    names = NAMES + ["v(xdut.q)"]
+    held = [row + (level(row[2]) if end else SUPPLY / 2,) for row, end in zip(rows([], stop=3e-6), at_end)]
+    startup_cases.check_forced(table_of(tmp_path, held, names=names), (("Q", rail),))
+    lost = [row + (SUPPLY / 2 if end else level(row[2]),) for row, end in zip(rows([], stop=3e-6), at_end)]
+    with pytest.raises(startup_cases.BenchError, match="Q was 0.900 V, not at"):
+        startup_cases.check_forced(table_of(tmp_path, lost, names=names), (("Q", rail),))
+
+
+# the whole command on tables placed by a stand-in ngspice
+
+CASE_NETLIST = """.subckt wakeosc VDD VSS CLK
+xa CAPA CAPB Q QB SA SB VDD VSS CLK cell
+.ends wakeosc
+"""
+
+
+def run_cases(tmp_path, periods):
+    """startup_cases.py with an ngspice that writes each case's table, its clock's periods from periods."""
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    for name, pairs in startup_cases.CASES.items():
+        data = [row + tuple(row[2] if rail == "VDD" else 0.0 for _, rail in pairs)
+                for row in rows(clock(20e-6, periods.get(name, [10e-6])), stop=100e-6)]
+        write(tables / f"{name}.dat", NAMES + [f"v(xdut.{node.lower()})" for node, _ in pairs], data)
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text(f"#!{sys.executable}\nimport shutil, sys\nfrom pathlib import Path\n"
+                    f"shutil.copy(Path({str(tables)!r}) / (Path(sys.argv[-1]).stem + '.dat'), 'startup.dat')\n")
+    stub.chmod(0o755)
+    (tmp_path / "cells.spice").write_text(CASE_NETLIST)
+    (tmp_path / "run").mkdir()
+    env = {"PATH": f"{stub.parent}:/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path / "run"),
+           "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    result = subprocess.run([sys.executable, "benches/startup_cases.py"], cwd=ROOT, env=env, capture_output=True,
+                            text=True)
+    return result.returncode, dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)), result.stderr
+
+
+def test_cases_command_prints_every_first_edge(tmp_path):
+    code, figures, error = run_cases(tmp_path, {})
+    assert code == 0, error
+    assert set(figures) == {f"{name}_first_edge_us" for name in startup_cases.CASES}
+    # the middle of an edge that starts at 20 us, 1 us after the ramp
+    assert all(abs(float(value) - 19.01) <= STEP * 1e6 for value in figures.values()), figures
+
+
+def test_case_that_breaks_the_rule_fails_the_command(tmp_path):
+    code, figures, error = run_cases(tmp_path, {"latch_q": [10.6e-6, 10e-6]})
+    assert code == 1 and not figures
+    assert "latch_q breaks the start-up rule" in error and "off the settled" in error
+    assert "Traceback" not in error
