@@ -5,7 +5,7 @@ import pytest
 
 from hawkwake.kit import load
 from hawkwake.sizing import delaybench as bench
-from hawkwake.sizing import solve
+from hawkwake.sizing.inputs import SizingError, read_toml
 
 ROOT = Path(__file__).parent.parent
 
@@ -110,7 +110,7 @@ def test_bounds_just_inside_and_just_past():
 
 def test_conditions_follow_the_locked_limits():
     kit = load("sky130")
-    limits = solve.read_toml(ROOT / "signoff" / "wakeosc_sky130.limits.toml", "limits file")
+    limits = read_toml(ROOT / "signoff" / "wakeosc_sky130.limits.toml", "limits file")
     chosen = bench.conditions(kit, limits)
     assert [(c.process, c.temp) for c in chosen] == [
         ("tt", -40.0), ("tt", 27.0), ("tt", 125.0), ("ss", -40.0), ("ff", 125.0)]
@@ -125,15 +125,18 @@ def test_a_broken_sizes_file_fails(tmp_path):
     (folder / "sizes.toml").write_text(text.replace("[cell.timing_cap]", "[cell.timing_cup]"))
     with pytest.raises(bench.BenchError, match="timing_cap"):
         bench.committed_design("sky130", tmp_path)
-    with pytest.raises(solve.SizingError):
+    with pytest.raises(SizingError):
         bench.committed_design("sg13g2", tmp_path)
 
 
 # the model against the transient
 
-MISS = ("sky130 ss, -40 C: design.delay() gives 0.412 us against 0.338 us in the transient "
-        "(+22 %) after three attempts; the model has no output conductance of the mirror "
+MISS = ("sky130 ss, -40 C: design.delay() gives 0.431 us against 0.357 us in the transient "
+        "(+21 %) after three attempts; the model has no output conductance of the mirror "
         "load, which lifts the comparator output from below its balance point")
+
+# the miss at sky130 ss, -40 C as signoff/pending prints it, in whole percent
+RECORDED_MISS = 22
 
 
 @pytest.fixture(scope="module")
@@ -144,7 +147,7 @@ def swept(tmp_path_factory):
     def get(kit_name, chosen):
         if kit_name not in found:
             kit = load(kit_name)
-            inputs = solve.read_toml(ROOT / "design" / kit_name / "sizing.toml", "sizing inputs")
+            inputs = read_toml(ROOT / "design" / kit_name / "sizing.toml", "sizing inputs")
             design = bench.committed_design(kit_name, ROOT)
             folder = tmp_path_factory.mktemp(f"sweeps_{kit_name}")
             found[kit_name] = (kit, design,
@@ -165,7 +168,7 @@ def chosen_conditions(kit_name):
 def test_delay_model_against_the_transient_at_tt(kit_name, swept, tmp_path):
     kit, design, fits = swept(kit_name, chosen_conditions(kit_name))
     typical = chosen_conditions(kit_name)[0]
-    committed = solve.read_toml(ROOT / "design" / kit_name / "sizes.toml", "sizes file")
+    committed = read_toml(ROOT / "design" / kit_name / "sizes.toml", "sizes file")
     (result,) = bench.compare(kit, design, fits, [typical], tmp_path)
     assert result.unit == pytest.approx(committed["operating_point"]["unit_current"], rel=0.005)
     assert result.vth == pytest.approx(committed["operating_point"]["vth"], rel=0.005)
@@ -174,8 +177,20 @@ def test_delay_model_against_the_transient_at_tt(kit_name, swept, tmp_path):
     assert bench.point_holds(result), f"{result.error:+.1%}"
 
 
-@pytest.mark.xfail(strict=True, reason=MISS)
-def test_delay_model_against_the_transient_at_sky130_ss_cold(swept, tmp_path):
+@pytest.fixture(scope="module")
+def ss_cold(swept, tmp_path_factory):
+    """The sky130 row at ss and -40 C, run once."""
     kit, design, fits = swept("sky130", chosen_conditions("sky130"))
-    (result,) = bench.compare(kit, design, fits, chosen_conditions("sky130")[1:], tmp_path)
-    assert bench.point_holds(result), f"{result.error:+.1%}"
+    (result,) = bench.compare(kit, design, fits, chosen_conditions("sky130")[1:],
+                              tmp_path_factory.mktemp("ss_cold"))
+    return result
+
+
+@pytest.mark.xfail(strict=True, reason=MISS)
+def test_delay_model_against_the_transient_at_sky130_ss_cold(ss_cold):
+    assert bench.point_holds(ss_cold), f"{ss_cold.error:+.1%}"
+
+
+def test_delay_miss_at_sky130_ss_cold_stays_at_its_recorded_figure(ss_cold):
+    assert ss_cold.condition == chosen_conditions("sky130")[1]
+    assert round(100 * abs(ss_cold.error)) <= RECORDED_MISS, f"{ss_cold.error:+.1%}"

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -103,6 +104,32 @@ def test_series_gates_and_fingers_are_all_read():
     capacitor_side = [line for line in deck.splitlines() if line.startswith("xpc")]
     assert len(capacitor_side) == 6
     assert all(" c " in line and "l=8 " in line + " " for line in capacitor_side)
+
+
+# the V_C step of a sweep is never wider than asked
+
+@pytest.mark.parametrize("vref,step,count", [
+    (0.4, 0.005, 80),
+    (0.4123, 0.01, 42),
+    (0.4177, 0.01, 42),
+    (0.003, 0.01, 1),
+])
+def test_step_count_rounds_up(vref, step, count):
+    assert gatecharge._steps(vref, step) == count
+    assert vref / count <= step * (1 + 1e-12)
+
+
+def test_sweeps_never_step_wider_than_asked():
+    # 41.23 steps of 10 mV, where rounding or truncating gives a wider step
+    kit, (pair, mirror, tail) = load("sky130"), SKY130
+    deck, _ = gatecharge._charge_deck(kit, pair, mirror, "tt", [tail], [0.4123], [27.0], 0.01)
+    (increment,) = re.findall(r"^dc vc 0 \S+ (\S+)$", deck, re.M)
+    assert float(increment) <= 0.01
+    deck = gatecharge._capacitance_deck(kit, pair, mirror, "tt", [tail], [0.4123], [27.0], 0.01)
+    voltages = [float(value) for value in re.findall(r"^alter vc dc=(\S+)$", deck, re.M)]
+    assert len(voltages) == 43
+    assert voltages[0] == 0 and voltages[-1] == pytest.approx(0.4123, rel=1e-9, abs=0)
+    assert max(np.diff(voltages)) <= 0.01
 
 
 def test_the_pair_must_be_pmos_on_an_nmos_load(tmp_path):

@@ -28,10 +28,11 @@ def _point(temp, current, role="nmos", process="tt", vds=0.39):
 def test_fit_returns_each_swept_value_at_its_own_temperature(cold, hot, reverse):
     points = [_point(-40.0, cold), _point(125.0, hot)]
     (model,) = leakage.fit_leak(points[::-1] if reverse else points).values()
-    assert float(model.current(-40.0)) == pytest.approx(cold, rel=1e-12)
-    assert float(model.current(125.0)) == pytest.approx(hot, rel=1e-12)
-    assert float(model.current(42.5)) == pytest.approx(math.sqrt(cold * hot), rel=1e-9)
-    assert model.current(np.array([125.0, -40.0])) == pytest.approx([hot, cold], rel=1e-12)
+    assert float(model.current(-40.0)) == pytest.approx(cold, rel=1e-12, abs=0)
+    assert float(model.current(125.0)) == pytest.approx(hot, rel=1e-12, abs=0)
+    assert float(model.current(42.5)) == pytest.approx(math.sqrt(cold * hot), rel=1e-9, abs=0)
+    assert model.current(np.array([125.0, -40.0])) == pytest.approx([hot, cold], rel=1e-12,
+                                                                    abs=0)
 
 
 @pytest.mark.parametrize("temp", [-40.1, 125.1, float("nan"), np.array([27.0, 126.0])])
@@ -47,14 +48,20 @@ def test_fit_keeps_processes_and_voltages_apart():
               _point(125.0, 2e-9, vds=0.8)]
     fitted = leakage.fit_leak(points)
     assert len(fitted) == 3
-    assert float(fitted[("nmos", "ff", 0.3, 2.0, 2, 0.39)].current(125.0)) == pytest.approx(4e-9)
-    assert float(fitted[("nmos", "tt", 0.3, 2.0, 2, 0.8)].current(27.0)) == pytest.approx(2e-10)
+    assert float(fitted[("nmos", "ff", 0.3, 2.0, 2, 0.39)].current(125.0)) \
+        == pytest.approx(4e-9, rel=1e-12, abs=0)
+    assert float(fitted[("nmos", "tt", 0.3, 2.0, 2, 0.8)].current(27.0)) \
+        == pytest.approx(2e-10, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("points,message", [
-    ([_point(27.0, 1e-10), _point(125.0, 0.0)], "no leakage"),
-    ([_point(27.0, 1e-10), _point(125.0, -1e-9)], "no leakage"),
-    ([_point(27.0, 1e-10), _point(27.0, 2e-10)], "two points at one temperature"),
+    pytest.param([_point(27.0, 1e-10), _point(125.0, 0.0)], "no leakage", id="zero"),
+    pytest.param([_point(27.0, 1e-10), _point(125.0, -1e-9)], "no leakage", id="negative"),
+    pytest.param([_point(27.0, 1e-10), _point(125.0, math.nan)], "no leakage", id="nan"),
+    pytest.param([_point(27.0, 1e-10), _point(125.0, math.inf)], "no leakage", id="inf"),
+    pytest.param([_point(27.0, math.inf), _point(125.0, 1e-9)], "no leakage", id="cold_inf"),
+    pytest.param([_point(27.0, 1e-10), _point(27.0, 2e-10)], "two points at one temperature",
+                 id="one_temperature"),
 ])
 def test_fit_refuses_bad_points(points, message):
     with pytest.raises(fit.FitError, match=message):
@@ -103,6 +110,11 @@ def test_garbled_ngspice_output_fails(tmp_path, monkeypatch):
                         lambda *args, **kwargs: "early = 3.9e-01\nlate = nan(ind)\n")
     with pytest.raises(sweep.SweepError, match="not a number"):
         leakage.leak_transient(kit, "nmos", "tt", (0.42, 2.0, 1), 0.4, 125.0, tmp_path)
+    for figure in ("nan", "inf"):
+        monkeypatch.setattr(sweep, "run_deck",
+                            lambda *args, **kwargs: f"early = 3.9e-01\nlate = {figure}\n")
+        with pytest.raises(sweep.SweepError, match="not a finite figure"):
+            leakage.leak_transient(kit, "nmos", "tt", (0.42, 2.0, 1), 0.4, 125.0, tmp_path)
     monkeypatch.setattr(sweep, "run_deck", lambda *args, **kwargs: "empty = failed\n")
     with pytest.raises(sweep.SweepError, match="not a number"):
         leakage.discharge_transient(kit, "nmos", "ss", (0.42, 2.0, 1), -40.0, 550e-15, 0.4,
@@ -123,7 +135,8 @@ def test_bounds(kind, inside, past):
     bound = 0.5e-6 if kind == "switch" else 1e-6
     assert leakage.holds(kind, inside, bound)
     assert not leakage.holds(kind, past, bound)
-    assert not leakage.holds(kind, float("nan"), bound)
+    assert not leakage.holds(kind, math.nan, bound)
+    assert not leakage.holds(kind, math.inf, bound)
 
 
 def test_unknown_bound_fails():
@@ -145,7 +158,8 @@ def test_discharge_of_a_resistor_is_r_c_ln():
     curve = leakage.OnCurve("nmos", "ss", 0.3, 2.0, 1, -40.0, 1.2, volts,
                             tuple(v / 30e3 for v in volts))
     assert curve.ohms() == pytest.approx(30e3)
-    assert curve.discharge(550e-15, 0.4) == pytest.approx(30e3 * 550e-15 * math.log(400), rel=1e-4)
+    assert curve.discharge(550e-15, 0.4) == pytest.approx(30e3 * 550e-15 * math.log(400),
+                                                          rel=1e-4, abs=0)
     with pytest.raises(leakage.LeakageError):
         curve.discharge(550e-15, 0.6)
     open_curve = leakage.OnCurve("nmos", "ss", 0.3, 2.0, 1, -40.0, 1.2, volts, (0.0,) * len(volts))
@@ -203,7 +217,7 @@ def test_leakage_matches_a_discharge_transient(tmp_path):
                                                    tmp_path / "tran", farads=farads, stop=stop,
                                                    first=stop / 10)
     assert 0.005 < (early - late) / vds < 0.2
-    assert measured == pytest.approx(predicted, rel=0.10)
+    assert measured == pytest.approx(predicted, rel=0.10, abs=0)
 
 
 def test_discharge_matches_a_transient(tmp_path):
@@ -216,4 +230,4 @@ def test_discharge_matches_a_transient(tmp_path):
     predicted = curve.discharge(farads, start)
     measured = leakage.discharge_transient(kit, role, "ss", form, -40.0, farads, start,
                                            tmp_path / "tran", gate=gate)
-    assert measured == pytest.approx(predicted, rel=0.10)
+    assert measured == pytest.approx(predicted, rel=0.10, abs=0)

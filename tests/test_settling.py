@@ -7,6 +7,7 @@ import pytest
 from hawkwake.kit import load
 from hawkwake.sizing import fit, settling, solve, sweep
 from hawkwake.sizing.design import DesignError, Models, Part
+from hawkwake.sizing.inputs import Corner, SizingError, read_toml
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -14,8 +15,8 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 
 def _design(kit_name):
     """The committed design: M1, the resistor strips and the mirror counts of sizes.toml."""
-    inputs = solve.read_toml(ROOT / "design" / kit_name / "sizing.toml", "sizing inputs")
-    sizes = solve.read_toml(ROOT / "design" / kit_name / "sizes.toml", "sizes file")
+    inputs = read_toml(ROOT / "design" / kit_name / "sizing.toml", "sizing inputs")
+    sizes = read_toml(ROOT / "design" / kit_name / "sizes.toml", "sizes file")
     resistor = sizes["cell"]["timing_res"]
     m1 = sizes["device"]["m1"]
     design = solve.base_design(inputs, resistor["device"])
@@ -65,16 +66,47 @@ def typical(tmp_path_factory):
 TOLERANCE = 0.25
 
 
+@pytest.fixture(scope="module")
+def simulated_loop(typical, tmp_path_factory):
+    """The transient of the reference loop per kit, run once."""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            kit, design, models = typical(kit_name)
+            found[kit_name] = settling.transient(kit, design, models,
+                                                 tmp_path_factory.mktemp(f"loop_{kit_name}"),
+                                                 27.0, 0.5)
+        return found[kit_name]
+
+    return get
+
+
+@pytest.fixture(scope="module")
+def simulated_line(typical, tmp_path_factory):
+    """The gate-line capacitance from the kit devices per kit, run once."""
+    found = {}
+
+    def get(kit_name):
+        if kit_name not in found:
+            kit, design, models = typical(kit_name)
+            found[kit_name] = settling.simulated_line(kit, design, models,
+                                                      tmp_path_factory.mktemp(f"line_{kit_name}"))
+        return found[kit_name]
+
+    return get
+
+
 @pytest.mark.parametrize("kit_name", [
     "sky130",
     pytest.param("sg13g2", marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="hand 11.1 and 18.0 us against 8.3 and 13.4 us simulated, 33 % long: the "
-               "hand gate line is 3.77 pF and the simulated one 2.93 pF")),
+        reason="hand 13.6 and 22.2 us against 10.0 and 16.2 us simulated, 35.5 and 36.5 % "
+               "long: the hand gate line is 4.63 pF and the simulated one 3.51 pF")),
 ])
-def test_transient_agrees_with_hand_model(kit_name, typical, tmp_path, monkeypatch):
+def test_transient_agrees_with_hand_model(kit_name, typical, simulated_loop, monkeypatch):
     kit, design, models = typical(kit_name)
-    simulated = settling.transient(kit, design, models, tmp_path, 27.0, 0.5)
+    simulated = simulated_loop(kit_name)
     assert simulated["start"] == pytest.approx(0.5, abs=0.03)
     assert abs(simulated["overshoot"]) < 0.01
     for key in ("to 5 %", "to 1 %"):
@@ -104,20 +136,75 @@ LINE_TOLERANCE = 0.15
     "sky130",
     pytest.param("sg13g2", marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="3.77 pF by hand against 2.93 pF simulated, 29 % high: the PSP card gives "
+        reason="4.63 pF by hand against 3.51 pF simulated, 32 % high: the PSP card gives "
                "the unit 0.7 to 0.8 of the gate capacitance of the oxide cox")),
 ])
-def test_line_capacitance_agrees_with_simulation(kit_name, typical, tmp_path):
+def test_line_capacitance_agrees_with_simulation(kit_name, typical, simulated_line):
     kit, design, models = typical(kit_name)
-    simulated = settling.simulated_line(kit, design, models, tmp_path)
     hand = settling.line_capacitance(kit, design, models, 27.0)
-    assert abs(hand / simulated - 1) <= LINE_TOLERANCE, (hand, simulated)
+    assert abs(hand / simulated_line(kit_name) - 1) <= LINE_TOLERANCE, \
+        (hand, simulated_line(kit_name))
 
 
-def test_run_too_short_to_settle_fails(typical, tmp_path):
+# the SG13G2 misses above may not grow past the figures they print
+
+def test_sg13g2_settling_miss_stays_at_its_recorded_figure(typical, simulated_loop):
+    kit, design, models = typical("sg13g2")
+    simulated = simulated_loop("sg13g2")
+    hand = settling.settling(kit, design, models, 27.0, simulated["start"])
+    for key, recorded in (("to 5 %", 35.5), ("to 1 %", 36.5)):
+        miss = abs(hand[key] / simulated[key] - 1)
+        assert round(100 * miss, 1) <= recorded, (key, hand[key], simulated[key])
+
+
+def test_sg13g2_line_miss_stays_at_its_recorded_figure(typical, simulated_line):
+    kit, design, models = typical("sg13g2")
+    hand = round(1e12 * settling.line_capacitance(kit, design, models, 27.0), 2)
+    simulated = round(1e12 * simulated_line("sg13g2"), 2)
+    assert abs(hand / simulated - 1) <= 4.63 / 3.51 - 1, (hand, simulated)
+
+
+# the settled check at the end of a run
+
+@pytest.mark.parametrize("length", [1, 4, 7])
+def test_run_too_short_to_settle_fails(typical, tmp_path, length):
+    # at 7 hand time constants the current still moves by 0.2 % over the last fifth
     kit, design, models = typical("sky130")
     with pytest.raises(sweep.SweepError, match="has not settled"):
-        settling.transient(kit, design, models, tmp_path, 27.0, 0.5, length=1)
+        settling.transient(kit, design, models, tmp_path, 27.0, 0.5, length=length)
+
+
+def test_run_of_ten_time_constants_settles(typical, tmp_path):
+    kit, design, models = typical("sky130")
+    found = settling.transient(kit, design, models, tmp_path, 27.0, 0.5, length=10)
+    assert 0 < found["to 5 %"] < found["to 1 %"] < 0.8 * found["stop"]
+
+
+def _measures(final, late):
+    values = {name: (index + 1) * 1e-6 for index, name in enumerate(settling.MEASURES)}
+    values.update(final=final, late=late, start=0.5 * final, peak=final)
+    return "".join(f"settling {name} {values[name]!r}\n" for name in settling.MEASURES)
+
+
+@pytest.mark.parametrize("late,settled", [
+    (1.00099, True), (0.99901, True), (1.00101, False), (0.99899, False),
+])
+def test_settled_check_at_its_limit(typical, tmp_path, monkeypatch, late, settled):
+    kit, design, models = typical("sky130")
+    monkeypatch.setattr(sweep, "run_deck", lambda *args: _measures(4.2e-8, late * 4.2e-8))
+    if settled:
+        settling.transient(kit, design, models, tmp_path, 27.0, 0.5)
+    else:
+        with pytest.raises(sweep.SweepError, match="has not settled"):
+            settling.transient(kit, design, models, tmp_path, 27.0, 0.5)
+
+
+@pytest.mark.parametrize("final", [0.0, -4.2e-8])
+def test_run_that_ends_without_a_current_fails(typical, tmp_path, monkeypatch, final):
+    kit, design, models = typical("sky130")
+    monkeypatch.setattr(sweep, "run_deck", lambda *args: _measures(final, final))
+    with pytest.raises(sweep.SweepError, match="has not settled"):
+        settling.transient(kit, design, models, tmp_path, 27.0, 0.5)
 
 
 @pytest.mark.parametrize("admittance", ["-1.2e-09", "0"])
@@ -191,8 +278,10 @@ def test_line_counts_the_dummies(typical):
     bare = settling._line(kit, design, models, 27.0, (0, 1.0))(final)
     inversion = models.mos[design.unit.key].inversion(final, 27.0)
     dummy = 4 * kit.device(design.unit.role).cox * 1.0 * design.unit.l
-    assert drawn - bare == pytest.approx(dummy * settling.gate_factors(inversion)[2])
-    assert settling.line_capacitance(kit, design, models, 27.0) == pytest.approx(drawn)
+    assert drawn - bare == pytest.approx(dummy * settling.gate_factors(inversion)[2],
+                                         rel=1e-9, abs=0)
+    assert settling.line_capacitance(kit, design, models, 27.0) \
+        == pytest.approx(drawn, rel=1e-9, abs=0)
 
 
 def test_gate_factors_reach_strong_inversion():
@@ -220,6 +309,18 @@ def test_handover_meets_the_budget_exactly(typical):
     # just past the budget the hand-over must rise, and just inside it may fall
     assert settling.handover_for(kit, design, models, 27.0, 9.9e-6) > handover
     assert settling.handover_for(kit, design, models, 27.0, 10.1e-6) < handover
+
+
+def test_handover_for_a_short_budget(typical):
+    # budgets far under the loop's time constant of about 4 us, the first inside one step
+    kit, design, models = typical("sky130")
+    budgets = (1e-6, 0.1e-6, 1e-9)
+    found = [settling.handover_for(kit, design, models, 27.0, budget) for budget in budgets]
+    assert settling.handover_for(kit, design, models, 27.0, 10e-6) < found[0] < found[1] \
+        < found[2] < 0.99
+    for budget, handover in zip(budgets, found):
+        taken = settling.settling(kit, design, models, 27.0, handover)["to 1 %"]
+        assert taken == pytest.approx(budget, rel=2e-3, abs=0), (budget, handover)
 
 
 def test_handover_for_a_long_budget_is_the_lowest(typical):
@@ -276,13 +377,13 @@ def test_corner_table_without_a_budget_or_a_tt_corner_fails(typical):
     kit, design, models = typical("sky130")
     with pytest.raises(TypeError):
         settling.corner_table(kit, _SameModels(models), design, LIMITS)
-    with pytest.raises(solve.SizingError, match="tt corner"):
+    with pytest.raises(SizingError, match="tt corner"):
         settling.corner_table(kit, _SameModels(models), design,
                               {"corner": LIMITS["corner"][1:]}, budget=10e-6)
 
 
 def _row(name, handover):
-    return settling.CornerSettling(solve.Corner(name, "tt", 27.0, 1.8, "typ", "typ"), {},
+    return settling.CornerSettling(Corner(name, "tt", 27.0, 1.8, "typ", "typ"), {},
                                    handover)
 
 
@@ -296,7 +397,7 @@ def test_required_handover_is_the_latest_in_either_order(rows, expected):
 
 
 def test_required_handover_of_no_corner_fails():
-    with pytest.raises(solve.SizingError):
+    with pytest.raises(SizingError):
         settling.required_handover([])
 
 

@@ -1,15 +1,22 @@
+import ast
+import math
 import os
 import re
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from hawkwake.kit import KitError, load
-from hawkwake.sizing import fit, solve, sweep
+from hawkwake.sizing import design as equations
+from hawkwake.sizing import fit, report, solve, sweep
 from hawkwake.sizing.__main__ import compare, compare_report
+from hawkwake.sizing.design import DesignError, Part
+from hawkwake.sizing.inputs import SizingError, corners, least, read_toml, spec_limit, worst
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 ROOT = Path(__file__).parent.parent
@@ -31,17 +38,17 @@ def test_gate_bounds(name, bound, sense, inside, past):
 
 def test_gate_without_a_figure_fails():
     assert not solve.check("drift", float("nan"), 0.08, "max", "").passed
-    with pytest.raises(solve.SizingError):
+    with pytest.raises(SizingError):
         solve.check("drift", 0.01, 0.08, "above", "")
 
 
 def test_gates_read_the_locked_limits():
-    limits = solve.read_toml(ROOT / "signoff" / "wakeosc_sky130.limits.toml", "limits")
-    assert solve.spec_limit(limits, "temp") == 8
-    assert solve.spec_limit(limits, "mc") == 0.03
-    assert solve.spec_limit(limits, "idd") == 1.0
-    with pytest.raises(solve.SizingError):
-        solve.spec_limit(limits, "freq", "typical")
+    limits = read_toml(ROOT / "signoff" / "wakeosc_sky130.limits.toml", "limits")
+    assert spec_limit(limits, "temp") == 8
+    assert spec_limit(limits, "mc") == 0.03
+    assert spec_limit(limits, "idd") == 1.0
+    with pytest.raises(SizingError):
+        spec_limit(limits, "freq", "typical")
 
 
 @pytest.mark.parametrize("values,key", [
@@ -50,7 +57,7 @@ def test_gates_read_the_locked_limits():
     ({"a": -0.02, "b": 0.01}, "b"),
 ])
 def test_worst_picks_the_largest_in_either_order(values, key):
-    assert solve.worst(values)[0] == key
+    assert worst(values)[0] == key
 
 
 @pytest.mark.parametrize("values,key", [
@@ -58,7 +65,7 @@ def test_worst_picks_the_largest_in_either_order(values, key):
     ({"pair": 0.06, "tail": 0.30}, "pair"),
 ])
 def test_least_picks_the_smallest_in_either_order(values, key):
-    assert solve.least(values)[0] == key
+    assert least(values)[0] == key
 
 
 LIMITS = {"corner": [{"name": "tt", "process": "tt", "temp": 27, "vdd": 1.8},
@@ -90,23 +97,23 @@ def test_least_margin_over_corners_in_either_order(first, second, corner):
 
 
 def test_no_margin_fails():
-    with pytest.raises(solve.SizingError):
+    with pytest.raises(SizingError):
         solve.least_margin({"tt": {}})
 
 
 def test_a_figure_under_gates_must_gate(tmp_path):
     inputs = {"gates": {"headroom": 0.05, "delay_fraction": 0.1}, "aims": {"delay_fraction": 0.1}}
-    with pytest.raises(solve.SizingError, match="delay_fraction, which gate nothing"):
+    with pytest.raises(SizingError, match="delay_fraction, which gate nothing"):
         solve.size(load("sky130"), inputs, LIMITS, None)
-    with pytest.raises(solve.SizingError, match="no delay_fraction"):
+    with pytest.raises(SizingError, match="no delay_fraction"):
         solve.size(load("sky130"), {"gates": {"headroom": 0.05}}, LIMITS, None)
 
 
 def test_nothing_to_pick_fails():
-    with pytest.raises(solve.SizingError):
-        solve.worst({})
-    with pytest.raises(solve.SizingError):
-        solve.least({})
+    with pytest.raises(SizingError):
+        worst({})
+    with pytest.raises(SizingError):
+        least({})
 
 
 # inputs
@@ -130,15 +137,15 @@ def test_missing_or_garbled_sweep_fails(tmp_path):
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
-    with pytest.raises(solve.SizingError, match="no sizing inputs"):
-        solve.read_toml(tmp_path / "absent.toml", "sizing inputs")
+    with pytest.raises(SizingError, match="no sizing inputs"):
+        read_toml(tmp_path / "absent.toml", "sizing inputs")
     (tmp_path / "bad.toml").write_text("[design\nperiod = ")
-    with pytest.raises(solve.SizingError):
-        solve.read_toml(tmp_path / "bad.toml", "sizing inputs")
-    with pytest.raises(solve.SizingError, match="no tt corner"):
-        solve.corners({"corner": [{"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.8}]})
-    with pytest.raises(solve.SizingError, match="has no 'vdd'"):
-        solve.corners({"corner": [{"name": "tt", "process": "tt", "temp": 27}]})
+    with pytest.raises(SizingError):
+        read_toml(tmp_path / "bad.toml", "sizing inputs")
+    with pytest.raises(SizingError, match="no tt corner"):
+        corners({"corner": [{"name": "ss_cold", "process": "ss", "temp": -40, "vdd": 1.8}]})
+    with pytest.raises(SizingError, match="has no 'vdd'"):
+        corners({"corner": [{"name": "tt", "process": "tt", "temp": 27}]})
 
 
 def test_unknown_kit_fails():
@@ -297,13 +304,13 @@ def test_density_direction(ratio, tc, direction, opposes):
 
 @pytest.mark.parametrize("ratio,tc", [(0.0, 5e-4), (float("nan"), 5e-4), (0.5, float("nan"))])
 def test_density_direction_without_figures_fails(ratio, tc):
-    with pytest.raises(solve.SizingError):
+    with pytest.raises(SizingError):
         solve.density_direction(ratio, tc)
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_committed_m2_density_opposes_the_resistor(kit):
-    sizes = solve.read_toml(ROOT / "design" / kit / "sizes.toml", "sizes")["device"]
+    sizes = read_toml(ROOT / "design" / kit / "sizes.toml", "sizes")["device"]
     m1, m2 = sizes["m1"], sizes["m2"]
     ratio = (m1["nf"] * m1["w"] / m1["l"]) / (m2["nf"] * m2["w"] / m2["l"])
     text = (ROOT / "doc" / f"sizing_{kit}.rst").read_text()
@@ -318,7 +325,7 @@ def test_committed_m2_density_opposes_the_resistor(kit):
 def test_sized_strip_is_the_extracted_strip():
     from hawkwake.primitives import resarray
     kit = load("sky130")
-    body = solve.read_toml(ROOT / "design" / "sky130" / "sizes.toml", "sizes")["cell"]["timing_res"]["l"]
+    body = read_toml(ROOT / "design" / "sky130" / "sizes.toml", "sizes")["cell"]["timing_res"]["l"]
     text = (ROOT / "doc" / "sizing_sky130.rst").read_text()
     model = float(re.search(r"with a model length of ([\d.]+) um, drawn as a body of ([\d.]+) um",
                             text).group(1))
@@ -345,3 +352,149 @@ def test_ngspice_table_reads_its_rows(tmp_path):
     path = tmp_path / "sweep.dat"
     path.write_text("x a b\n1 2 3\n4 5 6\n")
     assert sweep._read_table(path, 2) == [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]
+
+
+# the package's imports run one way
+
+PACKAGE = ROOT / "hawkwake" / "sizing"
+
+
+def module_names():
+    """Dotted name of every module of the sizing package, by file."""
+    found = {}
+    for path in sorted(PACKAGE.rglob("*.py")):
+        parts = list(path.relative_to(ROOT).with_suffix("").parts)
+        if parts[-1] == "__init__":
+            parts.pop()
+        found[".".join(parts)] = path
+    return found
+
+
+def sizing_imports(source, known):
+    """The known modules that a source imports anywhere, inside functions too."""
+    found = set()
+    for node in ast.walk(ast.parse(source)):
+        if isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            assert node.level == 0, f"a relative import of {node.module} at line {node.lineno}"
+            names = [node.module] + [f"{node.module}.{alias.name}" for alias in node.names]
+        elif (isinstance(node, ast.Call) and node.args
+              and isinstance(node.args[0], ast.Constant) and isinstance(node.args[0].value, str)
+              and getattr(node.func, "attr", getattr(node.func, "id", None))
+              in ("import_module", "__import__", "run_module")):
+            names = [node.args[0].value]
+        else:
+            continue
+        for name in names:
+            parts = name.split(".")
+            prefixes = (".".join(parts[:end]) for end in range(len(parts), 0, -1))
+            module = next((prefix for prefix in prefixes if prefix in known), None)
+            if module is not None and module != "hawkwake.sizing":
+                found.add(module)
+    return found
+
+
+def import_graph():
+    modules = module_names()
+    return {name: sizing_imports(path.read_text(), modules) - {name}
+            for name, path in modules.items()}
+
+
+def below(graph, top):
+    """Every module that top imports, directly or through others."""
+    found, waiting = set(), list(graph[top])
+    while waiting:
+        name = waiting.pop()
+        if name not in found:
+            found.add(name)
+            waiting += graph[name]
+    return found
+
+
+def test_import_reader_sees_every_form():
+    known = {"hawkwake.sizing", "hawkwake.sizing.solve", "hawkwake.sizing.leakage",
+             "hawkwake.sizing.leakage.__main__"}
+    for source in ("def main():\n    from hawkwake.sizing import solve\n",
+                   "import hawkwake.sizing.solve as solver\n",
+                   "from hawkwake.sizing.solve import SizingError\n",
+                   "class Bench:\n    def run(self):\n        import hawkwake.sizing.solve\n",
+                   "import importlib\nsolver = importlib.import_module('hawkwake.sizing.solve')\n"):
+        assert sizing_imports(source, known) == {"hawkwake.sizing.solve"}, source
+    assert sizing_imports("from hawkwake.sizing.leakage import leak\n", known) \
+        == {"hawkwake.sizing.leakage"}
+    assert sizing_imports("import numpy\nfrom hawkwake.kit import load\n", known) == set()
+    with pytest.raises(SyntaxError):
+        sizing_imports("from hawkwake.sizing import (solve\n", known)
+
+
+def test_sizing_imports_have_no_circle():
+    graph = import_graph()
+    assert "hawkwake.sizing.solve" in graph and "hawkwake.sizing.inputs" in graph
+    for name in graph:
+        assert name not in below(graph, name), f"{name} imports itself through {graph[name]}"
+
+
+def test_nothing_below_solve_imports_solve():
+    graph = import_graph()
+    lower = below(graph, "hawkwake.sizing.solve")
+    assert {"hawkwake.sizing.inputs", "hawkwake.sizing.gatecharge", "hawkwake.sizing.leakage",
+            "hawkwake.sizing.settling"} <= lower
+    for name in sorted(lower):
+        assert "hawkwake.sizing.solve" not in graph[name], name
+
+
+# the drift with M2 a copy of M1
+
+def _copy_design():
+    part = Part("nmos", 5.0, 2.0)
+    return equations.Design(unit=part, m1=part, m2=replace(part, l=8.0, fingers=2),
+                            follower=part, pair=part, load=part, logic_n=part, logic_p=part,
+                            resistor="poly_res_mid", strip_length=99.695, strips=48,
+                            capacitor="mim", cap_unit=5.0, cap_units=8, reference_units=4,
+                            tail_units=3, starve_units=2, unit_current=50e-9)
+
+
+def test_copy_drift_is_the_largest_shift_of_the_twin(monkeypatch):
+    twins = []
+
+    def centre(kit, design, models, period):
+        twins.append(design)
+        return design
+
+    monkeypatch.setattr(solve, "centre", centre)
+    monkeypatch.setattr(equations, "drift", lambda kit, design, models, temps:
+                        np.array([0.012, -0.031, 0.02]))
+    design = _copy_design()
+    assert solve.copy_drift(None, design, None, 10e-6, [-40.0, 27.0, 125.0]) \
+        == (pytest.approx(0.031), "")
+    assert [twin.m2 for twin in twins] == [design.m1]
+
+    # a design whose M2 copies M1 has no twin to size
+    drift, why = solve.copy_drift(None, replace(design, m2=design.m1), None, 10e-6, [27.0])
+    assert math.isnan(drift) and why == ""
+    assert len(twins) == 1
+
+
+def test_failed_twin_says_why(monkeypatch):
+    def stalls(kit, design, models, period):
+        raise DesignError("the reference stalls at a unit current of 1.2e-08 A")
+
+    monkeypatch.setattr(solve, "centre", stalls)
+    drift, why = solve.copy_drift(None, _copy_design(), None, 10e-6, [27.0])
+    assert math.isnan(drift)
+    assert why == "the reference stalls at a unit current of 1.2e-08 A"
+
+    monkeypatch.setattr(solve, "centre", lambda kit, design, models, period: design)
+    monkeypatch.setattr(equations, "drift", lambda kit, design, models, temps:
+                        np.array([0.01, np.nan]))
+    drift, why = solve.copy_drift(None, _copy_design(), None, 10e-6, [27.0, 125.0])
+    assert math.isnan(drift) and "nan" in why
+
+
+def test_report_carries_why_there_is_no_copy_drift():
+    failed = SimpleNamespace(copy_drift=math.nan, copy_failure="the reference stalls")
+    assert "(the reference stalls)" in report._copy_sentence(failed)
+    found = SimpleNamespace(copy_drift=0.1313, copy_failure="")
+    assert report._copy_sentence(found).endswith("the largest shift would be 13.13 %.")
+    assert report._copy_sentence(SimpleNamespace(copy_drift=math.nan, copy_failure="")) == ""

@@ -9,6 +9,7 @@ from hawkwake.kit import load
 from hawkwake.sizing import design as equations
 from hawkwake.sizing import fit, gatecharge, solve, sweep
 from hawkwake.sizing.design import DesignError, Models, Part, Timing
+from hawkwake.sizing.inputs import SizingError, corners, read_part, read_toml
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -64,8 +65,8 @@ def predicted(row):
 def test_corner_rows_give_their_frequency(kit):
     text = (ROOT / "doc" / f"sizing_{kit}.rst").read_text()
     rows = corner_rows(text)
-    limits = solve.read_toml(ROOT / "signoff" / f"wakeosc_{kit}.limits.toml", "limits")
-    assert [row["name"] for row in rows] == [corner.name for corner in solve.corners(limits)]
+    limits = read_toml(ROOT / "signoff" / f"wakeosc_{kit}.limits.toml", "limits")
+    assert [row["name"] for row in rows] == [corner.name for corner in corners(limits)]
     for row in rows:
         assert predicted(row) == pytest.approx(row["frequency"], rel=0.01, abs=0), row["name"]
         assert row["gate"] / (row["farads"] * row["vth"]) == pytest.approx(row["share"], abs=0.001)
@@ -104,12 +105,12 @@ def test_first_edge_is_slew_settling_and_half_period(kit):
 
 def test_sizing_gate_charge_against_a_ramp(tmp_path):
     kit = load("sky130")
-    inputs = solve.read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
+    inputs = read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
     devices = inputs["design"]["devices"]
     row = corner_rows((ROOT / "doc" / "sizing_sky130.rst").read_text())[0]
     assert row["name"] == "tt"
     tail = inputs["design"]["tail_units"] * row["unit"]
-    taken = gatecharge.ramp(kit, solve._part(devices, "pair"), solve._part(devices, "load"),
+    taken = gatecharge.ramp(kit, read_part(devices, "pair"), read_part(devices, "load"),
                             "tt", tail, row["vth"], 27.0, tmp_path)
     assert row["gate"] == pytest.approx(taken, rel=0.1, abs=0)
 
@@ -166,28 +167,28 @@ def test_switch_leak_beyond_the_unit_fails(reference_models):
 # timing inputs that are missing fail
 
 def test_timing_settings_need_routing_and_leakage():
-    inputs = solve.read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
+    inputs = read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
     found = solve.timing_settings(inputs)
     assert found["switch"][0] == ("nmos", 0.42, 5.0, 1)
     without = {**inputs, "design": {key: value for key, value in inputs["design"].items()
                                     if key != "routing_cap"}}
-    with pytest.raises(solve.SizingError, match="routing_cap"):
+    with pytest.raises(SizingError, match="routing_cap"):
         solve.timing_settings(without)
     without = {**inputs, "design": {key: value for key, value in inputs["design"].items()
                                     if key != "leakage"}}
-    with pytest.raises(solve.SizingError, match="leakage"):
+    with pytest.raises(SizingError, match="leakage"):
         solve.timing_settings(without)
 
 
 def test_fits_without_a_leakage_or_gate_sweep_fail():
-    inputs = solve.read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
+    inputs = read_toml(ROOT / "design" / "sky130" / "sizing.toml", "inputs")
     fits = solve.Fits({}, {("r", "kit", "tt", "typ"): None}, {("mim", "tt", "typ"): None}, "mim",
                       {}, {}, solve.timing_settings(inputs))
-    with pytest.raises(solve.SizingError, match="no leakage sweep of the switch"):
+    with pytest.raises(SizingError, match="no leakage sweep of the switch"):
         fits.models("tt", "typ", "typ", "r")
     settings = fits.timing
     leak = {(role, "tt", w, l, stack, vds): Steady(1e-12)
             for (role, w, l, stack), vds in (settings["switch"], settings["injector"])}
     fits = replace(fits, leak=leak)
-    with pytest.raises(solve.SizingError, match="no gate charge sweep"):
+    with pytest.raises(SizingError, match="no gate charge sweep"):
         fits.models("tt", "typ", "typ", "r")

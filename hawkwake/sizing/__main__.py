@@ -11,6 +11,7 @@ from pathlib import Path
 from hawkwake.kit import KitError, load
 from hawkwake.sizing import fit, report, solve, sweep
 from hawkwake.sizing.design import DesignError
+from hawkwake.sizing.inputs import SizingError, read_sweeps, read_toml
 
 
 def compare(committed, built):
@@ -82,11 +83,11 @@ def main(argv=None):
     command = f"python -m hawkwake.sizing {args.kit}"
     try:
         kit = load(args.kit)
-        inputs = solve.read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")
-        limits = solve.read_toml(f"signoff/wakeosc_{args.kit}.limits.toml", "limits file")
+        inputs = read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")
+        limits = read_toml(f"signoff/wakeosc_{args.kit}.limits.toml", "limits file")
         folder = Path("build") / "sizing" / args.kit
         if args.reuse:
-            results = solve.read_sweeps(folder)
+            results = read_sweeps(folder)
         else:
             results = solve.run_sweeps(kit, inputs, limits, folder, args.workers)
         fits = solve.fit_all(results, inputs)
@@ -100,10 +101,10 @@ def main(argv=None):
             built = folder / "sizes.toml"
             built.write_text(sizes_text)
             (folder / report_path.name).write_text(report_text)
-            problems = compare(solve.read_toml(sizes_path, "sizes file"),
-                               solve.read_toml(built, "built sizes"))
+            problems = compare(read_toml(sizes_path, "sizes file"),
+                               read_toml(built, "built sizes"))
             if not report_path.exists():
-                raise solve.SizingError(f"no sizing report at {report_path}")
+                raise SizingError(f"no sizing report at {report_path}")
             problems += [f"{report_path}: {problem}"
                          for problem in compare_report(report_path.read_text(), report_text)]
             for problem in problems:
@@ -119,11 +120,13 @@ def main(argv=None):
         for gate in result.gates:
             print(f"{'holds' if gate.passed else 'FAILS'} {gate.name}: {gate.value:.4g} "
                   f"({gate.sense} {gate.bound:.4g} {gate.unit}) at {gate.where}")
+        if result.copy_failure:
+            print(f"no drift with M2 a copy of M1: {result.copy_failure}")
         corner, fraction, aim = solve.delay_aim(result)
         print(f"{'meets' if fraction <= aim else 'misses'} aim delay_fraction: {fraction:.3g} "
               f"(max {aim:g}) at {corner}, reported and not gated")
         return 0 if result.passed else 1
-    except (KitError, solve.SizingError, sweep.SweepError, fit.FitError, DesignError) as error:
+    except (KitError, SizingError, sweep.SweepError, fit.FitError, DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

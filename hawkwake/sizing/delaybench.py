@@ -29,6 +29,7 @@ from hawkwake.kit import KitError, load
 from hawkwake.sizing import design as equations
 from hawkwake.sizing import fit, solve, sweep
 from hawkwake.sizing.design import DesignError, Part
+from hawkwake.sizing.inputs import SizingError, corners, read_sweeps, read_toml
 
 POINT_BOUND = 0.20        # predicted against simulated t_d at each condition
 GROWTH_BOUND = 0.30       # predicted against simulated growth from -40 to 125 C
@@ -211,8 +212,8 @@ def operating(kit, design, models, temp, vdd):
 def committed_design(kit_name, root="."):
     """The design that the committed sizes file and the sizing inputs give."""
     root = Path(root)
-    inputs = solve.read_toml(root / "design" / kit_name / "sizing.toml", "sizing inputs")
-    sizes = solve.read_toml(root / "design" / kit_name / "sizes.toml", "sizes file")
+    inputs = read_toml(root / "design" / kit_name / "sizing.toml", "sizing inputs")
+    sizes = read_toml(root / "design" / kit_name / "sizes.toml", "sizes file")
     try:
         resistor, capacitor = sizes["cell"]["timing_res"], sizes["cell"]["timing_cap"]
         parts = {name: Part(entry["role"], float(entry["w"]), float(entry["l"]),
@@ -231,7 +232,7 @@ def committed_design(kit_name, root="."):
 def conditions(kit, limits, temps=(-40.0, 27.0, 125.0)):
     """tt at each temperature and the nominal supply, then the other corners of the limits."""
     found = [Condition("tt", float(temp), kit.vdd) for temp in temps]
-    for corner in solve.corners(limits):
+    for corner in corners(limits):
         if corner.process != "tt":
             found.append(Condition(corner.process, corner.temp, corner.vdd, corner.res,
                                    corner.cap))
@@ -344,18 +345,18 @@ def main(argv=None):
     out = Path(args.out or f"build/delaybench/{args.kit}")
     try:
         kit = load(args.kit)
-        inputs = solve.read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")
-        limits = solve.read_toml(f"signoff/wakeosc_{args.kit}.limits.toml", "limits file")
+        inputs = read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")
+        limits = read_toml(f"signoff/wakeosc_{args.kit}.limits.toml", "limits file")
         design = committed_design(args.kit)
         chosen = conditions(kit, limits)
         if args.fresh:
             fits = fresh_fits(kit, inputs, design, chosen, out / "sweeps")
         else:
-            fits = solve.fit_all(solve.read_sweeps(args.sweeps or f"build/sizing/{args.kit}"),
+            fits = solve.fit_all(read_sweeps(args.sweeps or f"build/sizing/{args.kit}"),
                                  inputs)
         rows = compare(kit, design, fits, chosen, out)
         simulated, predicted = growth(rows)
-    except (KitError, solve.SizingError, sweep.SweepError, fit.FitError, DesignError,
+    except (KitError, SizingError, sweep.SweepError, fit.FitError, DesignError,
             BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

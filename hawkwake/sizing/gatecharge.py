@@ -33,6 +33,7 @@ from hawkwake.kit import load as load_kit
 from hawkwake.sizing import sweep
 from hawkwake.sizing.design import Part
 from hawkwake.sizing.fit import FitError
+from hawkwake.sizing.inputs import SizingError, read_part, read_toml
 from hawkwake.sizing.sweep import GATE_FIELDS, GatePoint, SweepError
 
 METHODS = {"sky130": "charge", "sg13g2": "capacitance"}
@@ -363,14 +364,11 @@ def main(argv=None):
     parser.add_argument("--cap", type=float, help="timing capacitor (F), for the ratio")
     parser.add_argument("--vth", type=float, help="threshold (V), for the ratio")
     args = parser.parse_args(argv)
-
-    # solve runs this module's sweeps, so it is imported here
-    from hawkwake.sizing import solve
     try:
         kit = load_kit(args.kit)
-        settings = solve.read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")["design"]
-        pair = solve._part(settings["devices"], "pair")
-        mirror = solve._part(settings["devices"], "load")
+        settings = read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")["design"]
+        pair = read_part(settings["devices"], "pair")
+        mirror = read_part(settings["devices"], "load")
         tail = args.tail or settings["tail_units"] * settings["unit_current"]
         folder = Path("build") / "gatecharge" / args.kit
         points = charges(kit, pair, mirror, args.process, tail, [args.vref], args.temps,
@@ -388,7 +386,7 @@ def main(argv=None):
                 line += f"  {point.charge / (args.cap * args.vth):9.2%}"
             print(line)
         return 0
-    except (KitError, SweepError, FitError, solve.SizingError) as error:
+    except (KitError, SweepError, FitError, SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -56,6 +56,14 @@ def _schematic_cells(result):
     return lines
 
 
+def _copy_sentence(result):
+    if result.copy_failure:
+        return f" With M2 a copy of M1 no drift could be computed ({result.copy_failure})."
+    if math.isnan(result.copy_drift):
+        return ""
+    return f" With M2 a copy of M1 the largest shift would be {100 * result.copy_drift:.2f} %."
+
+
 def sizes(result, command):
     """design/KIT/sizes.toml: the primitive cells and every other device."""
     kit, d = result.kit, result.design
@@ -202,8 +210,7 @@ def report(result, command, title):
 
     # drift
     lines += ["Temperature drift", "-----------------", ""]
-    copy = ("" if math.isnan(result.copy_drift) else
-            f" With M2 a copy of M1 the largest shift would be {100 * result.copy_drift:.2f} %.")
+    copy = _copy_sentence(result)
     outside = result.search.get("outside", 0)
     skipped = (f" A further {outside} candidates put an operating point outside the swept gate "
                "charge or leakage and were not evaluated." if outside else "")

@@ -1,7 +1,6 @@
 """Sizes for 100 kHz from the fitted sweeps, with the budgets and the gates."""
 
 import math
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -10,79 +9,7 @@ import numpy as np
 from hawkwake.sizing import design as equations
 from hawkwake.sizing import fit, gatecharge, leakage, settling, sweep
 from hawkwake.sizing.design import Design, DesignError, Models, Part, Timing
-
-
-class SizingError(RuntimeError):
-    pass
-
-
-def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizingError(f"no {what} at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str
-    cap: str
-
-
-def corners(limits):
-    found = []
-    for entry in limits.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]),
-                                float(entry["vdd"]), entry.get("res", "typ"), entry.get("cap", "typ")))
-        except KeyError as error:
-            raise SizingError(f"a corner of the limits file has no {error}") from None
-    if not any(corner.name == "tt" for corner in found):
-        raise SizingError("the limits file has no tt corner")
-    return found
-
-
-def spec_limit(limits, name, bound="max"):
-    for row in limits.get("spec", []):
-        if row.get("name") == name and bound in row:
-            return float(row[bound])
-    raise SizingError(f"the limits file has no {bound} for the {name} row")
-
-
-def worst(values):
-    """The entry with the largest value: (key, value)."""
-    if not values:
-        raise SizingError("nothing to pick a worst from")
-    key = max(values, key=lambda name: values[name])
-    return key, values[key]
-
-
-def least(values):
-    if not values:
-        raise SizingError("nothing to pick a least from")
-    key = min(values, key=lambda name: values[name])
-    return key, values[key]
-
-
-def _part(table, name):
-    entry = table.get(name)
-    if entry is None:
-        raise SizingError(f"design.devices has no {name}")
-    unknown = set(entry) - {"role", "w", "l", "segments", "fingers"}
-    if unknown:
-        raise SizingError(f"design.devices.{name}: unknown keys {', '.join(sorted(unknown))}")
-    try:
-        return Part(entry["role"], float(entry["w"]), float(entry["l"]),
-                    int(entry.get("segments", 1)), int(entry.get("fingers", 1)))
-    except KeyError as error:
-        raise SizingError(f"design.devices.{name} has no {error}") from None
+from hawkwake.sizing.inputs import KINDS, SizingError, corners, read_part, spec_limit, worst
 
 
 def plan(kit, inputs):
@@ -91,7 +18,7 @@ def plan(kit, inputs):
     currents = inputs["sweep"]["currents"]
     mos = {}
     for name in devices:
-        part = _part(devices, name)
+        part = read_part(devices, name)
         if name not in currents:
             raise SizingError(f"sweep.currents has no list for {name}")
         sizes = [(part.w, part.l, part.segments)]
@@ -154,14 +81,8 @@ def run_sweeps(kit, inputs, limits, folder, workers=None):
     return results
 
 
-KINDS = ("mos", "res", "cap", "leak", "gate")
 FIELDS = {"mos": sweep.MOS_FIELDS, "res": sweep.RES_FIELDS, "cap": sweep.CAP_FIELDS,
           "leak": sweep.LEAK_FIELDS, "gate": sweep.GATE_FIELDS}
-
-
-def read_sweeps(folder):
-    folder = Path(folder)
-    return {kind: sweep.read_csv(folder / f"{kind}.csv", kind) for kind in KINDS}
 
 
 @dataclass
@@ -219,9 +140,9 @@ def timing_settings(inputs):
     except leakage.LeakageError as error:
         raise SizingError(str(error)) from None
     found["routing"] = float(settings["routing_cap"])
-    found["charging"] = _part(settings["devices"], "unit")
-    found["pair"] = _part(settings["devices"], "pair")
-    found["load"] = _part(settings["devices"], "load")
+    found["charging"] = read_part(settings["devices"], "unit")
+    found["pair"] = read_part(settings["devices"], "pair")
+    found["load"] = read_part(settings["devices"], "load")
     found["tail"] = settings["tail_units"] * settings["unit_current"]
     return found
 
@@ -231,7 +152,7 @@ def fit_all(results, inputs):
     devices = inputs["design"]["devices"]
     looser = {}
     for name, tolerance in settings.get("looser_mv", {}).items():
-        part = _part(devices, name)
+        part = read_part(devices, name)
         looser[part.key] = float(tolerance)
         for w, l, segments in inputs["design"].get("search", {}).get(name, []):
             looser[(part.role, w, l, segments)] = float(tolerance)
@@ -271,12 +192,12 @@ def choose_resistor(fits, inputs):
 def base_design(inputs, resistor):
     settings = inputs["design"]
     devices = settings["devices"]
-    m1 = _part(devices, "m1")
-    m2 = _part(devices, "m2") if "m2" in devices else m1
+    m1 = read_part(devices, "m1")
+    m2 = read_part(devices, "m2") if "m2" in devices else m1
     return Design(
-        unit=_part(devices, "unit"), m1=m1, m2=m2, follower=_part(devices, "follower"),
-        pair=_part(devices, "pair"), load=_part(devices, "load"),
-        logic_n=_part(devices, "logic_n"), logic_p=_part(devices, "logic_p"),
+        unit=read_part(devices, "unit"), m1=m1, m2=m2, follower=read_part(devices, "follower"),
+        pair=read_part(devices, "pair"), load=read_part(devices, "load"),
+        logic_n=read_part(devices, "logic_n"), logic_p=read_part(devices, "logic_p"),
         resistor=resistor, strip_length=settings["resistor"]["strip_length_max"], strips=1,
         capacitor=settings["capacitor"]["role"], cap_unit=5.0,
         cap_units=settings["capacitor"]["units"],
@@ -380,10 +301,29 @@ class Result:
     gates: list = field(default_factory=list)
     aims: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)   # process -> figures at 125 C
+    copy_failure: str = ""                          # why copy_drift is NaN, when it is
 
     @property
     def passed(self):
         return all(gate.passed for gate in self.gates)
+
+
+def copy_drift(kit, design, models, period, temps):
+    """Largest drift of the same design with M2 a copy of M1: (drift, why there is none).
+
+    A design whose M2 already copies M1 has no twin, and gives NaN with no
+    reason.
+    """
+    if design.m2.key == design.m1.key and design.m2.fingers == design.m1.fingers:
+        return float("nan"), ""
+    try:
+        twin = centre(kit, replace(design, m2=design.m1), models, period)
+        drift = float(np.max(np.abs(equations.drift(kit, twin, models, temps))))
+    except (DesignError, ValueError, ZeroDivisionError) as error:
+        return float("nan"), str(error) or type(error).__name__
+    if not math.isfinite(drift):
+        return float("nan"), f"its largest shift is {drift}"
+    return drift, ""
 
 
 def least_margin(table):
@@ -437,14 +377,7 @@ def size(kit, inputs, limits, fits):
     typical = fits.models("tt", "typ", "typ", resistor)
     shift = [float(value) for value in equations.drift(kit, design, typical, temps)]
 
-    # the same design with M2 a copy of M1, for comparison
-    copy_drift = float("nan")
-    if design.m2.key != design.m1.key or design.m2.fingers != design.m1.fingers:
-        try:
-            twin = centre(kit, replace(design, m2=design.m1), typical, settings["period"])
-            copy_drift = float(np.max(np.abs(equations.drift(kit, twin, typical, temps))))
-        except (DesignError, ValueError, ZeroDivisionError):
-            pass
+    copied, copy_failure = copy_drift(kit, design, typical, settings["period"], temps)
 
     points = {}
     for corner in corners(limits):
@@ -511,10 +444,10 @@ def size(kit, inputs, limits, fits):
         check("first edge", worst(edges)[1], spec_limit(limits, "startup") * 1e-6, "max", "s",
               worst(edges)[0]),
     ]
-    return Result(kit, inputs, design, resistor_table, found, temps, shift, copy_drift, points,
+    return Result(kit, inputs, design, resistor_table, found, temps, shift, copied, points,
                   margins, (total, groups, one_unit), equations.area(kit, design),
                   {"charge": charge, "crowbar": crowbar}, startup, line, delay_drift, typical,
-                  gates, dict(aims), hot)
+                  gates, dict(aims), hot, copy_failure)
 
 
 def density_ratio(design):

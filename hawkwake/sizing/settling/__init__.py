@@ -19,7 +19,6 @@ channel charge back to the line) and a dummy with no drain-source voltage.
 import math
 import re
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
@@ -27,6 +26,7 @@ from hawkwake.primitives import mirror
 from hawkwake.sizing import design as equations
 from hawkwake.sizing import sweep
 from hawkwake.sizing.design import DesignError
+from hawkwake.sizing.inputs import corners, worst
 
 TOLERANCES = (0.05, 0.01)
 
@@ -376,17 +376,15 @@ def simulated_line(kit, design, models, folder, temp=27.0, frequency=1e3, proces
 
 @dataclass
 class CornerSettling:
-    corner: object                # solve.Corner
+    corner: object                # inputs.Corner
     figures: dict                 # hand-over -> settling() figures
     handover: float               # least hand-over that meets the budget to 1 %
 
 
 def corner_table(kit, fits, design, limits, handovers=(0.5, 0.95), *, budget):
     """Hand settling at every corner of the limits file, with the hand-over the budget needs."""
-    from hawkwake.sizing import solve
-
     rows = []
-    for corner in solve.corners(limits):
+    for corner in corners(limits):
         models = fits.models(corner.process, corner.res, corner.cap, design.resistor)
         figures = {handover: settling(kit, design, models, corner.temp, handover)
                    for handover in handovers}
@@ -397,69 +395,4 @@ def corner_table(kit, fits, design, limits, handovers=(0.5, 0.95), *, budget):
 
 def required_handover(rows):
     """The corner that needs the latest hand-over: (corner name, hand-over)."""
-    from hawkwake.sizing import solve
-
-    return solve.worst({row.corner.name: row.handover for row in rows})
-
-
-def main(argv=None):
-    import argparse
-    import sys
-
-    from hawkwake.kit import KitError, load
-    from hawkwake.sizing import fit, solve
-
-    parser = argparse.ArgumentParser(
-        prog="python -m hawkwake.sizing.settling",
-        description="Settling of the reference at each corner, from the sweeps that "
-                    "python -m hawkwake.sizing KIT left in build/sizing/KIT.")
-    parser.add_argument("kit")
-    parser.add_argument("--transient", action="store_true",
-                        help="also simulate the loop and its gate line at tt, 27 C, "
-                             "from half the unit current")
-    args = parser.parse_args(argv)
-    try:
-        kit = load(args.kit)
-        inputs = solve.read_toml(f"design/{args.kit}/sizing.toml", "sizing inputs")
-        limits = solve.read_toml(f"signoff/wakeosc_{args.kit}.limits.toml", "limits file")
-        fits = solve.fit_all(solve.read_sweeps(Path("build") / "sizing" / args.kit), inputs)
-        design = solve.size(kit, inputs, limits, fits).design
-        budget = inputs["design"]["startup_budget"]
-        rows = corner_table(kit, fits, design, limits, budget=budget)
-        print(f"{'corner':8} {'conditions':22} {'hand-over':>9} {'C_line':>8} {'G_loop':>8} "
-              f"{'tau':>8} {'to 5 %':>8} {'to 1 %':>8}")
-        for row in rows:
-            corner = row.corner
-            conditions = f"{corner.process} {corner.temp:g} C {corner.res}/{corner.cap}"
-            for handover, found in row.figures.items():
-                print(f"{corner.name:8} {conditions:22} {handover:9.0%} "
-                      f"{found['line capacitance'] * 1e12:5.2f} pF "
-                      f"{found['restoring conductance'] * 1e6:5.2f} uS "
-                      f"{found['time constant'] * 1e6:5.2f} us {found['to 5 %'] * 1e6:5.2f} us "
-                      f"{found['to 1 %'] * 1e6:5.2f} us")
-        for row in rows:
-            print(f"{row.corner.name}: within 1 % in {budget * 1e6:g} us from a hand-over "
-                  f"of {row.handover:.1%}")
-        name, handover = required_handover(rows)
-        print(f"hand-over needed: {handover:.1%} of the final unit current, set by {name}")
-        if args.transient:
-            typical = fits.models("tt", "typ", "typ", design.resistor)
-            folder = Path("build") / "settling" / args.kit
-            simulated = transient(kit, design, typical, folder)
-            hand = settling(kit, design, typical, 27.0, simulated["start"])
-            print(f"transient from {simulated['start']:.1%} of "
-                  f"{simulated['final unit current']:.4g} A: "
-                  f"to 5 % {simulated['to 5 %'] * 1e6:.2f} us (hand {hand['to 5 %'] * 1e6:.2f} us), "
-                  f"to 1 % {simulated['to 1 %'] * 1e6:.2f} us (hand {hand['to 1 %'] * 1e6:.2f} us), "
-                  f"overshoot {simulated['overshoot']:.2%}")
-            farads = simulated_line(kit, design, typical, folder)
-            print(f"gate line at the running point: {farads * 1e12:.2f} pF simulated, "
-                  f"{hand['line capacitance'] * 1e12:.2f} pF by hand")
-        return 0
-    except (KitError, solve.SizingError, sweep.SweepError, fit.FitError, DesignError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
+    return worst({row.corner.name: row.handover for row in rows})

@@ -1,7 +1,5 @@
 """Off-state leakage of the reset switches and the start-up injector.
 
-    python -m hawkwake.sizing.leakage KIT [--sizing FOLDER] [--workers N]
-
 A form is `stack` equal devices of w by l in series, with every gate and
 body at the source rail.  Its leakage is the drain current with the drain
 held vds from the rail, swept over temperature like the operating-point
@@ -9,16 +7,14 @@ sweeps.  The on-state of a form is a DC sweep of its drain with the gate at
 the supply, from which the time to discharge a timing capacitor follows.
 """
 
-import argparse
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hawkwake.kit import KitError, load
+from hawkwake.kit import KitError
 from hawkwake.sizing import fit, sweep
 from hawkwake.sizing.sweep import LEAK_FIELDS, LeakPoint, SweepError
 
@@ -132,7 +128,7 @@ def fit_leak(points):
         if len(set(temps)) != len(temps):
             raise fit.FitError(f"{key}: two points at one temperature")
         for point in group:
-            if not point.current > 0:
+            if not (math.isfinite(point.current) and point.current > 0):
                 raise fit.FitError(f"{key}: {point.current} A at {point.temp} C is no leakage")
         fitted[key] = Leak(*key, temps=tuple(temps),
                            currents=tuple(point.current for point in group))
@@ -233,6 +229,8 @@ def _measured(output, name, keys):
             values[key] = float(found[1])
         except ValueError:
             raise SweepError(f"{name}: {key} = {found[1]!r} is not a number") from None
+        if not math.isfinite(values[key]):
+            raise SweepError(f"{name}: {key} = {found[1]!r} is not a finite figure")
     return values
 
 
@@ -315,38 +313,6 @@ def _chosen(table, name):
             float(entry["vds"])
     except KeyError as error:
         raise LeakageError(f"design.leakage.{name} has no {error}") from None
-
-
-def operating_points(kit, name, folder):
-    """I_U at tt and ff, 125 C, and V_TH, C and the gate line at ss, -40 C, from the sizing.
-
-    The sweeps are those that python -m hawkwake.sizing KIT --check leaves in build/.
-    """
-    # imported here, so that solve can import this module for its sweeps
-    from hawkwake.sizing import design as equations
-    from hawkwake.sizing import solve
-
-    if not (Path(folder) / "mos.csv").exists():
-        raise LeakageError(f"no sizing sweeps in {folder}; run python -m hawkwake.sizing {name} "
-                           f"--check first")
-    inputs = solve.read_toml(f"design/{name}/sizing.toml", "sizing inputs")
-    limits = solve.read_toml(f"signoff/wakeosc_{name}.limits.toml", "limits file")
-    fits = solve.fit_all(solve.read_sweeps(folder), inputs)
-    result = solve.size(kit, inputs, limits, fits)
-    design = result.design
-    by_name = {corner.name: corner for corner in solve.corners(limits)}
-    found = {}
-    for label, corner in (("tt", solve.Corner("tt_hot", "tt", 125.0, kit.vdd, "typ", "typ")),
-                          ("ff", by_name.get("ff_hot")), ("ss", by_name.get("ss_cold"))):
-        if corner is None:
-            raise LeakageError(f"signoff/wakeosc_{name}.limits.toml has no {label} corner")
-        models = fits.models(corner.process, corner.res, corner.cap, design.resistor)
-        point = equations.evaluate(kit, design, models, corner.temp, corner.vdd)
-        line = corner.vdd - float(equations.model(models, design.unit).vgs(float(point.unit),
-                                                                             corner.temp))
-        found[label] = {"corner": corner, "unit": float(point.unit), "i_ref": float(point.i_ref),
-                        "vth": float(point.vth), "farads": float(point.farads), "line": line}
-    return inputs, found
 
 
 def study(kit, inputs, points, folder, workers=2):
@@ -463,37 +429,3 @@ def _amps(value):
     if value >= 1e-9:
         return f"{1e9 * value:.3g} nA"
     return f"{1e12 * value:.3g} pA"
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hawkwake.sizing.leakage")
-    parser.add_argument("kit")
-    parser.add_argument("--sizing", help="sweeps of the sizing run (default build/sizing/KIT)")
-    parser.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
-    command = f"python -m hawkwake.sizing.leakage {args.kit}"
-    from hawkwake.sizing.design import DesignError
-    from hawkwake.sizing.solve import SizingError
-    try:
-        kit = load(args.kit)
-        inputs, points = operating_points(kit, args.kit,
-                                          args.sizing or Path("build") / "sizing" / args.kit)
-        tables, chosen, bound, startup = study(kit, inputs, points,
-                                               Path("build") / "leakage" / args.kit, args.workers)
-        print(text(kit, tables, chosen, points, bound, startup, command))
-        settings = inputs["design"]["leakage"]
-        differs = False
-        for kind in ("switch", "injector"):
-            committed, _ = _chosen(settings, kind)
-            if committed != chosen[kind]["form"]:
-                print(f"design.leakage.{kind} is {_name(committed)}, the study chose "
-                      f"{_name(chosen[kind]['form'])}")
-                differs = True
-        return 1 if differs else 0
-    except (KitError, SweepError, fit.FitError, LeakageError, SizingError, DesignError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
