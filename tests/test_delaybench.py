@@ -131,7 +131,7 @@ def test_a_broken_sizes_file_fails(tmp_path):
 
 # the model against the transient
 
-MISS = ("sky130 ss, -40 C: design.delay() gives 0.431 us against 0.357 us in the transient "
+MISS = ("sky130 ss, -40 C: design.delay() gives 0.430 us against 0.356 us in the transient "
         "(+21 %) after three attempts; the model has no output conductance of the mirror "
         "load, which lifts the comparator output from below its balance point")
 

@@ -247,7 +247,10 @@ class Spice:
         return f".lib {other_model_library()} {process}\n"
 
     def setup(self, folder):
-        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
+        # the combined library's start-up file sets ngbehavior=hsa, as sign-off does; without it
+        # an nfet_01v8 of two fingers carries 13 % less than the same two fingers drawn apart
+        text = (_pdk_root() / "libs.tech" / "combined" / "spinit").read_text()
+        Path(folder, ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
         return {"OMP_NUM_THREADS": "1"}
 
     def instance(self, name, role, nets, w=None, l=None, **extra):
