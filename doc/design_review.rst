@@ -146,7 +146,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The capacitor-side gate of the SKY130 comparator pair takes 3.9 / 5.7 / 10.9 % of ``C V_TH`` over one ramp at -40 / 27 / 125 C, which the sizing left out, so tt landed near 95 kHz and the drift near +3.7 %.
      - high
      - The sizing sweeps the pair's gate charge over a ramp from 0 V to ``V_REF`` with its tail and mirror load (BSIM4 gate charge on SKY130, the integrated AC input capacitance on SG13G2's PSP cards), and adds it to the timing charge with the reset switch's and the charging source's drains and 10 fF of routing per node. ``C`` is recentred and the densities refitted, which moved ``M2`` from four to seven fingers on SKY130. The report prints ``Q_G`` against ``C V_TH`` per corner: 4.0 / 5.9 / 11.6 % at -40 / 27 / 125 C and tt on SKY130, 0.7 / 0.9 / 1.5 % on SG13G2.
-     - ``tests/test_gatecharge.py`` holds the DC sweep against a transient ramp within 10 % on both kits, and ``tests/test_timing_charge.py::test_sizing_gate_charge_against_a_ramp`` holds the sizing's own ``Q_G`` at tt and 27 C against a ramp. The corner-row test (case 20) fails when ``Q_G`` is dropped from the period. The osc bench measures 96.5 kHz at tt in ``signoff run signoff/wakeosc_sky130.toml`` against the sizing's 99.9 kHz; ``doc/schematic_sky130.rst`` explains the difference (the reset switch's charge injection, a faster ramp and a shorter delay).
+     - ``tests/test_gatecharge.py`` holds the DC sweep against a transient ramp within 10 % on both kits, and ``tests/test_timing_charge.py::test_sizing_gate_charge_against_a_ramp`` holds the sizing's own ``Q_G`` at tt and 27 C against a ramp. The corner-row test (case 20) fails when ``Q_G`` is dropped from the period. The osc bench measures 96.7 kHz at tt in ``signoff run signoff/wakeosc_sky130.toml`` against the sizing's 100.1 kHz; ``doc/schematic_sky130.rst`` explains the difference (a higher V_TH from the pair's split fingers, the reset switch's charge injection, a faster ramp and a shorter delay).
    * - 13
      - The gate line settles with a 5 us time constant, so a start-up leg that lets go at half the final current leaves the unit 5 % off 14.7 us later and 1 % off 22.4 us later.
      - high
@@ -176,7 +176,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
      - The delay model now follows the pair's push into its output node, the reverse current near the pair's common source, the channel charge of the starved source and the latch input's rise, and the drift fit includes it. Against a transient of one comparator with its output stage it is within 20 % at tt over -40, 27 and 125 C, at ff and 125 C on both kits, and at ss and -40 C on SG13G2, and it predicts the growth of ``t_d`` from -40 to 125 C within 2 % on SKY130 (0.460 against 0.465 us) and 5 % on SG13G2. At SKY130 ss and -40 C it is 22 % long. On the refitted sizes the SKY130 delay is 8.8 % of the half period at tt and 21.7 % at ff_hot, over the plan's 10 %.
-     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench measures a largest shift of 1.51 % at tt in ``signoff run signoff/wakeosc_sky130.toml``.
+     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench measures a largest shift of 1.50 % at tt in ``signoff run signoff/wakeosc_sky130.toml``, and 1.84 % with ten times tighter solver tolerances (``doc/schematic_sky130.rst``).
    * - 19
      - At ff and 125 C the SKY130 pair's output peaked at 0.50 V and the output stage barely tripped, and the headroom gate read the first slow corner only.
      - high
@@ -221,7 +221,7 @@ Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the 
      - At ff, 125 C and 1.98 V the sense inverter left SU at 0.66 V in operation, so the injector stayed partly on and the period settled 9.7 % shorter than at 1.62 V after a ramp, while the line bench, started from an operating point, saw 1.1 %.
      - high
      - SU is pulled low through B and A in series (``startup_sense_n`` and ``startup_sense_a``) against a pull-up of ten 0.42 / 10 devices in series, so it rests below 0.05 V.
-     - The startup row at ff_hot and 1.98 V settles at 8.77 us against 8.61 us at 1.62 V (1.9 %), in line with the line bench's 1.07 %, in ``signoff run signoff/wakeosc_sky130.toml``.
+     - The startup row at ff_hot and 1.98 V settles at 8.76 us against 8.61 us at 1.62 V (1.7 %), in line with the line bench's 0.91 % from 1.8 V, in ``signoff run signoff/wakeosc_sky130.toml``.
    * - S3
      - A hold charged from the mirror from power-up ends early when the loop overshoots, and before the loop is up when it starts slowly.
      - medium
@@ -282,3 +282,64 @@ A read of the landed code tried mutations on a copy of the project and found the
      - high
      - When any count is odd every unit is drawn as two parallel fingers of half its width (on the grid and at least the model's minimum width, or the build fails). Fingers are dealt in mirrored pairs from the row ends inward, groups between tap columns are even and mirrored, and a dummy stands at each end of every group at the active gap, its gate on the shared poly band. On the committed sizes every output's centroid lies on the input's.
      - ``tests/test_mirror.py``: the centroid test on the committed bias mirror and on cases with several odd counts, over two and three groups, fails with the old placement rule put back; the dummy-pitch test holds every diffusion gap at 0.27 um; Magic DRC is clean on the committed and the odd case.
+
+A second mutation audit, of the code landed after the first, planted 104 small bugs one at a time in a scratch copy and ran each against the tests of its module. The cases C8 to C15 are the bugs that no test caught, grouped by the check they weaken, and C16 and C17 were found while the line figure of the audit was traced. Each named mutation was planted again in a scratch copy once its test was written, and the test failed on it. The mutations are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and the mutation it fails on
+   * - C8
+     - The guard-ring rule's tests passed with ``all`` in place of ``any`` in the exit status, with the ring kind ignored for a marked device, with a ring across the n-well edge taken as an n+ ring, and without the message for ring metal that carries no net label.
+     - high
+     - None in the rule, which was right; the tests were added.
+     - ``tests/test_guardring_rule.py``: ``test_build_with_one_bad_cell_fails`` runs the command of ``make rules`` on a clean and a bad cell in both orders and fails with ``all`` or with only the last report read; ``test_nplus_marker_inside_a_pplus_ring_fails`` fails with the kind check dropped; ``test_ring_across_the_nwell_edge_is_neither_kind`` fails with either well test inverted; ``test_ring_metal_without_a_net_label_fails`` fails with the no-label message dropped.
+   * - C9
+     - LU.b passed its tests with the bisection's lower bound started 0.2 um high, which under-reports the worst point, and with any term of the N+ derivation dropped or inverted where nSD is drawn over pSD or PWell over NWell.
+     - high
+     - None in the rule for these mutations. A bisection whose upper bound starts 0.2 um low cannot change the result, because that bound starts at the diagonal of the layout's box, so it has no test.
+     - ``tests/test_lu_b.py``: ``test_worst_point_between_two_ties_is_exact_to_the_grid`` (20.000 um passes and 20.001 um fails, the strip at either tie) fails with the lower bound started 0.2 um high; ``test_worst_point_on_a_slant_is_exact_to_the_grid`` fails with the bisection stopped at 0.2 um; ``test_nplus_in_pwell_derivation`` and ``test_tie_under_drawn_pwell_counts`` fail with each of the 13 terms dropped or inverted. Two slanted cases stay listed misses (strict xfail): where the worst grid point lies off the corners of the N+ left after the bisection, the rule reports up to 1 nm short, so a point 20.0006 um from a tie's corner reads 20.000 um and passes.
+   * - C10
+     - The netlist join's tests passed with M, C, I, B and E elements let into the top, with ``m=`` checked in the first cell only or in lower case only, with more nets than ports let through, with a cell file that lacks its own subcircuit, with an empty top, and with xschem's exit status or logged errors ignored. ``m = 2`` and a continued ``+m=2`` were not refused at all.
+     - medium
+     - The multiplier check takes ``m`` with blanks and on a continuation line in any case, and names the cell; a file without its cell's subcircuit is refused by name.
+     - ``tests/test_netlist.py``, one case for each refusal; the xschem cases run a stub xschem first on PATH that exits 1, or exits 0 and logs an error.
+   * - C11
+     - The measurement tests passed with no periods skipped, with the average taken from the first edge, with the settled agreement or the period tolerance moved past its limit, and with the current probe or a branch probe missing. The other-library bench passed with its resistor corner ignored and with a failed ngspice run, and the forced starts passed with only the first forced node checked, with it read away from the ramp's end, and with a case that breaks the start-up rule (which exited 0).
+     - high
+     - The osc measurement needs exactly the two branch probes (one gave its branch as ``ich_na``), and a forced start that breaks the start-up rule makes the command exit 1.
+     - ``tests/test_benches.py``: ``test_osc_defaults_read_only_the_settled_periods`` (two early periods of another length and current, read at sign-off's defaults through its command line), ``test_osc_table_without_its_probes_fails``, ``test_other_library_strip_follows_the_resistor_corner``, ``test_other_library_fails_when_ngspice_fails``. ``tests/test_startup.py``: ``test_last_periods_just_inside_and_past_the_agreement`` (0.9 and 1.1 %), ``test_periods_just_past_the_rule`` (4.9 and 5.1 %), ``test_every_forced_node_is_checked``, ``test_forced_node_is_read_when_the_ramp_ends``, ``test_case_that_breaks_the_rule_fails_the_command``.
+   * - C12
+     - The crossings study ignored the return code of ``signoff sim`` and never checked the osc frequency, and neither study's tests ran its main on a failed run, a stopped sample or a frequency of exactly 0.
+     - medium
+     - The crossings study reads the return code (0, or 1 with sign-off's closing line, because the freq and idd rows miss at the crossings by design) and fails on a corner whose osc run gives no frequency above 0.
+     - ``tests/test_mc_full.py`` and ``tests/test_crossings.py`` run each main with a stub signoff first on PATH: ``test_main_fails_when_signoff_sim_fails``, ``test_main_fails_when_a_sample_stops``, ``test_main_fails_on_a_frequency_of_zero``, ``test_main_fails_when_an_osc_run_gives_no_frequency``, ``test_zero_frequency_is_past_the_limit``.
+   * - C13
+     - The sizing's tests passed with a looser settled check, with the first step dropped from the hand-over at a short budget, with round or floor in place of ceil in the gate-charge step count, with a failed twin's drift swallowed into NaN, and with a halved cold leakage (pA compared with ``rel`` only). An infinite leakage current was accepted.
+     - medium
+     - Leakage refuses a current that is not finite and positive, also from ngspice's output. A failed twin's reason is carried into the result and printed in the sizing report. pA comparisons give ``abs=0``.
+     - ``tests/test_settling.py``: ``test_run_too_short_to_settle_fails``, ``test_settled_check_at_its_limit``, ``test_handover_for_a_short_budget``. ``tests/test_leakage.py``: ``test_fit_refuses_bad_points``, ``test_garbled_ngspice_output_fails``, ``test_fit_returns_each_swept_value_at_its_own_temperature``. ``tests/test_gatecharge.py::test_step_count_rounds_up``. ``tests/test_sizing.py``: ``test_failed_twin_says_why``, ``test_report_carries_why_there_is_no_copy_drift``.
+   * - C14
+     - A strict xfail passed however far its miss grew. The SG13G2 settling miss had grown from about 30 % to 35.5 and 36.5 %, because the SG13G2 mirror now counts six dummies on the gate line.
+     - medium
+     - Each listed miss has a test that is not marked and fails once the miss passes the figure in ``signoff/pending``, which now gives the measured figures.
+     - ``tests/test_delaybench.py::test_delay_miss_at_sky130_ss_cold_stays_at_its_recorded_figure``, ``tests/test_settling.py::test_sg13g2_settling_miss_stays_at_its_recorded_figure`` and ``::test_sg13g2_line_miss_stays_at_its_recorded_figure`` each fail with the hand figure scaled by 1.1.
+   * - C15
+     - The sizing package imported in a circle: solve imported gatecharge, leakage and settling, and each of them imported solve back inside its functions.
+     - low
+     - The shared readers and the corner table live in ``hawkwake/sizing/inputs.py`` below all four, and the command lines of leakage and settling sit in their packages' ``__main__``, above solve.
+     - ``tests/test_sizing.py::test_sizing_imports_have_no_circle`` and ``::test_nothing_below_solve_imports_solve`` fail with an import of solve put back into settling.
+   * - C16
+     - The project's own SKY130 runs (sizing sweeps, delay and settling benches, the schematic study) left out the combined library's start-up file, which sets ``ngbehavior=hsa`` and which sign-off loads. A device of two fingers then carried 13 % less current than its two fingers drawn apart, and the study read 98.19 kHz at tt where sign-off read 96.54 kHz on the same netlist.
+     - high
+     - The kit module writes that file beside every SKY130 deck. The sizes were refitted (resistor body 99.535 to 99.51 um, capacitor unit 5.745 to 5.74 um), and the schematic study and its report were run again. The sizing still sweeps M1 and M2 in fingers of 5 um that the pair draws as two of 2.5 um, which puts V_TH 7.9 mV above its prediction at tt (``doc/schematic_sky130.rst``); that is left for the sizing to model.
+     - ``tests/test_kit_sky130.py``: both tests fail with the old start-up file.
+   * - C17
+     - A bench outside the project read a line shift of 0.79 % at ff_hot where sign-off read 1.07 %.
+     - low
+     - None to the bench. Three periods give the mean of twenty within 0.04 %, and the bench's option set (reltol 1e-4 and a 20 ns step) reads the shift 0.11 to 0.14 % high and the temp row 0.34 % low against tolerances ten times tighter, far inside both rows. The option set is chosen per kit by running every bench at every corner.
+     - The runs of ``doc/schematic_sky130.rst``, section Bench accuracy, with ``signoff sim`` at ``--at periods=10`` and ``--at periods=20`` and with tighter steps and tolerances in a scratch copy.

@@ -56,7 +56,7 @@ Circuit
 
 H starts at 0 V on power-up, because its capacitor is tied to VSS. Once current flows in the mirror, H charges at half a unit over 0.58 pF, about 43 mV/us at 25 nA. When H passes the trip point of the first inverter (about 0.8 V at 1.8 V), READY rises, the capacitor on the side that Q selects starts to charge, and the first CLK edge follows one half period later. If the injector acts, SU clears H, so the hold is counted from the moment the injector lets go. From the final current the hold lasts about 0.58 pF x 0.8 V / 25 nA = 18.6 us. Because the hold current is a mirror copy, it scales with the unit current, as the period and the loop's time constant do.
 
-In steady state SU rests below 0.05 V, H at VDD and READY high, so the additions draw no static current beyond the sense pull-up, and the osc, line and temp figures are those of the schematic without the hold (96.54 kHz and 0.748 uA at tt in ``signoff run signoff/wakeosc_sky130.toml``).
+In steady state SU rests below 0.05 V, H at VDD and READY high, so the additions draw no static current beyond the sense pull-up, and the osc, line and temp figures are those of the schematic without the hold (96.70 kHz and 0.748 uA at tt in ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc).
 
 A probe of the hold at tt, 1.8 V and a 1 us ramp (the startup bench of ``signoff sim signoff/wakeosc_sky130.toml startup --schematic --corner tt --at vdd=1.8 --at ramp_us=1`` with H, SU and READY saved) saw H rise at 42.5 mV/us between 20 and 30 us, against the 43 mV/us of the hand value above, and READY rise at 30.5 us. In that run SU never rose. The supply ramp couples the follower's gate up, so the loop starts by itself and comes up over about 20 us, and the hold counts from the first current. The injector acts where the loop rests in a near-zero state after the ramp, as it did at ff and 125 C and 1.98 V in the probes.
 
@@ -82,7 +82,7 @@ The measurement is held on hand-placed waveforms in ``tests/test_startup.py``: a
 Figures
 -------
 
-From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic, first edge / reference settling / settled period, all in us:
+From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic at commit 67478dc, first edge / reference settling / settled period, all in us:
 
 .. list-table::
    :header-rows: 1
@@ -93,37 +93,37 @@ From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic, first edge / 
      - Ramp 100 us
    * - tt
      - 1.62
-     - 34.27 / 31.45 / 10.30
-     - 3.71 / 0 / 10.28
+     - 34.26 / 31.42 / 10.29
+     - 3.68 / 0 / 10.28
    * - tt
      - 1.98
-     - 35.43 / 29.98 / 10.41
-     - 5.17 / 0 / 10.41
+     - 35.42 / 29.96 / 10.40
+     - 5.11 / 0 / 10.40
    * - ss_cold
      - 1.62
-     - 38.39 / 32.65 / 12.82
-     - 11.71 / 5.70 / 12.82
+     - 38.37 / 32.62 / 12.80
+     - 11.69 / 5.67 / 12.80
    * - ss_cold
      - 1.98
-     - 38.15 / 29.69 / 12.90
-     - 0.83 / 0 / 12.90
+     - 38.13 / 29.67 / 12.88
+     - 0.81 / 0 / 12.88
    * - ff_hot
      - 1.62
-     - 32.82 / 38.30 / 8.61
-     - 3.83 / 6.47 / 8.61
+     - 32.81 / 38.28 / 8.61
+     - 3.75 / 6.45 / 8.60
    * - ff_hot
      - 1.98
-     - 33.35 / 37.00 / 8.77
-     - 0.27 / 5.85 / 8.78
+     - 33.33 / 36.98 / 8.76
+     - 0.20 / 5.84 / 8.77
 
-The latest first edge is 38.4 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.7 % from the settled period (at ff_hot, from the tables of the run), and at most 3.8 % in the crossings run (``doc/crossings_sky130.rst``). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
+The latest first edge is 38.4 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.7 % from the settled period (at ff_hot, from the tables of the run), and at most 3.9 % in the crossings run (``doc/crossings_sky130.rst``). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
 
 Forced starts
 -------------
 
 ``benches/startup_cases.py`` (the ``startup_cases`` bench of sign-off) runs the startup bench with a 1 us ramp on a copy of the sign-off netlist in which ideal switches of 10 ohm hold nodes of the block to a rail until the ramp ends. The block itself is unchanged. A case fails when a forced node was more than 5 % of the supply from its rail when the ramp ended, because the case was then not exercised, and when it breaks the start-up rule of the startup bench. Either failure makes the command exit 1, so sign-off takes no figure from that run.
 
-.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml``
+.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc
    :header-rows: 1
 
    * - Case
@@ -133,24 +133,24 @@ Forced starts
      - ff_hot
    * - caps_high
      - CAPA and CAPB at VDD
-     - 34.76
-     - 37.69
-     - 39.04
+     - 34.75
+     - 37.67
+     - 39.01
    * - latch_q
      - Q at VDD, QB at VSS
-     - 34.76
-     - 37.69
-     - 39.06
+     - 34.75
+     - 37.67
+     - 39.03
    * - latch_qb
      - Q at VSS, QB at VDD
-     - 34.76
-     - 37.69
-     - 39.05
+     - 34.75
+     - 37.67
+     - 39.04
    * - latch_set_reset
      - SA and SB at VDD (S = R = 1)
-     - 34.76
-     - 37.69
-     - 39.05
+     - 34.75
+     - 37.67
+     - 39.04
 
 Every case gives the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each case has a stretch row and a goal at the row's 50 us.
 
