@@ -39,8 +39,10 @@ sizes-check: $(VENV)/installed
 
 # the guard-ring rule on every built cell; a cell whose table sets ring must mark its devices
 rules: all
-	for kit in $(KITS); do $(PYTHON) -m hawkwake.rules.guardring --kit $$kit --table design/$$kit/sizes.toml --layout build/$$kit/layout || exit 1; done
-	$(if $(filter sg13g2,$(KITS)),$(PYTHON) -m hawkwake.rules.lu_b --table design/sg13g2/sizes.toml --layout build/sg13g2/layout)
+	status=0; \
+	for kit in $(KITS); do $(PYTHON) -m hawkwake.rules.guardring --kit $$kit --table design/$$kit/sizes.toml --layout build/$$kit/layout || status=1; done; \
+	$(if $(filter sg13g2,$(KITS)),$(PYTHON) -m hawkwake.rules.lu_b --table design/sg13g2/sizes.toml --layout build/sg13g2/layout || status=1;) \
+	exit $$status
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
