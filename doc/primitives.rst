@@ -10,7 +10,7 @@ Sizes are in um. Lengths must lie on the kit's grid, and every device must lie i
 Ratioed current mirror (mirror)
 -------------------------------
 
-A row of unit devices with their gates on the input, one diode-connected input and any number of outputs, each a whole number of units. A unit longer than the model's longest gate is drawn as equal gates in series. When any count is odd, every unit is drawn as two parallel fingers of half its width. The fingers are dealt in mirrored pairs from both row ends inward, so every output's centroid lies on the input's. Tap columns cut the row into even, mirrored groups within the latch-up distance of a tap, and every group has a dummy at each end at the active pitch, with its gate on the input.
+A row of unit devices with their gates on the input, one diode-connected input and any number of outputs, each a whole number of units. A unit longer than the model's longest gate is drawn as equal gates in series. When any count is odd, every unit is drawn as two parallel fingers of half its width. A size whose fingers, whole or halved, are narrower than the model's minimum or than a diffusion contact with its enclosure is refused (0.6 um on SG13G2 with odd counts, where the comparator load is 0.6 / 10 um). The fingers are dealt in mirrored pairs from both row ends inward, so every output's centroid lies on the input's. Tap columns cut the row into even, mirrored groups within the latch-up distance of a tap, and every group has a dummy at each end at the active pitch, with its gate on the input.
 
 .. list-table:: Parameters
    :header-rows: 1

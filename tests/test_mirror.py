@@ -1,10 +1,11 @@
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from hawkwake import magicrun
-from hawkwake.kit import load
+from hawkwake import extraction, magicrun
+from hawkwake.kit import KITS, load
 from hawkwake.primitives import mirror
 from hawkwake.primitives.magic import LayoutError
 
@@ -13,6 +14,14 @@ UNIT = {"primitive": "mirror", "device": "pmos_low_vt", "w": 2.0, "l": 40.0}
 ODD = dict(UNIT, inputs=3, outputs={"A": 1, "B": 3, "C": 5})
 THREE_GROUPS = dict(UNIT, inputs=3, outputs={"A": 1, "B": 3, "C": 5, "D": 7})
 EVEN = dict(UNIT, inputs=2, outputs={"A": 2, "B": 4, "C": 6})
+LOAD = {"primitive": "mirror", "device": "nmos", "w": 0.6, "l": 10, "inputs": 1,
+        "supply": "VSS", "outputs": {"OUT": 1}}
+
+
+def _committed(kit_name):
+    with open(ROOT / "design" / kit_name / "sizes.toml", "rb") as handle:
+        cells = tomllib.load(handle)["cell"]
+    return {name: table for name, table in cells.items() if table["primitive"] == "mirror"}
 
 
 def _bias_mirror():
@@ -20,8 +29,7 @@ def _bias_mirror():
 
     The ring is drawn around the finished row and moves nothing in it.
     """
-    with open(ROOT / "design" / "sky130" / "sizes.toml", "rb") as handle:
-        return dict(tomllib.load(handle)["cell"]["bias_mirror"], ring=False)
+    return dict(_committed("sky130")["bias_mirror"], ring=False)
 
 
 TABLES = [pytest.param(_bias_mirror(), id="bias_mirror"), pytest.param(ODD, id="odd"),
@@ -31,6 +39,11 @@ TABLES = [pytest.param(_bias_mirror(), id="bias_mirror"), pytest.param(ODD, id="
 @pytest.fixture(scope="module")
 def kit():
     return load("sky130")
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return load("sg13g2")
 
 
 def _centroids(cell):
@@ -146,7 +159,8 @@ def test_placement_pairs_every_name_about_the_centre():
 
 @pytest.mark.parametrize("w,message", [
     (2.005, "1.0025 um is off the 5 nm grid"),
-    (0.83, "fingers of 0.415 um, under the sky130_fd_pr__pfet_01v8_lvt minimum of 0.42 um"),
+    (0.83, "fingers of 0.415 um, under the sky130_fd_pr__pfet_01v8_lvt minimum of 0.42 um, "
+           "so w must be at least 0.84 um"),
 ])
 def test_halved_finger_width_is_checked(kit, w, message):
     with pytest.raises(LayoutError, match=message):
@@ -166,3 +180,75 @@ def test_mirror_is_drc_clean(kit, table, tmp_path):
     cell = mirror.from_table(kit, "mirror_drc", table)
     magicrun.write(kit, cell, tmp_path)
     assert magicrun.drc(kit, cell.name, tmp_path) == []
+
+
+@pytest.mark.parametrize("w,message", [
+    (0.5, "comparator_load: a count is odd, so each unit of w = 0.5 um is drawn as 2 fingers "
+          "of 0.25 um, under the 0.3 um that a diffusion contact needs, so w must be at least 0.6 um"),
+    (0.59, "fingers of 0.295 um, under the 0.3 um that a diffusion contact needs"),
+    (0.595, "0.2975 um is off the 5 nm grid"),
+    ("0.6", "'0.6' is not a number"),
+    (None, "missing keys w"),
+])
+def test_fingers_too_narrow_for_a_contact_are_refused(sg13g2, w, message):
+    table = dict(LOAD, w=w) if w is not None else {key: value for key, value in LOAD.items()
+                                                   if key != "w"}
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        mirror.from_table(sg13g2, "comparator_load", table)
+
+
+def test_whole_fingers_too_narrow_for_a_contact_are_refused(sg13g2):
+    even = dict(LOAD, inputs=2, outputs={"OUT": 2})
+    with pytest.raises(LayoutError, match=re.escape(
+            "even: w = 0.295 um is under the 0.3 um that a diffusion contact needs")):
+        mirror.from_table(sg13g2, "even", dict(even, w=0.295))
+    cell = mirror.from_table(sg13g2, "even", dict(even, w=0.3))
+    assert {inst.params["w"] / inst.params["nf"] for inst in cell.instances} == {0.3}
+
+
+# least unit width with odd counts: the model minimum on SKY130, the contact on SG13G2
+@pytest.mark.parametrize("kit_name,device,least", [
+    ("sky130", "nmos", 0.84), ("sky130", "pmos_low_vt", 0.84),
+    ("sg13g2", "nmos", 0.6), ("sg13g2", "pmos", 0.6),
+])
+def test_least_width_with_odd_counts(kit_name, device, least):
+    kit = load(kit_name)
+    table = dict(LOAD, device=device)
+    cell = mirror.from_table(kit, "least", dict(table, w=least))
+    assert {inst.params["w"] / inst.params["nf"] for inst in cell.instances} == {least / 2}
+    with pytest.raises(LayoutError, match=f"so w must be at least {least:g} um"):
+        mirror.from_table(kit, "least", dict(table, w=round(least - 0.01, 3)))
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_mirrors_build(kit_name):
+    kit = load(kit_name)
+    tables = _committed(kit_name)
+    assert tables
+    for name, table in tables.items():
+        cell = mirror.from_table(kit, name, table)
+        assert cell.instances, name
+    if kit_name == "sg13g2":
+        assert "comparator_load" in tables
+
+
+def _extracted_devices(text, name):
+    """Magic's SG13G2 netlist with lengths in um and areas in um2."""
+    scale = {"u": 1.0, "p": 1.0, "f": 1e-3}
+
+    def convert(found):
+        return f"{found[1]}={float(found[2]) * scale[found[3]]:.9g}"
+
+    text = re.sub(r"(\w+)=([-+]?[\d.]+(?:[eE][-+]?\d+)?)([upf])(?=\s|$)", convert, text)
+    return extraction.parse(text.replace(" ng=", " nf="), name)
+
+
+def test_least_width_is_clean_and_extracts_as_drawn(sg13g2, tmp_path):
+    cell = mirror.from_table(sg13g2, "comparator_load", LOAD)
+    magicrun.write(sg13g2, cell, tmp_path, labels=cell.probes)
+    assert magicrun.drc(sg13g2, cell.name, tmp_path) == []
+    extracted = _extracted_devices(magicrun.extract(sg13g2, cell.name, tmp_path), cell.name)
+    own = [extraction.Device(inst.model, inst.nets, dict(inst.params)) for inst in cell.instances]
+    assert {net for device in extracted for net in device.nets} == {"IN", "OUT", "VSS"}
+    assert len(extracted) == sum(device.params["nf"] for device in own) == 6
+    assert extraction.compare(own, extracted) == []

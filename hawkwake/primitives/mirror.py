@@ -3,8 +3,10 @@
 Every unit is a series stack of equal gates, so a device longer than the
 model bins allow is drawn as fingers in series.  When any count is odd,
 every unit is drawn as two parallel fingers of half its width, so that each
-device has an even number of fingers.  The fingers stand in mirror pairs
-about the row centre and every output's centroid lies on the input's.
+device has an even number of fingers.  A unit whose fingers would be
+narrower than the model minimum or than a diffusion contact needs is
+refused.  The fingers stand in mirror pairs about the row centre and every
+output's centroid lies on the input's.
 
 Tap columns cut the row into groups of even, mirrored sizes, so that every
 diffusion lies within the latch-up distance of a tap.  A group is a dummy,
@@ -118,17 +120,25 @@ def build(kit, spec):
                           f"{segments} gates on the grid")
     mosrow.check_size(kit, device, spec.w, segment_l)
 
-    # finger width
+    # finger width, on the grid and wide enough for a contact
     split = fingers_per_unit(counts)
     if unit_nm % (split * kit.grid_nm):
         raise LayoutError(f"{spec.name}: a count is odd, so each unit of w = {spec.w} um is "
                           f"drawn as {split} fingers, and {unit_nm / split / 1000:g} um is off "
                           f"the {kit.grid_nm} nm grid")
     width = unit_nm // split / 1000
-    if width < device.w_min:
+    contactable = snap(kit, kit.rule("contact") + 2 * kit.rule("diff_contact_enclosure"))
+    least = max(device.w_min, contactable)
+    if unit_nm // split < drawing.nm(least):
+        if width < device.w_min:
+            reason = f"under the {device.model} minimum of {device.w_min} um"
+        else:
+            reason = f"under the {contactable:g} um that a diffusion contact needs"
+        if split == 1:
+            raise LayoutError(f"{spec.name}: w = {spec.w} um is {reason}")
         raise LayoutError(f"{spec.name}: a count is odd, so each unit of w = {spec.w} um is "
-                          f"drawn as {split} fingers of {width:g} um, under the "
-                          f"{device.model} minimum of {device.w_min} um")
+                          f"drawn as {split} fingers of {width:g} um, {reason}, "
+                          f"so w must be at least {split * least:g} um")
     cell = Cell(spec.name, drawing)
     track_width, track_pitch = kit.rule("track_width"), kit.rule("track_pitch")
     supply = spec.supply
