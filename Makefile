@@ -18,6 +18,9 @@ $(VENV)/installed: pyproject.toml
 
 $(KITS): %: build/%/built
 
+# the stamps are reached through the pattern rule of the netlists, which would delete them
+.PRECIOUS: build/%/built
+
 build/%/built: $(VENV)/installed $(SOURCES) design/%/sizes.toml
 	$(PYTHON) -m hawkwake.build $*
 	touch $@
@@ -25,8 +28,10 @@ build/%/built: $(VENV)/installed $(SOURCES) design/%/sizes.toml
 # the oscillator schematic, netlisted by xschem and joined with the cells it instantiates
 sky130: build/sky130/spice/wakeosc.spice
 
-build/sky130/spice/wakeosc.spice: build/sky130/built design/wakeosc.sch $(wildcard design/symbols/*.sym)
-	$(PYTHON) -m hawkwake.netlist sky130 --schematic design/wakeosc.sch --out $@
+sg13g2: build/sg13g2/spice/wakeosc.spice
+
+build/%/spice/wakeosc.spice: build/%/built design/wakeosc.sch $(wildcard design/symbols/*.sym)
+	$(PYTHON) -m hawkwake.netlist $* --schematic design/wakeosc.sch --out $@
 
 symbols: $(VENV)/installed
 	$(PYTHON) -m hawkwake.symbols sky130
@@ -47,10 +52,16 @@ rules: all
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
-# 300 mismatch samples of the osc bench, outside CI; JOBS cores for signoff sim
+# 300 mismatch samples of the osc bench on KIT's schematic, outside CI; JOBS cores for signoff sim
+KIT ?= sky130
 JOBS ?= 2
-mc-full: sky130
-	$(PYTHON) studies/mc_full.py --jobs $(JOBS)
+mc-full: $(KIT)
+	$(PYTHON) studies/mc_full.py --kit $(KIT) --jobs $(JOBS)
+
+# the osc and startup benches at the corners of studies/crossings_$(KIT).toml, outside CI
+.PHONY: crossings
+crossings: $(KIT)
+	$(PYTHON) studies/crossings.py --kit $(KIT) --jobs $(JOBS)
 
 signoff: all
 	status=0; for kit in $(KITS); do signoff run signoff/wakeosc_$$kit.toml || status=1; done; exit $$status

@@ -235,12 +235,12 @@ C {lab_pin.sym} 3240 260 0 0 {name=l175 sig_type=std_logic lab=H}
 C {lab_pin.sym} 3240 280 0 0 {name=l176 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 3480 260 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 280 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {logic_p.sym} 3360 390.0 0 0 {name=xholdinvp}
+C {hold_inv_p.sym} 3360 390.0 0 0 {name=xholdinvp}
 C {lab_pin.sym} 3240 380 0 0 {name=l179 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 3240 400 0 0 {name=l180 sig_type=std_logic lab=H}
 C {lab_pin.sym} 3480 380 0 1 {name=l181 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3480 400 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {logic_n.sym} 3360 510.0 0 0 {name=xholdinvn}
+C {hold_inv_n.sym} 3360 510.0 0 0 {name=xholdinvn}
 C {lab_pin.sym} 3240 500 0 0 {name=l183 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 3240 520 0 0 {name=l184 sig_type=std_logic lab=H}
 C {lab_pin.sym} 3480 500 0 1 {name=l185 sig_type=std_logic lab=VSS}

@@ -1,7 +1,7 @@
-"""make mc-full: the osc bench over 300 mismatch samples at tt on the SKY130 schematic.
+"""make mc-full [KIT=sg13g2]: the osc bench over 300 mismatch samples at tt on a kit's schematic.
 
 Sign-off draws the samples with its fixed seeds (signoff sim --samples 300).
-The study reads every sample's figures, writes doc/mc_full_sky130.rst, and
+The study reads every sample's figures, writes doc/mc_full_KIT.rst, and
 exits 1 when a sample did not oscillate or the spread passes the mc row's
 3 % bound.
 """
@@ -11,10 +11,12 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/wakeosc_sky130.toml"
+KITS = {"sky130": "SKY130", "sg13g2": "SG13G2"}
+DEFAULT_KIT = "sky130"
 SAMPLES = 300
 ROW_SAMPLES = 30
 LIMIT = 0.03
@@ -23,6 +25,35 @@ FIGURE = re.compile(r"^freq_khz = (\S+)$", re.M)
 
 class StudyError(RuntimeError):
     pass
+
+
+def config_path(kit):
+    return f"signoff/wakeosc_{kit}.toml"
+
+
+def read_tables(path, root=None, chain=()):
+    """The TOML table at path, then the tables that it includes, depth first."""
+    root, name = root or ROOT, str(path)
+    if name in chain:
+        raise StudyError(f"{name} includes itself through {' and '.join(chain[chain.index(name) + 1:])}")
+    if not (root / name).is_file():
+        raise StudyError(f"there is no {name}")
+    table = tomllib.loads((root / name).read_text())
+    include = table.get("include", [])
+    tables = [table]
+    for child in [include] if isinstance(include, str) else include:
+        tables += read_tables(child, root, chain + (name,))
+    return tables
+
+
+def typical_corner(kit):
+    found = [corner for table in read_tables(config_path(kit)) for corner in table.get("corner", [])
+             if corner.get("name") == "tt"]
+    if len(found) != 1:
+        raise StudyError(f"{config_path(kit)} gives {len(found)} tt corners, not one")
+    if not all(isinstance(found[0].get(key), (int, float)) for key in ("vdd", "temp")):
+        raise StudyError(f"the tt corner of {config_path(kit)} gives no vdd or temp")
+    return found[0]
 
 
 def sample_frequency(log):
@@ -77,15 +108,17 @@ def source_commit():
     return commit
 
 
-def report(figures, command, commit, first=None):
+def report(figures, command, commit, kit, corner, first=None):
     stopped = ", ".join(str(number) for number in figures["stopped"]) or "none"
+    title = f"Monte Carlo over {SAMPLES} samples ({KITS[kit]} schematic)"
+    target = "make mc-full" if kit == DEFAULT_KIT else f"make mc-full KIT={kit}"
     lines = [
-        "Monte Carlo over 300 samples (SKY130 schematic)",
-        "===============================================",
+        title,
+        "=" * len(title),
         "",
-        f"Run: ``{command}`` at commit {commit}, written by ``make mc-full`` (studies/mc_full.py). "
-        "Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.8 V and 27 C; "
-        "the samples of the mc row are the first 30 of these.",
+        f"Run: ``{command}`` at commit {commit}, written by ``{target}`` (studies/mc_full.py). "
+        f"Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, {corner['vdd']:g} V "
+        f"and {corner['temp']:g} C; the samples of the mc row are the first {ROW_SAMPLES} of these.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -107,7 +140,7 @@ def report(figures, command, commit, first=None):
         f"     - {len(figures['stopped'])} ({stopped})",
     ]
     if first is not None:
-        lines += ["   * - Sigma / mean of samples 1 to 30 alone",
+        lines += [f"   * - Sigma / mean of samples 1 to {ROW_SAMPLES} alone",
                   f"     - {100 * first['spread']:.3f} %, to compare with the mc row of sign-off"]
     lines.append("")
     return "\n".join(lines)
@@ -115,15 +148,19 @@ def report(figures, command, commit, first=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/mc_full.py")
+    parser.add_argument("--kit", choices=KITS, default=DEFAULT_KIT)
     parser.add_argument("--jobs", type=int, default=2, help="cores for signoff sim")
-    parser.add_argument("--out", default="build/mc_full/sky130")
-    parser.add_argument("--report", default="doc/mc_full_sky130.rst")
+    parser.add_argument("--out", help="default build/mc_full/KIT")
+    parser.add_argument("--report", help="default doc/mc_full_KIT.rst")
     parser.add_argument("--reuse", action="store_true", help="read the samples of an earlier run in --out")
     args = parser.parse_args(argv)
-    command = (f"signoff sim {CONFIG} osc --schematic --corner tt --samples {SAMPLES} "
+    args.out = args.out or f"build/mc_full/{args.kit}"
+    args.report = args.report or f"doc/mc_full_{args.kit}.rst"
+    command = (f"signoff sim {config_path(args.kit)} osc --schematic --corner tt --samples {SAMPLES} "
                f"-j {args.jobs} --out {args.out}")
     out = Path(ROOT, args.out)
     try:
+        corner = typical_corner(args.kit)
         # the commit is read before the run, so that work done meanwhile does not stamp it
         if not args.reuse:
             commit = source_commit()
@@ -135,10 +172,10 @@ def main(argv=None):
         found = read_run(out / "spec" / "osc")
         figures = statistics(found)
         first = statistics({number: found[number] for number in range(1, ROW_SAMPLES + 1)})
-    except (StudyError, OSError) as error:
+    except (StudyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"mc_full: {error}", file=sys.stderr)
         return 1
-    Path(ROOT, args.report).write_text(report(figures, command, commit, first))
+    Path(ROOT, args.report).write_text(report(figures, command, commit, args.kit, corner, first))
     print(f"sigma/mean {100 * figures['spread']:.3f} %, worst sample {figures['worst']} at "
           f"{figures['worst_khz']:.3f} kHz, {len(figures['stopped'])} did not oscillate")
     return 1 if figures["stopped"] or figures["spread"] > LIMIT else 0
