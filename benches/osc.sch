@@ -24,8 +24,6 @@ C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
 * holds 4, and the long form sets periods=40
 .param periods=4
 .ic v(xdut.q)=\{vdd\} v(xdut.qb)=0 v(xdut.capb)=0
-* the one option set that completed every run of the schematic study at every corner
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6
 .tran 10n \{(periods + 3) * 15u\} 0 20n
 .control
 set wr_singlescale

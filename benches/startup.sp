@@ -7,19 +7,19 @@ vramp ramp_end GND {ramp_us * 1u}
 **** begin user architecture code
 
 
-* inner net of wakeosc that this bench assumes: the timing resistor's top a, whose
-* voltage follows the reference current
+* inner nets of wakeosc that this bench assumes: the timing resistor's top a, whose
+* voltage follows the reference current, the latch output q, and ready, which rises
+* when the hold ends and must find q still low
 * the supply rises from 0 V over ramp_us to vdd, and every node starts at 0 V; the
 * source vramp only carries the ramp's end time into the table
 * the run gives the hold, the first edge and five periods at the slowest corner
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6
 .tran 10n {ramp_us * 1u + 150u} 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) v(ramp_end) v(xdut.a)
+save v(clk) v(vdd) v(ramp_end) v(xdut.a) v(xdut.q) v(xdut.ready)
 run
-wrdata startup.dat v(clk) v(vdd) v(ramp_end) v(xdut.a)
+wrdata startup.dat v(clk) v(vdd) v(ramp_end) v(xdut.a) v(xdut.q) v(xdut.ready)
 .endc
 
 

@@ -3,9 +3,10 @@
 Each case adds ideal switches inside a copy of the wakeosc subcircuit, closed
 from time 0 to the end of the supply ramp and open after it, and then reads
 the startup figures of the committed bench.  The block itself is unchanged.
-The command fails when a case breaks the start-up rule of the startup bench,
-which leaves it no first edge, and when a forced node missed its level at the
-end of the ramp, because then the case was not exercised.
+A case that breaks the start-up rule of the startup bench prints no first
+edge, as that bench does, so that its own row fails while the other cases
+keep their figures.  The command fails when a forced node missed its level at
+the end of the ramp, because then the case was not exercised.
 """
 
 import os
@@ -23,13 +24,14 @@ from other_library import BenchError, run  # noqa: E402
 DECK = ROOT / "benches" / "startup.sp"
 RAMP_US = 1.0
 TABLE = "startup.dat"
-WRITTEN = "v(clk) v(vdd) v(ramp_end) v(xdut.a)"
+WRITTEN = "v(clk) v(vdd) v(ramp_end) v(xdut.a) v(xdut.q) v(xdut.ready)"
 # case: (node, rail) pairs, each node tied to its rail until the ramp ends
 CASES = {
     "caps_high": (("CAPA", "VDD"), ("CAPB", "VDD")),
     "latch_q": (("Q", "VDD"), ("QB", "VSS")),
     "latch_qb": (("Q", "VSS"), ("QB", "VDD")),
     "latch_set_reset": (("SA", "VDD"), ("SB", "VDD")),
+    "reference_off": (("GL", "VDD"), ("A", "VSS"), ("B", "VSS")),
 }
 # a forced node lies this close to its rail, as a share of the supply, at the end of the ramp
 FORCED_WITHIN = 0.05
@@ -56,11 +58,12 @@ def case_deck(name, header, cells, pairs):
     lines = DECK.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise BenchError(f"{DECK.name} does not end with .end")
-    probes = " ".join(f"v(xdut.{node.lower()})" for node, _ in pairs)
+    written = WRITTEN.split()
+    probes = " ".join(probe for probe in (f"v(xdut.{node.lower()})" for node, _ in pairs) if probe not in written)
     body = []
     for line in lines[1:-1]:
         if line.startswith(("save ", "wrdata ")) and WRITTEN in line:
-            line = f"{line} {probes}"
+            line = f"{line} {probes}".rstrip()
         body.append(line)
     if sum(WRITTEN in line for line in body) != 2:
         raise BenchError(f"{DECK.name} no longer saves and writes {WRITTEN}")
@@ -91,7 +94,7 @@ def main():
     except KeyError as error:
         print(f"startup_cases: {error} is not set", file=sys.stderr)
         return 1
-    figures, broken = {}, []
+    figures = {}
     try:
         for name, pairs in CASES.items():
             cells = folder / f"{name}_cells.spice"
@@ -106,11 +109,8 @@ def main():
                 figures[f"{name}_first_edge_us"] = found["first_edge_us"]
             else:
                 print(f"startup_cases: {name} breaks the start-up rule, so it gives no first edge", file=sys.stderr)
-                broken.append(name)
     except (BenchError, MeasureError, OSError) as error:
         print(f"startup_cases: {error}", file=sys.stderr)
-        return 1
-    if broken:
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -191,7 +191,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - On SG13G2 ngspice stopped with "timestep too small" in 6 of about 30 runs, a symmetric NOR latch sat half-way in 3 of 5 runs at ff and 125 C, and a SKY130 bench from a bare operating point sat at a metastable latch point.
      - high
      - One fixed option set tested on every bench and corner, a small deliberate skew in the latch, and every bench started from a ramp or an initial condition.
-     - Every bench carries the one option set ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6``, which completed every run of ``studies/schematic_sky130.py`` from an initial condition, a supply ramp and a bare operating point at tt, ss_cold and ff_hot, and the NOR that drives Q̄ carries a wider pull-up (``latch_p_skew``). The skew did not keep the latch from resting half-way when released from S = R = 1 at ff_hot (case S4), so the hold also clears the latch, and the ``startup_cases`` bench holds that case and both latch states in ``signoff run signoff/wakeosc_sky130.toml``. A run from a bare operating point at ff_hot now sits at the latch's half-way point, which a 0.1 fC kick resolves (``doc/startup_sky130.rst``).
+     - Every SKY130 bench takes the one option set ``method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6`` from ``[spice]`` of its sign-off configuration, which completed every run of ``studies/schematic_sky130.py`` from an initial condition, a supply ramp and a bare operating point at tt, ss_cold and ff_hot, and the NOR that drives Q̄ carries a wider pull-up (``latch_p_skew``). The skew did not keep the latch from resting half-way when released from S = R = 1 at ff_hot (case S4), so the hold also clears the latch, and the ``startup_cases`` bench holds that case and both latch states in ``signoff run signoff/wakeosc_sky130.toml``. A run from a bare operating point at ff_hot now sits at the latch's half-way point, which a 0.1 fC kick resolves (``doc/startup_sky130.rst``).
    * - 22
      - A 0.3/2 start-up injector on the SG13G2 gate line leaked 2.9 nA at tt and 11 nA at ff, 125 C, and raised every mirror copy and the frequency by 4.4 % at 125 C.
      - high
@@ -311,7 +311,7 @@ A second mutation audit, of the code landed after the first, planted 104 small b
    * - C11
      - The measurement tests passed with no periods skipped, with the average taken from the first edge, with the settled agreement or the period tolerance moved past its limit, and with the current probe or a branch probe missing. The other-library bench passed with its resistor corner ignored and with a failed ngspice run, and the forced starts passed with only the first forced node checked, with it read away from the ramp's end, and with a case that breaks the start-up rule (which exited 0).
      - high
-     - The osc measurement needs exactly the two branch probes (one gave its branch as ``ich_na``), and a forced start that breaks the start-up rule makes the command exit 1.
+     - The osc measurement needs exactly the two branch probes (one gave its branch as ``ich_na``), and a forced start that breaks the start-up rule prints no figure and says why (it had exited 0 with a bare message, and a KeyError was one edit away).
      - ``tests/test_benches.py``: ``test_osc_defaults_read_only_the_settled_periods`` (two early periods of another length and current, read at sign-off's defaults through its command line), ``test_osc_table_without_its_probes_fails``, ``test_other_library_strip_follows_the_resistor_corner``, ``test_other_library_fails_when_ngspice_fails``. ``tests/test_startup.py``: ``test_last_periods_just_inside_and_past_the_agreement`` (0.9 and 1.1 %), ``test_periods_just_past_the_rule`` (4.9 and 5.1 %), ``test_every_forced_node_is_checked``, ``test_forced_node_is_read_when_the_ramp_ends``, ``test_case_that_breaks_the_rule_fails_the_command``.
    * - C12
      - The crossings study ignored the return code of ``signoff sim`` and never checked the osc frequency, and neither study's tests ran its main on a failed run, a stopped sample or a frequency of exactly 0.

@@ -121,7 +121,7 @@ The latest first edge is 38.4 us, against the 50 us of the row. With a 100 us ra
 Forced starts
 -------------
 
-``benches/startup_cases.py`` (the ``startup_cases`` bench of sign-off) runs the startup bench with a 1 us ramp on a copy of the sign-off netlist in which ideal switches of 10 ohm hold nodes of the block to a rail until the ramp ends. The block itself is unchanged. A case fails when a forced node was more than 5 % of the supply from its rail when the ramp ended, because the case was then not exercised, and when it breaks the start-up rule of the startup bench. Either failure makes the command exit 1, so sign-off takes no figure from that run.
+``benches/startup_cases.py`` (the ``startup_cases`` bench of sign-off) runs the startup bench with a 1 us ramp on a copy of the sign-off netlist in which ideal switches of 10 ohm hold nodes of the block to a rail until the ramp ends. The block itself is unchanged. The command fails when a forced node was more than 5 % of the supply from its rail when the ramp ended, because the case was then not exercised. A case that breaks the start-up rule of the startup bench prints no figure, with the reason on stderr, so its row is not measured and its goal fails, while the other cases of the run keep their figures.
 
 .. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc
    :header-rows: 1

@@ -29,6 +29,11 @@ SETTLED_PERIODS = 2
 # the last periods agree this closely, or the run is too short to call settled
 SETTLED_AGREEMENT = 0.01
 REFERENCE_BAND = 0.01
+# the latch must keep Q low until READY rises, both read at half the final supply,
+# from the time the supply first reaches 90 % of its final value
+LATCH = "v(xdut.q)"
+READY = "v(xdut.ready)"
+SUPPLY_UP = 0.9
 
 
 class MeasureError(RuntimeError):
@@ -229,6 +234,38 @@ def _running_mean(times, values, span):
             for time, area_here in zip(times, area) if time >= times[0] + span]
 
 
+def early_latch(table):
+    """Why the latch left its cleared state before READY rose, or None when it held.
+
+    From the time the supply first reaches 90 % of its final value, READY must
+    be high at some point, Q must not rise while READY is low, and Q must be
+    low whenever READY rises.
+    """
+    times, supply = column(table, "time"), column(table, SUPPLY)
+    latch, ready = column(table, LATCH), column(table, READY)
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError(f"the final supply is {final:.4g} V")
+    start = next(index for index, value in enumerate(supply) if value >= SUPPLY_UP * final)
+    times, latch, ready = times[start:], latch[start:], ready[start:]
+    middle = final / 2
+    if max(ready) < middle:
+        return f"READY never rose past half the supply after {times[0] * 1e6:.6g} us"
+    for time in crossings(times, latch, middle, True):
+        if _value_at(times, ready, time) < middle:
+            return f"Q rose past half the supply at {time * 1e6:.6g} us, while READY was still low"
+    for time in crossings(times, ready, middle, True):
+        if _value_at(times, latch, time) >= middle:
+            return f"Q was already high when READY rose at {time * 1e6:.6g} us"
+    return None
+
+
+def _value_at(times, values, time):
+    index = next(index for index in range(1, len(times)) if times[index] >= time)
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
 def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     """first_edge_us, period_us and settle_us of one supply-ramp run.
 
@@ -236,11 +273,13 @@ def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     full-swing CLK transition that lies wholly after it, and is given only
     when the next checked whole periods of the same sense are each within
     tolerance of the settled period, the mean of the last periods of the
-    run.  settle_us is the time after the ramp that the reference node,
-    averaged over one settled period, last lies outside 1 % of its final
-    mean (0 when it had settled before the ramp ended).
+    run, and when the latch kept its cleared state until READY rose.
+    settle_us is the time after the ramp that the reference node, averaged
+    over one settled period, last lies outside 1 % of its final mean (0 when
+    it had settled before the ramp ended).
     """
     times = column(table, "time")
+    held = early_latch(table)
     ends = set(column(table, RAMP_END))
     if len(ends) != 1:
         raise MeasureError(f"the {RAMP_END} column holds {len(ends)} values, not one")
@@ -269,12 +308,15 @@ def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     outside = [time for time, mean in means if abs(mean - final) > REFERENCE_BAND * abs(final)]
     figures["settle_us"] = max(0.0, (outside[-1] if outside else times[0]) - ramp_end) * 1e6
 
+    reasons = [] if held is None else [held]
     misses = [index for index, period in enumerate(periods[:checked]) if abs(period / settled - 1) > tolerance]
     if misses:
         worst = max(periods[:checked], key=lambda period: abs(period / settled - 1))
-        print(f"measure: period {misses[0] + 1} after the first edge is off the settled {settled * 1e6:.4g} us "
-              f"by more than {tolerance:.0%} (worst {worst * 1e6:.4g} us), so no first_edge_us", file=sys.stderr)
-    else:
+        reasons.append(f"period {misses[0] + 1} after the first edge is off the settled {settled * 1e6:.4g} us "
+                       f"by more than {tolerance:.0%} (worst {worst * 1e6:.4g} us)")
+    for reason in reasons:
+        print(f"measure: {reason}, so no first_edge_us", file=sys.stderr)
+    if not reasons:
         figures["first_edge_us"] = (first[1] - ramp_end) * 1e6
     return figures
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from hawkwake import measure
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 FIXTURE = ROOT / "tests" / "fixtures" / "other_res_high_po_0p69.spice"
+CONFIGURATION = ROOT / "signoff" / "wakeosc_sky130.toml"
 
 # a clock whose half periods are exact zero crossings of a sine, so the hand
 # value of every edge is known; rate is its frequency in Hz
@@ -38,11 +40,16 @@ def ngspice(folder, text, name="bench"):
     return output
 
 
+def options(path=CONFIGURATION):
+    return tomllib.loads(path.read_text())["spice"]["options"]
+
+
 def bench_deck(name, standin, models=""):
     """The committed deck with a stand-in wakeosc and the lines that sign-off adds."""
     deck = (BENCHES / f"{name}.sp").read_text().splitlines()
     assert deck[-1] == ".end"
-    return "\n".join([deck[0], models, ".param vdd=1.8", standin, *deck[1:]]) + "\n"
+    added = [models, f".option seed=1 {options()}", ".param vdd=1.8", standin]
+    return "\n".join([deck[0], *added, *deck[1:]]) + "\n"
 
 
 def standin(*lines):
@@ -376,7 +383,7 @@ def other_library(folder, models, res="typ", path=None):
     netlist = folder / "cells.spice"
     netlist.write_text(STRIPS.format(clock=SMOOTH_CLOCK.format(rate=rate), nets=LATCH_NETS))
     header = folder / "header.spice"
-    header.write_text(f"{models}\n.temp 27\n.param vdd=1.8\n")
+    header.write_text(f"{models}\n.option seed=1 {options()}\n.temp 27\n.param vdd=1.8\n")
     env = spiceinit(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(netlist),
                                "SIGNOFF_HEADER": str(header), "SIGNOFF_RES": res}
     if path is not None:
@@ -454,3 +461,61 @@ def test_decks_are_the_netlisted_testbenches():
     result = subprocess.run([sys.executable, str(BENCHES / "netlist.py"), "--check"], capture_output=True, text=True,
                             timeout=300)
     assert result.returncode == 0, result.stderr
+
+
+# the option set of each kit, which sign-off writes into every deck's header
+
+OPTION_CARD = re.compile(r"(?im)^\s*\.options?\b")
+# control lines that would change the solver after the header has set it
+SOLVER_CONTROL = re.compile(r"(?im)^\s*(option|set)\s+(?!temp\s*=|wr_singlescale\b|wr_vecnames\b)\S")
+
+
+def kit_configurations():
+    return sorted(path for path in (ROOT / "signoff").glob("wakeosc_*.toml") if not path.name.endswith(".limits.toml"))
+
+
+def test_sky130_option_set():
+    words = options().split()
+    assert words == ["method=gear", "reltol=1e-4", "abstol=1e-13", "vntol=1e-6"]
+
+
+@pytest.mark.parametrize("path", kit_configurations(), ids=lambda path: path.stem)
+def test_every_kit_running_the_decks_sets_its_own_options(path):
+    settings = tomllib.loads(path.read_text())
+    limits = tomllib.loads((ROOT / settings["include"]).read_text()) if "include" in settings else {}
+    assert "spice" not in limits, f"{settings['include']} sets [spice], which belongs with the benches"
+    decks = [bench for bench in settings.get("bench", []) if bench.get("deck", "").startswith("benches/")
+             or "benches/" in bench.get("command", "")]
+    if decks:
+        words = [word.split("=")[0] for word in settings["spice"]["options"].split()]
+        assert {"method", "reltol", "abstol", "vntol"} <= set(words) and len(words) == len(set(words)), words
+
+
+@pytest.mark.parametrize("name", ["osc", "line", "temp", "startup"])
+def test_decks_leave_the_options_to_the_header(name):
+    for suffix in ("sp", "sch"):
+        text = (BENCHES / f"{name}.{suffix}").read_text()
+        assert not OPTION_CARD.search(text), f"{name}.{suffix} sets its own options"
+        assert not SOLVER_CONTROL.search(text), SOLVER_CONTROL.search(text)[0]
+
+
+@pytest.mark.parametrize("line", [".options method=gear", ".option reltol=1e-5", "  .OPTIONS abstol=1e-14",
+                                  "option reltol=1e-5", "set ngbehavior=hs"])
+def test_option_lines_are_found(line):
+    assert OPTION_CARD.search(line) or SOLVER_CONTROL.search(line)
+
+
+@pytest.mark.parametrize("line", ["option temp=85", "set wr_singlescale", "set wr_vecnames", ".optional x",
+                                  "* the option set"])
+def test_other_lines_are_not_options(line):
+    assert not (OPTION_CARD.search(line) or SOLVER_CONTROL.search(line))
+
+
+def test_other_library_decks_take_the_header(tmp_path, models):
+    code, _, output = other_library(tmp_path, models)
+    assert code == 0, output
+    header = f'.include "{tmp_path / "header.spice"}"'
+    for name in ("strip", "temp"):
+        lines = (tmp_path / f"{name}.sp").read_text().splitlines()
+        assert lines[1] == header, lines[:3]
+        assert not any(OPTION_CARD.match(line) or SOLVER_CONTROL.match(line) for line in lines), name
