@@ -17,7 +17,8 @@ C {gnd.sym} 160 60 0 0 {name=l3 lab=GND}
 C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
 * inner nets of wakeosc that this bench assumes: the latch outputs q and qb, the timing
 * node capb, which charges while q is high, and the reset switches xreseta and xresetb with
-* their switching device x1
+* their switching device x1, whose drain current python3 benches/netlist.py writes in each
+* kit's own form into osc_KIT.sp
 * over whole periods each timing node returns to its charge, so the mean current of its
 * reset switch is the whole current of its charging branch
 * the run holds at least periods whole periods after the first two down to 67 kHz; the CI form
@@ -28,8 +29,8 @@ C {code_shown.sym} -240 120 0 0 {name=bench only_toplevel=false value="
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vdd) i(vsupply) @m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xresetb.x1.msky130_fd_pr__nfet_01v8[id]
+save v(clk) v(vdd) i(vsupply) SWITCH_A_CURRENT SWITCH_B_CURRENT
 run
-wrdata osc.dat v(clk) v(vdd) i(vsupply) @m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xresetb.x1.msky130_fd_pr__nfet_01v8[id]
+wrdata osc.dat v(clk) v(vdd) i(vsupply) SWITCH_A_CURRENT SWITCH_B_CURRENT
 .endc
 "}

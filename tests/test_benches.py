@@ -11,6 +11,7 @@ import pytest
 
 from hawkwake import kit as kits
 from hawkwake import measure
+from hawkwake.kit import KitError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -296,7 +297,7 @@ def branch_currents(tmp_path_factory, models):
 
 
 def run_osc(folder, clock, models):
-    ngspice(folder, bench_deck("osc", osc_standin(clock), models))
+    ngspice(folder, bench_deck("osc_sky130", osc_standin(clock), models))
     return post(folder, "osc", "osc.dat")
 
 
@@ -491,12 +492,12 @@ def test_every_kit_running_the_decks_sets_its_own_options(path):
         assert {"method", "reltol", "abstol", "vntol"} <= set(words) and len(words) == len(set(words)), words
 
 
-@pytest.mark.parametrize("name", ["osc", "line", "temp", "startup"])
+@pytest.mark.parametrize("name", ["osc.sch", "osc_sky130.sp", "osc_sg13g2.sp", "line.sch", "line.sp", "temp.sch",
+                                  "temp.sp", "startup.sch", "startup.sp"])
 def test_decks_leave_the_options_to_the_header(name):
-    for suffix in ("sp", "sch"):
-        text = (BENCHES / f"{name}.{suffix}").read_text()
-        assert not OPTION_CARD.search(text), f"{name}.{suffix} sets its own options"
-        assert not SOLVER_CONTROL.search(text), SOLVER_CONTROL.search(text)[0]
+    text = (BENCHES / name).read_text()
+    assert not OPTION_CARD.search(text), f"{name} sets its own options"
+    assert not SOLVER_CONTROL.search(text), SOLVER_CONTROL.search(text)[0]
 
 
 @pytest.mark.parametrize("line", [".options method=gear", ".option reltol=1e-5", "  .OPTIONS abstol=1e-14",
@@ -519,3 +520,29 @@ def test_other_library_decks_take_the_header(tmp_path, models):
         lines = (tmp_path / f"{name}.sp").read_text().splitlines()
         assert lines[1] == header, lines[:3]
         assert not any(OPTION_CARD.match(line) or SOLVER_CONTROL.match(line) for line in lines), name
+
+
+# the osc deck of each kit
+
+@pytest.mark.parametrize("kit_name,vector", [("sky130", "@m.xdut.xreseta.x1.msky130_fd_pr__nfet_01v8[id]"),
+                                             ("sg13g2", "@n.xdut.xreseta.x1.nsg13_hv_nmos[ids]")])
+def test_osc_deck_probes_the_kits_own_switch(kit_name, vector):
+    text = (BENCHES / f"osc_{kit_name}.sp").read_text()
+    assert text.splitlines()[0].endswith(f", for {kit_name}")
+    for line in text.splitlines():
+        if line.startswith(("save ", "wrdata ")):
+            assert vector in line and vector.replace("reseta", "resetb") in line
+    assert "SWITCH_" not in text
+
+
+def test_osc_deck_without_its_probe_token_fails():
+    sys.path.insert(0, str(BENCHES))
+    try:
+        import netlist as bench_netlist
+    finally:
+        sys.path.remove(str(BENCHES))
+    deck = "* osc bench\nsave v(clk) SWITCH_A_CURRENT\n.end\n"
+    with pytest.raises(bench_netlist.NetlistError, match="SWITCH_B_CURRENT"):
+        bench_netlist.kit_deck(deck, "osc", "sky130")
+    with pytest.raises(KitError):
+        bench_netlist.kit_deck(deck.replace("SWITCH_A", "SWITCH_B") + "SWITCH_A_CURRENT\n", "osc", "nokit")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from hawkwake.kit import KitError, load
+from hawkwake.sizing.sweep import run_deck
 
 TEMPERATURES = (-40, 27, 125)
 
@@ -275,3 +276,21 @@ def test_mos_devices_draw_on_kit_layers(kit):
     thick = kit.device("nmos_thick_oxide")
     assert [names[kit.layer(getattr(thick, field))] for field in
             ("gate_layer", "diff_layer", "tap_layer")] == ["hvnmos", "hvndiff", "hvpsubdiff"]
+
+
+@pytest.mark.parametrize("role,w,l", [("nmos_thick_oxide", 0.3, 1.0), ("nmos", 0.3, 0.5)])
+def test_drain_current_names_the_device(kit, tmp_path, role, w, l):
+    vector = kit.spice.drain_current("xa.x1", role)
+    lines = ["* drain current", kit.spice.header("tt"), ".subckt cell D G S B",
+             kit.spice.instance("1", role, ("D", "G", "S", "B"), w=w, l=l), ".ends cell",
+             "vd d 0 0.4", "vg g 0 1.2", "xa d g 0 0 cell",
+             ".control", f"save {vector} i(vd)", "op", f"print {vector}", "print i(vd)", ".endc", ".end"]
+    output = run_deck(kit, tmp_path, "drain", "\n".join(lines) + "\n")
+    found = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", output, re.M)}
+    assert found[vector] > 1e-7
+    assert found[vector] == pytest.approx(-found["i(vd)"], rel=1e-6)
+
+
+def test_drain_current_of_a_resistor_fails(kit):
+    with pytest.raises(KitError, match="no drain current"):
+        kit.spice.drain_current("xa.x1", "poly_res_high")

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from hawkwake.kit import load
+from hawkwake.kit import KitError, load
 from hawkwake.sizing.sweep import run_deck
 
 
@@ -32,3 +32,31 @@ def test_two_fingers_act_as_two_devices(kit, tmp_path):
     found = dict(re.findall(r"^v\((g\d)\) = (\S+)$", output, re.M))
     assert set(found) == {"g1", "g2"}, output[-500:]
     assert float(found["g1"]) == pytest.approx(float(found["g2"]), abs=1e-4)
+
+
+def drain_current_deck(kit, role, w, l, vdd):
+    vector = kit.spice.drain_current("xa.x1", role)
+    lines = ["* drain current", kit.spice.header("tt", "typ", "typ"), ".subckt cell D G S B",
+             kit.spice.instance("1", role, ("D", "G", "S", "B"), w=w, l=l), ".ends cell",
+             "vd d 0 0.4", f"vg g 0 {vdd}", "xa d g 0 0 cell",
+             ".control", f"save {vector} i(vd)", "op", f"print {vector}", "print i(vd)", ".endc", ".end"]
+    return vector, "\n".join(lines) + "\n"
+
+
+def read_print(output, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
+    assert len(found) == 1, output[-500:]
+    return float(found[0])
+
+
+def test_drain_current_names_the_device(kit, tmp_path):
+    vector, deck = drain_current_deck(kit, "nmos", 0.42, 5, 1.8)
+    output = run_deck(kit, tmp_path, "drain", deck)
+    current = read_print(output, vector)
+    assert current > 1e-6
+    assert current == pytest.approx(-read_print(output, "i(vd)"), rel=1e-6)
+
+
+def test_drain_current_of_a_resistor_fails(kit):
+    with pytest.raises(KitError, match="no MOS device"):
+        kit.spice.drain_current("xa.x1", "poly_res_mid")

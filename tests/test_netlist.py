@@ -305,6 +305,9 @@ def test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock(design):
     # READY is H through two inverters, and H charges from the gate line into the hold capacitor
     hold = next(nets for cell, nets in devices.values() if cell == "hold_source")
     inverse = driven_by_gate(devices, hold["D"])
+    # the first inverter has cells of its own, so that each kit sets its trip point
+    assert {cell for cell, nets in devices.values() if nets.get("G") == hold["D"] and cell != "hold_cap"} \
+        == {"hold_inv_n", "hold_inv_p"}
     outputs = {nets["D"] for cell, nets in devices.values() if cell.startswith("logic") and nets["G"] == inverse}
     assert hold["G"] == "GL" and outputs == {"READY", "Q"}
     assert any(cell == "hold_cap" and nets["G"] == hold["D"] for cell, nets in devices.values())
@@ -319,6 +322,6 @@ def test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock(design):
 
 def driven_by_gate(devices, gate):
     outputs = {nets["D"] for cell, nets in devices.values()
-               if cell in ("logic_n", "logic_p") and nets["G"] == gate}
+               if cell in ("logic_n", "logic_p", "hold_inv_n", "hold_inv_p") and nets["G"] == gate}
     assert len(outputs) == 1
     return outputs.pop()

@@ -338,6 +338,16 @@ class Spice:
                   for key, value in extra.items()]
         return f"x{name} {' '.join(nets)} {device.model} {' '.join(words)}"
 
+    def drain_current(self, instance, role):
+        """The vector of a device's drain current, for an instance path such as xdut.xreseta.x1.
+
+        The kit's MOS devices are subcircuits around one PSP device named n plus the model.
+        """
+        device = _device(role)
+        if device.kind != "mos":
+            raise KitError(f"{NAME}: {device.model} has no drain current")
+        return f"@n.{instance}.n{device.model}[ids]"
+
     def mismatch(self, role, w, l):
         """Threshold sigma (V) and current-factor sigma (fraction) of one device, w and l in um.
 

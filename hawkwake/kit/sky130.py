@@ -264,6 +264,15 @@ class Spice:
         text = " ".join(f"{key}={value:.6g}" for key, value in params.items() if value is not None)
         return f"x{name} {' '.join(nets)} {device.model} {text}"
 
+    def drain_current(self, instance, role):
+        """The vector of a device's drain current, for an instance path such as xdut.xreseta.x1.
+
+        The kit's devices are subcircuits around one BSIM4 device named m plus the model.
+        """
+        if role not in DEVICES or DEVICES[role].kind != "mos":
+            raise KitError(f"{NAME}: no MOS device '{role}'")
+        return f"@m.{instance}.m{DEVICES[role].model}[id]"
+
     def mismatch(self, role, w, l):
         """Threshold spread of one device (V, 1 sigma) and its current-factor spread."""
         device = DEVICES[role]

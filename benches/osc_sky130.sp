@@ -1,4 +1,4 @@
-* osc bench of wakeosc, netlisted from benches/osc.sch by python3 benches/netlist.py
+* osc bench of wakeosc, netlisted from benches/osc.sch by python3 benches/netlist.py, for sky130
 **.subckt osc
 xdut vdd GND clk wakeosc
 vsupply vdd GND {vdd}
@@ -8,7 +8,8 @@ cload clk GND 50f m=1
 
 * inner nets of wakeosc that this bench assumes: the latch outputs q and qb, the timing
 * node capb, which charges while q is high, and the reset switches xreseta and xresetb with
-* their switching device x1
+* their switching device x1, whose drain current python3 benches/netlist.py writes in each
+* kit's own form into osc_KIT.sp
 * over whole periods each timing node returns to its charge, so the mean current of its
 * reset switch is the whole current of its charging branch
 * the run holds at least periods whole periods after the first two down to 67 kHz; the CI form
