@@ -233,6 +233,70 @@ Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the 
      - The inverse of the hold node pulls Q low during the hold (``xlatchinit``), and CLK is Q AND READY.
      - The ``latch_set_reset``, ``latch_q`` and ``latch_qb`` cases of the ``startup_cases`` bench in ``signoff run signoff/wakeosc_sky130.toml``, each with a goal of 50 us, and ``tests/test_netlist.py::test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock``.
 
+Block layout and SG13G2 findings
+--------------------------------
+
+The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 hold as built, and the cases 28 to 32 from a transistor-level probe of the SKY130 topology on SG13G2 devices. The block layout is a later step, so the cases 23 to 27 name the step that covers them, and their items stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 23
+     - The fault tail_open cannot be planted as a floorplan edit, which deletes the whole net.
+     - high
+     - The fault patches the routing code to leave out the tail branch at the bias mirror after the netlist check.
+     - The SKY130 block layout; ``fault:tail_open`` stays in ``signoff/pending``.
+   * - 24
+     - Weighted by simulated time, the benches take about twice the plan's count.
+     - high
+     - The CI time table weights runs by simulated time, startup runs end a few periods after the first edge, and mismatch runs are shortened first if CI passes 45 minutes.
+     - ``doc/ci_time.rst``, measured with the benches of both kits on the schematic. The extracted netlist's times belong to the block layout.
+   * - 25
+     - SG13G2 has one mirror input, so a doubled mirror lands at the idd limit.
+     - high
+     - On SG13G2 the patch doubles every output count, and the idd entry is listed as a miss if it passes.
+     - The faults of both kits, a later step; ``fault:mirror_doubled`` stays in ``signoff/pending``.
+   * - 26
+     - Wells that are not at VDD (the pair wells on the tail nodes, the hold capacitor's well at VSS) can be shorted by the block's rails.
+     - high
+     - Every ring and well tap joins its own net, and the block generator refuses a well touched by two nets.
+     - The block layout, with its DRC and LVS in sign-off and a generator test.
+   * - 27
+     - Goals read schematic figures, which vanish once the block is laid out.
+     - high
+     - The change that adds the block layout moves every goal to the extracted figure.
+     - ``signoff run`` of that change.
+   * - 28
+     - A SKY130-scale hold released the SG13G2 oscillator before its reference had settled at ff and 125 C.
+     - high
+     - Six 5 / 5 fingers of hold capacitor, a ratioed first inverter on cells of its own (``hold_inv_p`` and ``hold_inv_n``, which keep the logic sizes on SKY130), and a start-up pull-up strong enough to keep the injector on until the reference is near its current.
+     - The SG13G2 startup row in ``signoff run signoff/wakeosc_sg13g2.toml`` (twelve figures, the latest 32.1 us, checked periods within 2.4 %); ``doc/startup_sg13g2.rst``. The crossings run at tt, 125 C and 1.32 V is in ``doc/crossings_sg13g2.rst``.
+   * - 29
+     - Thin-oxide devices on the gate line, the hold node and the starved stage leak at ff and 125 C.
+     - high
+     - Thick-oxide nMOS as the injector (two 0.3 / 1 in series) and as the hold discharge, and a starved stage of 0.5 / 1.
+     - The osc, line and startup rows at ff_hot in ``signoff run signoff/wakeosc_sg13g2.toml``; the sizing's leakage printout (``doc/sizing_sg13g2.rst``).
+   * - 30
+     - SG13G2 has no low-threshold pMOS for the hold source.
+     - low
+     - Two of the mirror's own 4 / 10 units in series give half a unit.
+     - ``tests/test_netlist.py::test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock`` on the joined netlist; the startup row.
+   * - 31
+     - No bench made the start-up injector act.
+     - high
+     - The forced start ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, on both kits.
+     - ``startup_cases`` in sign-off. On SG13G2 it starts at 12.0, 11.2 and 18.0 us at tt, ss_cold and ff_hot, each under its goal. On SKY130 it starts at tt and ss_cold, but at ff_hot the first period is 8.5 % short, so the case gives no figure and carries no goal (a listed miss, ``doc/startup_sky130.rst``).
+   * - 32
+     - SG13G2 runs stopped on a too small step, and one started with the latch flipped before READY.
+     - medium
+     - One option set per kit in the ``[spice]`` of its configuration, chosen by running every bench at every corner; the startup bench gives no figure when Q rises before READY.
+     - ``doc/schematic_sg13g2.rst``, section Simulation options; ``tests/test_startup.py`` on the latch check; every SG13G2 bench at every corner in CI.
+
 Checks that could not fail
 --------------------------
 

@@ -38,9 +38,9 @@ Circuit
      - H to VSS, gate SU
      - clears H while the injector acts
    * - xholdinvp/n, xreadyp/n
-     - logic_p and logic_n
+     - hold_inv_p and hold_inv_n (0.42 / 0.5, the logic sizes), then logic_p and logic_n
      - H to HB to READY
-     - two inverters
+     - two inverters; the first has cells of its own so that each kit sets its trip point
    * - xdriveAr/As, xdriveBr/Bs
      - logic_p and logic_n
      - a parallel pull-up and a series pull-down in each reset driver
@@ -151,8 +151,38 @@ Forced starts
      - 34.75
      - 37.67
      - 39.04
+   * - reference_off
+     - GL at VDD, A and B at VSS
+     - 25.78
+     - 28.94
+     - none
 
-Every case gives the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each case has a stretch row and a goal at the row's 50 us.
+The first four cases give the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each has a stretch row and a goal at the row's 50 us. The figures of ``reference_off`` are from ``signoff sim signoff/wakeosc_sky130.toml startup_cases --schematic`` at commit ba07c7b, and the others did not move in that run.
+
+The case ``reference_off`` starts the reference from its zero-current state, so the injector must start it, which no supply ramp makes it do (design review, finding 31). At tt and ss_cold it meets the row. At ff_hot the loop starts, but the reference overshoots: A stands at 0.359 V 15 us after the ramp and at 0.341 V at 20 us against a final 0.320 V. The hold source takes its gate from GL, so the overshoot charges H faster, READY rises at 22 us instead of the 30 to 35 us of the other starts, and the first period is 7.95 us against the settled 8.68 us, 8.5 % short. The case gives no figure there, its row is printed as not measured, and it carries no goal. It is a listed miss.
+
+Three lengths of the start-up limit were tried on copies of the case's run folders, outside the repository, with the cell changed in the netlist:
+
+.. list-table:: ``reference_off`` at ff_hot and the startup row, against the start-up limit
+   :header-rows: 1
+
+   * - startup_limit (0.42 / 10 in series)
+     - reference_off at ff_hot (us)
+     - Other effects
+   * - 7 (as drawn)
+     - none, first period 8.5 % short
+     -
+   * - 10
+     - none
+     -
+   * - 14
+     - 36.75
+     - first edge at ff_hot, 1.98 V and a 1 us ramp from 33.33 to 46.13 us, reference_off at ss_cold from 28.94 to 42.78 us
+   * - 20
+     - 45.76
+     -
+
+A longer limit slows the injector, so the reference overshoots less, but it also slows every start in which the injector acts, and at 14 devices the startup row keeps less than 4 us of its 50 us at ff_hot and 1.98 V before the crossings are counted. The limit therefore stays at 7. A hold source fed from a copy that does not follow the overshoot, or a hold counted from the moment SU falls, is left for the next change of the start-up leg.
 
 Changes found on the way
 ------------------------
