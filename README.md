@@ -12,7 +12,7 @@ Each primitive is one Python file in `hawkwake/primitives/`. It writes the Magic
 
 ## Status
 
-The sizing code fits hand equations to ngspice sweeps of both kits and writes the sizes for 100 kHz. Every primitive cell is built from those sizes on both kits and passes DRC, LVS and extraction in sign-off. On SKY130 the oscillator schematic (`design/wakeosc.sch`) is drawn from those cells and holds the freq, idd, line, temp, mc and startup rows at schematic level in sign-off, with a start-up hold that keeps the oscillator reset until its reference has settled (`doc/startup_sky130.rst`). The block layouts and the SG13G2 schematic are not built yet. Every open item is listed with its reason in `signoff/pending`, which CI prints.
+The sizing code fits hand equations to ngspice sweeps of both kits and writes the sizes for 100 kHz. Every primitive cell is built from those sizes on both kits and passes DRC, LVS and extraction in sign-off. The oscillator schematic (`design/wakeosc.sch`) is drawn once from those cells and netlisted with each kit's own. On both kits it holds the freq, idd, line, temp, mc and startup rows at schematic level in sign-off, with a start-up hold that keeps the oscillator reset until its reference has settled (`doc/startup_sky130.rst`, `doc/startup_sg13g2.rst`). The block layouts are not built yet. Every open item is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Setting up and building
 
