@@ -274,8 +274,8 @@ The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 h
    * - 28
      - A SKY130-scale hold released the SG13G2 oscillator before its reference had settled at ff and 125 C.
      - high
-     - Six 5 / 5 fingers of hold capacitor, a ratioed first inverter on cells of its own (``hold_inv_p`` and ``hold_inv_n``, which keep the logic sizes on SKY130), and a start-up pull-up strong enough to keep the injector on until the reference is near its current.
-     - The SG13G2 startup row in ``signoff run signoff/wakeosc_sg13g2.toml`` (twelve figures, the latest 32.1 us, checked periods within 2.4 %); ``doc/startup_sg13g2.rst``. The crossings run at tt, 125 C and 1.32 V is in ``doc/crossings_sg13g2.rst``.
+     - Six 5 / 5 fingers of hold capacitor, a ratioed first inverter on cells of its own (``hold_inv_p`` and ``hold_inv_n``, which keep the logic sizes on SKY130), and a start-up pull-up of eight 0.3 / 10 pMOS in series, strong enough to keep the injector on until the reference is near its current and weak enough to lose to the sense at ff, 125 C, slow passives and 1.32 V (``doc/startup_sg13g2.rst`` gives the three other pull-ups tried).
+     - The SG13G2 startup row in ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9 (twelve figures, the latest 41.2 us, checked periods within 3.4 %); ``doc/startup_sg13g2.rst``. The crossings run (``doc/crossings_sg13g2.rst``) starts at every crossing, tt at 125 C and 1.32 V among them (30.36 us), the latest at 42.87 us.
    * - 29
      - Thin-oxide devices on the gate line, the hold node and the starved stage leak at ff and 125 C.
      - high
@@ -290,7 +290,7 @@ The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 h
      - No bench made the start-up injector act.
      - high
      - The forced start ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, on both kits.
-     - ``startup_cases`` in sign-off. On SG13G2 it starts at 12.0, 11.2 and 18.0 us at tt, ss_cold and ff_hot, each under its goal. On SKY130 it starts at tt and ss_cold, but at ff_hot the first period is 8.5 % short, so the case gives no figure and carries no goal (a listed miss, ``doc/startup_sky130.rst``).
+     - ``startup_cases`` in sign-off. On SG13G2 it starts at 14.1 and 26.3 us at tt and ff_hot, but at ss_cold its first period is 5.0 % short; with a pull-up of four devices it met the row at all three corners and the oscillator did not start at one crossing (``doc/startup_sg13g2.rst``). On SKY130 it starts at tt and ss_cold, but at ff_hot the first period is 8.5 % short. On each kit the case gives no figure at that corner and carries no goal, a listed miss (``doc/startup_sky130.rst``).
    * - 32
      - SG13G2 runs stopped on a too small step, and one started with the latch flipped before READY.
      - medium

@@ -65,12 +65,12 @@ Every one of the 26 cells passes DRC, LVS and extraction in ``signoff run signof
 Simulation options
 ------------------
 
-Every SG13G2 bench takes ``method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7`` from ``[spice]`` of ``signoff/wakeosc_sg13g2.toml``. The set was chosen by running every bench at every corner with both kits' sets (``signoff sim CONFIG osc line temp startup startup_cases --schematic --samples 0``, the SKY130 set from a copy of the configuration with only its ``[spice]`` line changed). With the SKY130 set (reltol 1e-4, abstol 1e-13, vntol 1e-6) the line bench at tt stopped with a too small step at the gate line GL, 14.7 us into a run, so the line row gave no figure, as design review finding 32 found on 100 us ramps. With the tighter set every run completed. Where both sets gave figures they agree within 0.1 % in frequency and 0.1 us in first edge, except the supply current at ff_hot (0.904 against 0.935 uA).
+Every SG13G2 bench takes ``method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7`` from ``[spice]`` of ``signoff/wakeosc_sg13g2.toml``. The set was chosen by running every bench at every corner with both kits' sets (``signoff sim CONFIG osc line temp startup startup_cases --schematic --samples 0``, the SKY130 set from a copy of the configuration with only its ``[spice]`` line changed). With the SKY130 set (reltol 1e-4, abstol 1e-13, vntol 1e-6) the line bench at tt stopped with a too small step at the gate line GL, 14.7 us into a run, so the line row gave no figure, as design review finding 32 found on 100 us ramps. With the tighter set every run completed. Where both sets gave figures they agree within 0.1 % in frequency and 0.1 us in first edge, except the supply current at ff_hot (0.904 against 0.935 uA). These comparisons were made at commit ba07c7b, with the start-up pull-up of four devices.
 
 Rows
 ----
 
-The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07c7b, on the schematic netlist. The predictions are those of Sizing on ihp-sg13g2, sections Predicted rows and Corners.
+The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9, on the schematic netlist. The predictions are those of Sizing on ihp-sg13g2, sections Predicted rows and Corners.
 
 .. list-table:: Corners at 1.2 V
    :header-rows: 1
@@ -81,19 +81,19 @@ The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07
      - Charging current (nA)
      - Duty (%)
    * - tt, 27 C
-     - 102.00 / 99.94
-     - 0.541
+     - 102.02 / 99.94
+     - 0.519
      - 49.8
      - 49.99
    * - ss_cold
      - 73.63 / 72.86
-     - 0.429
+     - 0.426
      - 44.8
      - 50.00
    * - ff_hot
-     - 134.18 / 134.80
-     - 0.935
-     - 47.5
+     - 134.89 / 134.80
+     - 0.871
+     - 48.0
      - 49.99
 
 .. list-table:: Rows
@@ -106,25 +106,25 @@ The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07
      - 102.0 kHz
      - 90 to 110 kHz
    * - idd, tt
-     - 0.541 uA
+     - 0.519 uA
      - at most 1.0 uA
    * - mc, tt
-     - 1.23 % sigma/mean over 30 samples
+     - 1.10 % sigma/mean over 30 samples
      - at most 3 %
    * - line, tt
-     - +0.21 % at 1.08 V, -0.13 % at 1.32 V
+     - +0.20 % at 1.08 V, -0.11 % at 1.32 V
      - at most 3 %
    * - line, ss_cold
      - +0.12 % at 1.08 V, -0.05 % at 1.32 V
      - at most 3 %
    * - line, ff_hot
-     - -0.10 % at 1.08 V, +0.27 % at 1.32 V
+     - -0.30 % at 1.08 V, +0.54 % at 1.32 V
      - at most 3 %
    * - temp, tt
-     - -3.72 / -1.46 / +0.54 / -1.02 % at -40 / 0 / 85 / 125 C
+     - -3.73 / -1.19 / +0.57 / -0.93 % at -40 / 0 / 85 / 125 C
      - within 8 %
    * - startup
-     - at most 32.1 us (ss_cold, 1.08 V, 1 us ramp)
+     - at most 41.2 us (ss_cold, 1.08 V, 1 us ramp)
      - at most 50 us
 
-Every row holds at schematic level. The frequency lies 2.1 % above its prediction at tt and within 1.1 % at the other two corners. The temperature shift is largest at -40 C (-3.72 %), where the sizing predicted a period 3.52 % longer, or -3.40 % in frequency. The rhigh resistor falls by about 2300 ppm/K, and the densities of M1 and M2 cancel it to within the curvature of rhigh and of V_GS1 in weak inversion (``signoff/pending``, row ``sizing:sg13g2``). At ff_hot the supply current is 0.935 uA, within 7 % of the 1.0 uA row, which is set at tt only. The idd row holds at tt only.
+Every row holds at schematic level. The frequency lies 2.1 % above its prediction at tt and within 1.1 % at the other two corners. The temperature shift is largest at -40 C (-3.73 %), where the sizing predicted a period 3.52 % longer, or -3.40 % in frequency. The rhigh resistor falls by about 2300 ppm/K, and the densities of M1 and M2 cancel it to within the curvature of rhigh and of V_GS1 in weak inversion (``signoff/pending``, row ``sizing:sg13g2``). At ff_hot the supply current is 0.871 uA, which the 1.0 uA row, set at tt only, does not bound. The line shift is largest at ff_hot. It was 0.27 % there with the start-up pull-up of four devices (commit ba07c7b) and is 0.54 % with eight, so the start-up sense, which now rests a little further from VSS, is part of it. The idd row holds at tt only.

@@ -16,8 +16,8 @@ Circuit
      - startup_injector 2 x 0.3 / 1 sg13_hv_nmos in series, and startup_limit 4 x 0.3 / 10 sg13_lv_nmos in series
      - pulls the gate line down while SU is high; the thick-oxide device on GL leaks picoamperes at 125 C
    * - xsensep
-     - startup_sense_p, 4 x 0.3 / 10 sg13_lv_pmos in series
-     - pull-up of SU, strong enough to take SU near the supply while B and A are low
+     - startup_sense_p, 8 x 0.3 / 10 sg13_lv_pmos in series
+     - pull-up of SU, strong enough to keep SU high while B and A are low, weak enough to lose once they are up
    * - xsensen, xsensea
      - startup_sense_n 0.3 / 2 and startup_sense_a 2 / 1, sg13_lv_nmos, in series
      - pull SU low once B and A are both up
@@ -40,7 +40,7 @@ Circuit
 Startup row
 -----------
 
-From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07c7b on the schematic, first edge / reference settling / settled period, all in us:
+From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9 on the schematic, first edge / reference settling / settled period, all in us:
 
 .. list-table::
    :header-rows: 1
@@ -51,37 +51,37 @@ From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07c7b on the schema
      - Ramp 100 us
    * - tt
      - 1.08
-     - 19.89 / 16.04 / 9.78
-     - 3.64 / 0 / 9.78
+     - 27.10 / 23.50 / 9.78
+     - 3.24 / 1.59 / 9.78
    * - tt
      - 1.32
-     - 17.84 / 20.86 / 9.82
-     - 1.68 / 0 / 9.82
+     - 23.10 / 21.99 / 9.81
+     - 2.96 / 3.92 / 9.81
    * - ss_cold
      - 1.08
-     - 32.10 / 27.63 / 13.56
-     - 6.44 / 0 / 13.56
+     - 41.21 / 40.57 / 13.56
+     - 4.86 / 0 / 13.56
    * - ss_cold
      - 1.32
-     - 20.26 / 22.26 / 13.59
-     - 5.18 / 0 / 13.59
+     - 25.67 / 26.34 / 13.59
+     - 4.38 / 0 / 13.59
    * - ff_hot
      - 1.08
-     - 20.07 / 16.90 / 7.46
-     - 0.50 / 27.40 / 7.46
+     - 30.38 / 63.81 / 7.44
+     - 3.28 / 4.86 / 7.44
    * - ff_hot
      - 1.32
-     - 20.33 / 32.82 / 7.43
-     - 3.24 / 4.15 / 7.43
+     - 29.84 / 33.77 / 7.37
+     - 2.14 / 7.85 / 7.37
 
-The latest first edge is 32.1 us, against the 50 us of the row. The three checked periods after the first edge lie within 2.4 % of the settled period (at ff_hot, 1.32 V and a 1 us ramp, from the tables of the run). In every run Q stays low until READY rises, and READY leads the first rise of Q by at least 3.5 us, so the latch keeps its cleared state through the hold (design review, finding 32). A settling time longer than the first edge means that the reference node, averaged over a period, is still outside 1 % of its final mean, while the periods are already within the 5 % of the rule.
+The latest first edge is 41.2 us, against the 50 us of the row. The three checked periods after the first edge lie within 3.4 % of the settled period (at ff_hot, 1.08 V and a 1 us ramp, from the tables of the run). In every run Q stays low until READY rises, and READY leads the first rise of Q by at least 3.7 us, so the latch keeps its cleared state through the hold (design review, finding 32). A settling time longer than the first edge means that the reference node, averaged over a period, is still outside 1 % of its final mean, while the periods are already within the 5 % of the rule.
 
 Forced starts
 -------------
 
 ``benches/startup_cases.py`` runs the same forced starts as on SKY130. The case ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, so the reference starts from its zero-current state and the injector must start it. It is the only case in which the injector acts on its own, because in a supply ramp the ramp couples B and A up (design review, finding 31).
 
-.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit ba07c7b
+.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9
    :header-rows: 1
 
    * - Case
@@ -91,33 +91,49 @@ Forced starts
      - ff_hot
    * - caps_high
      - CAPA and CAPB at VDD
-     - 18.62
-     - 23.30
-     - 19.92
+     - 24.34
+     - 32.75
+     - 29.60
    * - latch_q
      - Q at VDD, QB at VSS
-     - 18.48
-     - 23.16
-     - 19.87
+     - 24.21
+     - 32.57
+     - 29.59
    * - latch_qb
      - Q at VSS, QB at VDD
-     - 18.48
-     - 23.16
-     - 19.87
+     - 24.21
+     - 32.57
+     - 29.59
    * - latch_set_reset
      - SA and SB at VDD (S = R = 1)
-     - 18.48
-     - 23.16
-     - 19.87
+     - 24.21
+     - 32.57
+     - 29.59
    * - reference_off
      - GL at VDD, A and B at VSS
-     - 12.04
-     - 11.24
-     - 17.97
+     - 14.14
+     - none
+     - 26.28
 
-Every case gives the startup rule's figure, and each has a stretch row and a goal at the row's 50 us.
+The first four cases give the startup rule's figure, and each has a stretch row and a goal at the row's 50 us. The case ``reference_off`` meets the row at tt and ff_hot, but at ss_cold its first period after the first edge is 12.90 us against the settled 13.58 us, 5.0 % short, so it gives no figure there and carries no goal. It is a listed miss.
 
 Changes found on the way
 ------------------------
 
-The first SG13G2 sizes of the start-up leg took the SKY130 pull-up in proportion, ten 0.15 / 10 pMOS in series. At ff_hot, 1.08 V and a 1 us ramp the startup bench then gave no figure. SU rose only to 0.53 V, 10 us after the ramp, where the thick-oxide injector barely conducts, and the sense pulled SU low again at 14 us, when A stood at 35 % of its final 0.14 V, because at 125 C the sense devices conduct well below their threshold. The loop then climbed by itself, the hold released at 39.8 us with the reference at 93 %, and the first period after the first edge was 7.82 us against the settled 7.43 us, 5.3 % long. Four 0.3 / 10 pMOS in series, five times the pull-up, keep SU high until the reference is near its current, and the same case now gives its first edge at 20.1 us. These probes ran the startup deck of sign-off on copies of its run folders with the sense cell changed, outside the repository.
+The pull-up of the start-up sense is the one size that no corner leaves alone. At ff and 125 C the resistor node A rests at only 0.11 to 0.14 V, so the sense devices on A and B work deep in weak inversion, and one pull-up must both keep SU high until A is within a few per cent of that and lose to the sense once it is there, from 1.08 to 1.32 V. These probes ran the startup decks of sign-off and of the crossings run on copies of their run folders with the sense cell changed, outside the repository, except where a run is named.
+
+.. list-table:: Pull-up of the start-up sense (0.3 / 10 sg13_lv_pmos unless given)
+   :header-rows: 1
+
+   * - Pull-up
+     - What failed
+   * - 10 x 0.15 / 10 in series
+     - At ff_hot, 1.08 V and a 1 us ramp, SU rose only to 0.53 V, where the thick-oxide injector barely conducts, and the sense pulled it low again 14 us after the ramp, with A at 35 % of its final 0.14 V. The hold released at 39.8 us with the reference at 93 %, and the first period was 5.3 % long, so the startup row had no figure there.
+   * - 4 in series
+     - Every run of sign-off met its row (commit ba07c7b), but in the crossings run of that commit, at ff, 125 C, slow passives and 1.32 V, SU rested at 0.4 V, the hold discharge kept H below its trip, READY never rose and CLK never toggled.
+   * - 6 or 7 in series
+     - At ff, 125 C, slow passives and 1.08 V the reference still moved 90 us after the ramp and the start gave no figure (6), and SU rested at 0.27 to 0.33 V at 1.32 V; the forced start of the reference at ss_cold failed as with 8.
+   * - 8 in series (drawn)
+     - Every start of sign-off and of the crossings run meets the row (``doc/crossings_sg13g2.rst``, commit 02e6ae9, latest 42.87 us at ff, 125 C, slow passives and 1.32 V). The forced start of the reference misses at ss_cold by a first period 5.0 % short.
+
+At ff, 125 C and slow passives SU still rests above VSS in operation, and the settled period is 15.03 us at 1.08 V and 14.28 us at 1.32 V against 14.65 us at 1.2 V (crossings run), a line shift of about 2.6 %. That is inside the 3 % of the line row, but far above the 0.54 % that the row reads at its own three corners. A sense that compares A with a copy of its own final value, or an SU that drives the injector and the hold discharge through an inverter, would take the start-up decision away from weak inversion. That change concerns both kits and is left for the next change of the start-up leg.
