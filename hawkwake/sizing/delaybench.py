@@ -30,6 +30,7 @@ from hawkwake.sizing import design as equations
 from hawkwake.sizing import fit, solve, sweep
 from hawkwake.sizing.design import DesignError, Part
 from hawkwake.sizing.inputs import SizingError, corners, read_sweeps, read_toml
+from hawkwake.sizing.settling import device_lines
 
 POINT_BOUND = 0.20        # predicted against simulated t_d at each condition
 GROWTH_BOUND = 0.30       # predicted against simulated growth from -40 to 125 C
@@ -76,18 +77,6 @@ class Row:
         return self.predicted / self.measured.t_d - 1
 
 
-def _device(kit, name, part, drain, gate, source, body):
-    """A part as parallel fingers, each a series stack of its gates."""
-    lines = []
-    for finger in range(part.fingers):
-        chain = [drain] + [f"{name}_{finger}_{k}" for k in range(1, part.segments)] + [source]
-        for k in range(part.segments):
-            lines.append(kit.spice.instance(f"{name}_{finger}_{k}", part.role,
-                                            (chain[k], gate, chain[k + 1], body),
-                                            w=part.w, l=part.l / part.segments))
-    return lines
-
-
 def stage(kit, design):
     """The output stage as a subcircuit."""
     n, p = design.logic_n, design.logic_p
@@ -97,11 +86,11 @@ def stage(kit, design):
         "* at x while in stays high, so the stage snaps once it trips.",
         ".subckt schmitt in q x rail vdd vss",
     ]
-    lines += _device(kit, "mn_in", n, "x", "in", "vss", "vss")
-    lines += _device(kit, "mn_fb", n, "x", "q", "f", "vss")
-    lines += _device(kit, "mn_hold", n, "f", "in", "vss", "vss")
-    lines += _device(kit, "mp_q", p, "q", "x", "rail", "vdd")
-    lines += _device(kit, "mn_q", n, "q", "x", "vss", "vss")
+    lines += device_lines(kit, "mn_in", n, "x", "in", "vss", "vss")
+    lines += device_lines(kit, "mn_fb", n, "x", "q", "f", "vss")
+    lines += device_lines(kit, "mn_hold", n, "f", "in", "vss", "vss")
+    lines += device_lines(kit, "mp_q", p, "q", "x", "rail", "vdd")
+    lines += device_lines(kit, "mn_q", n, "q", "x", "vss", "vss")
     lines.append(".ends schmitt")
     return lines
 
@@ -122,28 +111,28 @@ def deck(kit, design, condition, unit, vth, farads):
 
     # bias mirror
     lines.append(f"iref bias 0 dc {unit:.6g}")
-    lines += _device(kit, "mbias", design.unit, "bias", "bias", "vdd", "vdd")
+    lines += device_lines(kit, "mbias", design.unit, "bias", "bias", "vdd", "vdd")
     for net, units in (("tail", design.tail_units), ("x", design.starve_units),
                        ("rail", design.starve_units)):
         output = replace(design.unit, fingers=units * design.unit.fingers)
-        lines += _device(kit, f"m{net}", output, net, "bias", "vdd", "vdd")
+        lines += device_lines(kit, f"m{net}", output, net, "bias", "vdd", "vdd")
 
     # timing capacitor and threshold
     lines += [f"iramp 0 ramp dc {unit:.6g}", f"cramp ramp 0 {farads:.6g}", ".ic v(ramp)=0",
               f"vth threshold 0 dc {vth:.6g}"]
 
     # pair and mirror load
-    lines += _device(kit, "mpa", design.pair, "diode", "ramp", "tail", "tail")
-    lines += _device(kit, "mpb", design.pair, "out", "threshold", "tail", "tail")
-    lines += _device(kit, "mla", design.load, "diode", "diode", "0", "0")
-    lines += _device(kit, "mlb", design.load, "out", "diode", "0", "0")
+    lines += device_lines(kit, "mpa", design.pair, "diode", "ramp", "tail", "tail")
+    lines += device_lines(kit, "mpb", design.pair, "out", "threshold", "tail", "tail")
+    lines += device_lines(kit, "mla", design.load, "diode", "diode", "0", "0")
+    lines += device_lines(kit, "mlb", design.load, "out", "diode", "0", "0")
     lines.append("cwire_out out 0 2f")
 
     # stage and one latch input, the other NOR input low
     lines.append("xstage out q x rail vdd 0 schmitt")
-    lines += _device(kit, "mnor_n", design.logic_n, "nor", "q", "0", "0")
-    lines += _device(kit, "mnor_p", design.logic_p, "nor", "q", "pull", "vdd")
-    lines += _device(kit, "mnor_other", design.logic_p, "pull", "0", "vdd", "vdd")
+    lines += device_lines(kit, "mnor_n", design.logic_n, "nor", "q", "0", "0")
+    lines += device_lines(kit, "mnor_p", design.logic_p, "nor", "q", "pull", "vdd")
+    lines += device_lines(kit, "mnor_other", design.logic_p, "pull", "0", "vdd", "vdd")
     lines.append("cwire_q q 0 2f")
 
     lines += [f".tran {stop / 4000:.4g} {stop:.4g}",

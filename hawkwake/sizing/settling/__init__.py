@@ -225,7 +225,7 @@ def handover_for(kit, design, models, temp, budget, tolerance=0.01, lowest=0.1, 
 MEASURES = ("final", "late", "start", "peak", "to5", "to1", "out_final", "out_to5", "out_to1")
 
 
-def _stack(kit, name, part, drain, gate, source, body, w=None):
+def device_lines(kit, name, part, drain, gate, source, body, w=None):
     """Instance lines of a part: fingers in parallel, each a series stack of equal gates."""
     lines = []
     for finger in range(part.fingers):
@@ -240,13 +240,13 @@ def _stack(kit, name, part, drain, gate, source, body, w=None):
 def _mirror_lines(kit, design, leg, out):
     """Every mirror unit and dummy with its gate on the line, the M1-leg unit into leg."""
     unit = design.unit
-    lines = _stack(kit, "mdiode", replace(unit, fingers=unit.fingers * design.reference_units),
+    lines = device_lines(kit, "mdiode", replace(unit, fingers=unit.fingers * design.reference_units),
                    "line", "line", "vdd", "vdd")
-    lines += _stack(kit, "mleg", unit, leg, "line", "vdd", "vdd")
-    lines += _stack(kit, "mout", replace(unit, fingers=unit.fingers * (output_units(design) - 1)),
+    lines += device_lines(kit, "mleg", unit, leg, "line", "vdd", "vdd")
+    lines += device_lines(kit, "mout", replace(unit, fingers=unit.fingers * (output_units(design) - 1)),
                     out, "line", "vdd", "vdd")
     count, width = dummies(kit, design)
-    lines += _stack(kit, "mdummy", replace(unit, fingers=count), "vdd", "line", "vdd", "vdd",
+    lines += device_lines(kit, "mdummy", replace(unit, fingers=count), "vdd", "line", "vdd", "vdd",
                     w=width)
     return lines
 
@@ -268,8 +268,8 @@ def transient_deck(kit, design, models, temp, handover, stop, process="tt", res=
              f"{process} {temp:g} C", kit.spice.header(process, res, cap),
              f"vdd vdd 0 dc {vdd}", f"vout out 0 dc {vdd / 2:.6g}", "vleg leg g 0"]
     lines += _mirror_lines(kit, design, "leg", "out")
-    lines += _stack(kit, "mfollow", design.follower, "line", "g", "vr", "0")
-    lines += _stack(kit, "mone", design.m1, "g", "vr", "0", "0")
+    lines += device_lines(kit, "mfollow", design.follower, "line", "g", "vr", "0")
+    lines += device_lines(kit, "mone", design.m1, "g", "vr", "0", "0")
     resistor = kit.device(design.resistor)
     nodes = ["vr"] + [f"r{k}" for k in range(1, design.strips)] + ["0"]
     for k in range(design.strips):
@@ -353,7 +353,7 @@ def line_deck(kit, design, models, temp, frequency, process="tt", res="typ", cap
              f"vline line 0 dc {vdd - vsg:.6g} ac 1", f"vout out 0 dc {vdd / 2:.6g}",
              f"vg g 0 dc {gate:.6g}", f"vr vr 0 dc {vgs1:.6g}"]
     lines += _mirror_lines(kit, design, "out", "out")
-    lines += _stack(kit, "mfollow", design.follower, "line", "g", "vr", "0")
+    lines += device_lines(kit, "mfollow", design.follower, "line", "g", "vr", "0")
     lines += [f".temp {temp:g}", ".control", f"ac lin 1 {frequency:g} {frequency:g}",
               "let current = -real(i(vline))", "let admittance = -imag(i(vline))",
               "echo settling current $&current", "echo settling admittance $&admittance",
