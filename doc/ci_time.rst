@@ -56,10 +56,10 @@ The SKY130 specification table makes 53 bench runs on the schematic. Sign-off sp
      - 6
      - 15.4
      - 92
-   * - startup_cases, four forced starts each
+   * - startup_cases, five forced starts each
      - 3
-     - 44.3
-     - 133
+     - 51.9 (measured when the fifth case was added, at commit 3ad421d)
+     - 156
    * - line, three supplies each
      - 3
      - 15.2 (earlier measurement)
