@@ -87,21 +87,21 @@ def crossings(times, values, level, rising):
     return found
 
 
+def _value_at(times, values, time):
+    """A piecewise-linear waveform at a time inside the table."""
+    index = next(index for index in range(1, len(times)) if times[index] >= time)
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
 def average(times, values, start, stop):
     """Mean of a piecewise-linear waveform between two times inside the table."""
     if not times[0] <= start < stop <= times[-1]:
         raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the table")
 
-    def at(time):
-        for index in range(1, len(times)):
-            if times[index] >= time:
-                share = (time - times[index - 1]) / (times[index] - times[index - 1])
-                return values[index - 1] + share * (values[index] - values[index - 1])
-        return values[-1]
-
-    points = [(start, at(start))]
+    points = [(start, _value_at(times, values, start))]
     points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, at(stop)))
+    points.append((stop, _value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 
@@ -258,12 +258,6 @@ def early_latch(table):
         if _value_at(times, latch, time) >= middle:
             return f"Q was already high when READY rose at {time * 1e6:.6g} us"
     return None
-
-
-def _value_at(times, values, time):
-    index = next(index for index in range(1, len(times)) if times[index] >= time)
-    share = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
