@@ -146,7 +146,7 @@ def build(kit, spec):
 
     # column spacings, a poly contact column between each dummy and its tap
     gap = kit.rule("diff_space")
-    tap_width = snap(kit, kit.rule("contact") + 2 * kit.rule("diff_contact_enclosure"))
+    tap_width = contactable
     contact_offset = snap(kit, kit.rule("poly_contact_diff_space") + kit.rule("contact") / 2)
     clearance = snap(kit, 2 * contact_offset)
     pad = snap(kit, kit.rule("contact") / 2 + kit.rule("poly_contact_enclosure"))
