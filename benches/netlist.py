@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from hawkwake.kit import KitError, load  # noqa: E402
 
-BENCHES = ("osc", "line", "temp", "startup")
+BENCHES = ("osc", "line", "temp", "startup", "hold")
 # decks that probe a device of the block get one copy for each kit, named osc_KIT.sp
 KIT_BENCHES = {"osc": {"SWITCH_A_CURRENT": "xdut.xreseta.x1", "SWITCH_B_CURRENT": "xdut.xresetb.x1"}}
 KITS = ("sky130", "sg13g2")

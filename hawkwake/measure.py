@@ -1,4 +1,4 @@
-"""Figures of the osc, line, temp and startup benches from the tables that their decks write.
+"""Figures of the osc, line, temp, startup and hold benches from the tables that their decks write.
 
 Sign-off runs this with the system Python, so it uses the standard library only.
 """
@@ -34,6 +34,10 @@ REFERENCE_BAND = 0.01
 LATCH = "v(xdut.q)"
 READY = "v(xdut.ready)"
 SUPPLY_UP = 0.9
+# the hold bench reads the start-up sense node and the hold node over the end of a long run
+START_UP = "v(xdut.su)"
+HOLD = "v(xdut.h)"
+REST_WINDOW = 200e-6
 
 
 class MeasureError(RuntimeError):
@@ -260,6 +264,17 @@ def early_latch(table):
     return None
 
 
+def _ramp_end(table):
+    times = column(table, "time")
+    ends = set(column(table, RAMP_END))
+    if len(ends) != 1:
+        raise MeasureError(f"the {RAMP_END} column holds {len(ends)} values, not one")
+    ramp_end = ends.pop()
+    if not times[0] <= ramp_end < times[-1]:
+        raise MeasureError(f"the ramp ends at {ramp_end:.6g} s, outside the run")
+    return ramp_end
+
+
 def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     """first_edge_us, period_us and settle_us of one supply-ramp run.
 
@@ -274,12 +289,7 @@ def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     """
     times = column(table, "time")
     held = early_latch(table)
-    ends = set(column(table, RAMP_END))
-    if len(ends) != 1:
-        raise MeasureError(f"the {RAMP_END} column holds {len(ends)} values, not one")
-    ramp_end = ends.pop()
-    if not times[0] <= ramp_end < times[-1]:
-        raise MeasureError(f"the ramp ends at {ramp_end:.6g} s, outside the run")
+    ramp_end = _ramp_end(table)
     after = [edge for edge in full_swing_edges(table) if edge[0] > ramp_end and edge[2] > ramp_end]
     if not after:
         raise MeasureError("CLK makes no full-swing transition after the ramp")
@@ -315,6 +325,29 @@ def startup_figures(table, checked=CHECKED_PERIODS, tolerance=PERIOD_TOLERANCE):
     return figures
 
 
+def hold_figures(table, window=REST_WINDOW):
+    """su_rest_v, h_least_pct and late_edges over the last window of a long supply-ramp run.
+
+    su_rest_v is the mean of the start-up sense node, h_least_pct the least
+    value of the hold node in per cent of the final supply, and late_edges
+    the number of full-swing CLK transitions that lie wholly in the window,
+    0 once the oscillator has stopped.
+    """
+    times = column(table, "time")
+    start = times[-1] - window
+    ramp_end = _ramp_end(table)
+    if start <= ramp_end:
+        raise MeasureError(f"the run ends {(times[-1] - ramp_end) * 1e6:.6g} us after the ramp, "
+                           f"within the {window * 1e6:.6g} us window")
+    final = column(table, SUPPLY)[-1]
+    if final <= 0:
+        raise MeasureError(f"the final supply is {final:.4g} V")
+    hold = [value for time, value in zip(times, column(table, HOLD)) if time >= start]
+    edges = [edge for edge in full_swing_edges(table) if edge[0] >= start]
+    return {"su_rest_v": average(times, column(table, START_UP), start, times[-1]),
+            "h_least_pct": 100 * min(hold) / final, "late_edges": len(edges)}
+
+
 def largest_shift_pct(reference, others):
     """The shift of largest size against the reference, in per cent, without its sign."""
     if not others:
@@ -348,6 +381,8 @@ def main(argv=None):
     shift.add_argument("others", nargs="+")
     startup = commands.add_parser("startup", help="first_edge_us, period_us and settle_us of one ramp run")
     startup.add_argument("table")
+    hold = commands.add_parser("hold", help="su_rest_v, h_least_pct and late_edges of one long ramp run")
+    hold.add_argument("table")
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
@@ -355,6 +390,8 @@ def main(argv=None):
             _print(osc_figures(read_table(folder / args.table), args.skip, args.least))
         elif args.command == "startup":
             _print(startup_figures(read_table(folder / args.table)))
+        elif args.command == "hold":
+            _print(hold_figures(read_table(folder / args.table)))
         else:
             found = {name: frequency_khz(read_table(folder / name), args.skip, args.least)
                      for name in [args.reference, *args.others]}

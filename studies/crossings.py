@@ -7,9 +7,14 @@ sign-off corners of the kit's limits file and writes doc/crossings_KIT.rst from
 what the runs print.  A run that printed no figure is written as such, and the
 study exits 1 when signoff sim failed, an osc run gave no frequency above 0, or
 a startup run gave no first edge or one over 50 us.
+
+When that file defines a bench named hold, the same run includes it, a second
+run takes the file's sampled hold rows at their own corners, and the study also
+exits 1 when a hold figure is missing or lies outside its row's limits.
 """
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -20,8 +25,11 @@ from mc_full import DEFAULT_KIT, KITS, StudyError, read_tables, source_commit
 
 ROOT = Path(__file__).resolve().parents[1]
 FIRST_EDGE_MAX = 50.0
-LINE = re.compile(r"^(osc|startup) (\w+)((?: \w+=[\d.]+)*): (.*)$")
+LINE = re.compile(r"^(osc|startup|hold) (\w+)((?: \w+=[\d.]+)*)( mismatch)?: (.*)$")
 FIGURE = re.compile(r"(\w+)=([-+\d.eE]+)(?:,|$)")
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]\d+)?"
+RANGE = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma{NUMBER}\)(?:,|$)")
+HOLD = (("su_rest_v", "SU", 4), ("h_least_pct", "least H", 2), ("late_edges", "late edges", 0))
 CLOSING = re.compile(r"^Not a sign-off\.", re.M)
 
 
@@ -29,11 +37,11 @@ def config_path(kit):
     return Path(f"studies/crossings_{kit}.toml")
 
 
-def _values(at, key, where):
+def _values(at, key, row, where):
     values = at.get(key)
     values = values if isinstance(values, list) else [values]
     if not values or not all(isinstance(value, (int, float)) for value in values):
-        raise StudyError(f"the startup row of {where} sets no {key}")
+        raise StudyError(f"the {row} row of {where} sets no {key}")
     return [f"{value:g}" for value in values]
 
 
@@ -58,8 +66,37 @@ def read_study(kit):
         raise StudyError(f"{path} includes {len(rows)} startup rows, not one")
     temps = [corner["temp"] for corner in signoff]
     return {"kit": kit, "corners": found, "temps": (min(temps), max(temps)),
-            "supplies": _values(rows[0].get("at", {}), "vdd", path),
-            "ramps": _values(rows[0].get("at", {}), "ramp_us", path)}
+            "supplies": _values(rows[0].get("at", {}), "vdd", "startup", path),
+            "ramps": _values(rows[0].get("at", {}), "ramp_us", "startup", path)}
+
+
+def read_hold(kit):
+    """The crossings file's own rows on figures of its hold bench, or None when it defines no hold bench."""
+    path = config_path(kit)
+    own = read_tables(path, ROOT)[0]
+    if not any(bench.get("name") == "hold" for bench in own.get("bench", [])):
+        return None
+    rows = [row for row in own.get("spec", []) if str(row.get("figure", "")).startswith("hold.")]
+    if not rows:
+        raise StudyError(f"{path} defines a hold bench but no row on it")
+    for row in rows:
+        name = row.setdefault("name", row["figure"])
+        limits = [row[key] for key in ("min", "max") if key in row]
+        if not limits or not all(isinstance(limit, (int, float)) for limit in limits):
+            raise StudyError(f"the {name} row of {path} sets no min or max")
+        if row.get("samples") and not row.get("corners"):
+            raise StudyError(f"the {name} row of {path} has samples but names no corner")
+        at = row.get("at", {})
+        row["points"] = [(ramp, vdd) for ramp in _values(at, "ramp_us", name, path)
+                         for vdd in _values(at, "vdd", name, path)]
+    return rows
+
+
+def _number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise StudyError(f"cannot read {text} as a number in: {line}") from None
 
 
 def parse(output, names):
@@ -67,16 +104,30 @@ def parse(output, names):
     runs = {}
     for line in output.splitlines():
         match = LINE.match(line.strip())
-        if not match or match[2] not in names:
+        if not match or match[2] not in names or match[4]:
             continue
         key = (match[1], match[2], match[3].strip())
-        figures = dict(FIGURE.findall(match[4].replace(" ", "")))
-        runs[key] = {name: float(value) for name, value in figures.items()}
+        figures = dict(FIGURE.findall(match[5].replace(" ", "")))
+        runs[key] = {name: _number(value, line) for name, value in figures.items()}
     for name in names:
         if ("osc", name, "") not in runs:
             raise StudyError(f"no osc run at {name} in the output")
         if not any(bench == "startup" and corner == name for bench, corner, _ in runs):
             raise StudyError(f"no startup run at {name} in the output")
+    return runs
+
+
+def parse_sampled(output):
+    """{(bench, corner, "at mismatch"): {figure: (least, greatest)}} from the lines on sampled runs."""
+    runs = {}
+    for line in output.splitlines():
+        match = LINE.match(line.strip())
+        if not match or not match[4]:
+            continue
+        text = match[5].replace(" ", "")
+        figures = {name: (_number(value, line),) * 2 for name, value in FIGURE.findall(text)}
+        figures |= {name: (float(least), float(greatest)) for name, least, greatest in RANGE.findall(text)}
+        runs[(match[1], match[2], f"{match[3].strip()} mismatch")] = figures
     return runs
 
 
@@ -98,14 +149,54 @@ def _passives(corner):
     return resistor if resistor == capacitor else f"{resistor} resistor, {capacitor} capacitor"
 
 
-def report(study, runs, command, commit):
+def _hold(study, runs, rows):
+    """The hold table, the sentences on the sampled runs and the hold rows missed."""
+    found = [corner["name"] for corner in study["corners"]]
+    points = list(dict.fromkeys(point for row in rows if not row.get("samples") for point in row["points"]))
+    table = ["", ".. list-table:: hold bench, SU (V) / least H (%) / late edges", "   :header-rows: 1", "",
+             "   * - Corner"] + [f"     - {vdd} V, {ramp} us ramp" for ramp, vdd in points]
+    for name in found:
+        table.append(f"   * - {name}")
+        for ramp, vdd in points:
+            figures = runs.get(("hold", name, f"ramp_us={ramp} vdd={vdd}"), {})
+            table.append("     - " + " / ".join(_cell(figures, figure, digits) for figure, _, digits in HOLD))
+    words = {figure: label for figure, label, _ in HOLD}
+    misses, ranges = [], {}
+    for row in rows:
+        figure, samples = row["figure"].removeprefix("hold."), row.get("samples")
+        least_allowed, greatest_allowed = row.get("min", -math.inf), row.get("max", math.inf)
+        for name in row["corners"] if samples else found:
+            for ramp, vdd in row["points"]:
+                key = ("hold", name, f"ramp_us={ramp} vdd={vdd}" + " mismatch" * bool(samples))
+                value = runs.get(key, {}).get(figure)
+                least, greatest = value if isinstance(value, tuple) else (value, value)
+                where = f"{row['name']} at {name}, {vdd} V, {ramp} us ramp"
+                where += f", {samples} samples" * bool(samples)
+                if value is None or least < least_allowed or greatest > greatest_allowed:
+                    misses.append(where)
+                if samples and value is not None:
+                    unit = f" {row['unit']}" if row.get("unit") else ""
+                    ranges.setdefault((samples, name, vdd, ramp), {})[figure] = (
+                        f"{words.get(figure, figure)} {least:g} to {greatest:g}{unit}")
+    notes = [f"The hold bench and its rows ({', '.join(row['name'] for row in rows)}) are "
+             f"those of {config_path(study['kit'])}, not of the specification."]
+    notes += [f"Over {samples} mismatch samples at {name}, {vdd} V and a {ramp} us ramp, the ranges are: "
+              + ", ".join(phrases.values()) + "." for (samples, name, vdd, ramp), phrases in ranges.items()]
+    if misses:
+        notes.append("The hold rows are missed or give no figure for: " + "; ".join(misses) + ".")
+    return table, notes, misses
+
+
+def report(study, runs, command, commit, hold=None, sampled=None):
+    """The report and what it finds missed, with the rows of read_hold and the command of the sampled run if any."""
     found, supplies, ramps = study["corners"], study["supplies"], study["ramps"]
     title = f"Crossings run on {KITS[study['kit']]}"
     script = "python3 studies/crossings.py"
     if study["kit"] != DEFAULT_KIT:
         script += f" --kit {study['kit']}"
     lines = [title, "=" * len(title), "",
-             f"Run: ``{command}`` at commit {commit}, written by ``{script}``. "
+             f"Run: ``{command}``" + f" and ``{sampled}``" * bool(sampled) + f" at commit {commit}, "
+             f"written by ``{script}``. "
              "The benches are those of sign-off on the schematic netlist; the corners combine the ranges "
              f"of the specification (process, {study['temps'][0]:g} to {study['temps'][1]:g} C, "
              f"{min(supplies, key=float)} to {max(supplies, key=float)} V, resistor and capacitor corners) "
@@ -145,7 +236,8 @@ def report(study, runs, command, commit):
                 elif worst is None or first > worst[0]:
                     worst = (first, where)
             lines += [f"   * - {corner['name']}", f"     - {vdd}"] + [f"     - {cell}" for cell in cells]
-    lines.append("")
+    table, notes, held = _hold(study, runs, hold) if hold else ([], [], [])
+    lines += table + [""]
     oscs = [runs[("osc", corner["name"], "")] for corner in found]
     for name, words, unit in (("freq_khz", "The frequency", "kHz"), ("idd_ua", "the supply current", "uA")):
         values = [figures[name] for figures in oscs if name in figures]
@@ -159,8 +251,8 @@ def report(study, runs, command, commit):
                      + "; ".join(misses) + ".")
     if worst is not None:
         lines.append(f"The latest first edge that meets the row is {worst[0]:.2f} us, at {worst[1]}.")
-    lines.append("")
-    return "\n".join(lines), [f"{name}, osc bench" for name in stopped] + misses
+    lines += notes + [""]
+    return "\n".join(lines), [f"{name}, osc bench" for name in stopped] + misses + held
 
 
 def main(argv=None):
@@ -174,21 +266,34 @@ def main(argv=None):
     args.out = args.out or f"build/crossings/{args.kit}"
     args.report = args.report or f"doc/crossings_{args.kit}.rst"
     try:
-        study = read_study(args.kit)
+        study, hold = read_study(args.kit), read_hold(args.kit)
         names = [corner["name"] for corner in study["corners"]]
-        command = (f"signoff sim {config_path(args.kit)} osc startup --schematic --samples 0 "
-                   f"--corner {','.join(names)} -j {args.jobs} --out {args.out}")
-        out = Path(ROOT, args.out)
-        if not args.reuse:
-            commit = source_commit()
-            result = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
-            out.mkdir(parents=True, exist_ok=True)
-            (out / "sim.txt").write_text(result.stdout)
-            (out / "commit.txt").write_text(commit + "\n")
-            (out / "exit.txt").write_text(f"{result.returncode}\n")
-        output, commit = (out / "sim.txt").read_text(), (out / "commit.txt").read_text().strip()
-        check_exit(output, int((out / "exit.txt").read_text()))
-        text, misses = report(study, parse(output, names), command, commit)
+        config = config_path(args.kit)
+        commands = [(f"signoff sim {config} osc startup{' hold' * bool(hold)} --schematic --samples 0 "
+                     f"--corner {','.join(names)} -j {args.jobs} --out {args.out}", args.out)]
+        sampled = list(dict.fromkeys(name for row in hold or [] if row.get("samples") for name in row["corners"]))
+        # signoff empties --out first and the first --out contains the second, so the sampled run goes second
+        if sampled:
+            folder = f"{args.out}/mismatch"
+            commands.append((f"signoff sim {config} hold --schematic --corner {','.join(sampled)} -j {args.jobs} "
+                             f"--out {folder}", folder))
+        commit = None if args.reuse else source_commit()
+        outputs = []
+        for command, folder in commands:
+            out = Path(ROOT, folder)
+            if not args.reuse:
+                result = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
+                out.mkdir(parents=True, exist_ok=True)
+                (out / "sim.txt").write_text(result.stdout)
+                (out / "commit.txt").write_text(commit + "\n")
+                (out / "exit.txt").write_text(f"{result.returncode}\n")
+            outputs.append((out / "sim.txt").read_text())
+            check_exit(outputs[-1], int((out / "exit.txt").read_text()))
+        commit = Path(ROOT, args.out, "commit.txt").read_text().strip()
+        runs = parse(outputs[0], names)
+        for output in outputs[1:]:
+            runs |= parse_sampled(output)
+        text, misses = report(study, runs, commands[0][0], commit, hold, commands[1][0] if sampled else None)
     except (StudyError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

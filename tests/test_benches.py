@@ -493,7 +493,7 @@ def test_every_kit_running_the_decks_sets_its_own_options(path):
 
 
 @pytest.mark.parametrize("name", ["osc.sch", "osc_sky130.sp", "osc_sg13g2.sp", "line.sch", "line.sp", "temp.sch",
-                                  "temp.sp", "startup.sch", "startup.sp"])
+                                  "temp.sp", "startup.sch", "startup.sp", "hold.sch", "hold.sp"])
 def test_decks_leave_the_options_to_the_header(name):
     text = (BENCHES / name).read_text()
     assert not OPTION_CARD.search(text), f"{name} sets its own options"

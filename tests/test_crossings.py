@@ -73,8 +73,13 @@ import json
 import sys
 from pathlib import Path
 
-case = json.loads(Path(sys.argv[0]).with_name("case.json").read_text())
-Path(sys.argv[0]).with_name("argv.json").write_text(json.dumps(sys.argv[1:]))
+here = Path(sys.argv[0]).parent
+case = json.loads((here / "case.json").read_text())
+(here / "argv.json").write_text(json.dumps(sys.argv[1:]))
+with open(here / "calls.jsonl", "a") as calls:
+    calls.write(json.dumps(sys.argv[1:]) + "\\n")
+if sys.argv[3] == "hold" and "sampled" in case:
+    case = case["sampled"]
 print(case["printed"], end="")
 sys.exit(case["code"])
 """
@@ -82,11 +87,17 @@ sys.exit(case["code"])
 CLOSING = "Not a sign-off. Schematic of wakeosc; runs in build/crossings/sky130/spec\n"
 
 
-def sim_output(osc=None, closing=CLOSING, kit="sky130"):
-    """What signoff sim prints for every corner of the study, with the osc lines in osc put in."""
-    osc = osc or {}
+HOLD_FIGURES = "su_rest_v=0.0172, h_least_pct=99.92, late_edges=38"
+MISMATCH = ("hold ff_slow_passives_hot ramp_us=1 vdd=1.98 mismatch: su_rest_v=0.0056607..0.020944(sigma 0.00412), "
+            "h_least_pct=98.353..99.951(sigma 1.13), late_edges=28..29(sigma 0.707)")
+
+
+def sim_output(osc=None, closing=CLOSING, kit="sky130", hold=None, mismatch=MISMATCH):
+    """What signoff sim prints for every corner of the study, with the osc lines in osc and the hold lines in
+    hold (by corner and supply) put in; the hold lines are those of a kit with a hold bench."""
+    osc, hold = osc or {}, hold or {}
     lines = []
-    found = crossings.read_study(kit)
+    found, hold_bench = crossings.read_study(kit), crossings.read_hold(kit)
     for corner in found["corners"]:
         name = corner["name"]
         lines.append(f"osc {name}: " + osc.get(name, "freq_khz=96.5, duty_pct=49.99, idd_ua=0.72, ich_na=48.1"))
@@ -94,6 +105,13 @@ def sim_output(osc=None, closing=CLOSING, kit="sky130"):
             for vdd in found["supplies"]:
                 lines.append(f"startup {name} ramp_us={ramp} vdd={vdd}: first_edge_us=31.2, period_us=10.4, "
                              "settle_us=28.3")
+        if hold_bench:
+            for vdd in ("1.62", "1.98"):
+                text = hold.get((name, vdd), HOLD_FIGURES)
+                if text is not None:
+                    lines.append(f"hold {name} ramp_us=1 vdd={vdd}: {text}")
+    if hold_bench and mismatch:
+        lines.append(mismatch)
     lines.append("row freq, missed on the schematic: 132.56 kHz (at least 90, at most 110) at ff_hot_low; "
                  "8 values from 70.622 to 132.56, 4 outside")
     lines.append("row startup, met on the schematic: 44.05 us (at most 50) at ff_slow_passives_hot")
@@ -111,6 +129,10 @@ def put_stub(tmp_path, monkeypatch, printed, code):
     return folder / "argv.json"
 
 
+def calls(tmp_path):
+    return [json.loads(line) for line in (tmp_path / "bin" / "calls.jsonl").read_text().splitlines()]
+
+
 def run_main(tmp_path, monkeypatch, printed, code, reuse=False):
     put_stub(tmp_path, monkeypatch, printed, code)
     report = tmp_path / "crossings.rst"
@@ -124,8 +146,9 @@ def test_main_passes_a_run_that_holds(tmp_path, monkeypatch, code):
     committed = (ROOT / "doc" / "crossings_sky130.rst").stat().st_mtime_ns
     status, report = run_main(tmp_path, monkeypatch, sim_output(), code)
     assert status == 0
-    argv = json.loads((tmp_path / "bin" / "argv.json").read_text())
-    assert argv[:4] == ["sim", "studies/crossings_sky130.toml", "osc", "startup"]
+    first, second = calls(tmp_path)
+    assert first[:5] == ["sim", "studies/crossings_sky130.toml", "osc", "startup", "hold"]
+    assert second[:3] == ["sim", "studies/crossings_sky130.toml", "hold"]
     assert "The latest first edge that meets the row is 31.20 us" in report.read_text()
     assert (ROOT / "doc" / "crossings_sky130.rst").stat().st_mtime_ns == committed
 
@@ -336,3 +359,211 @@ def test_main_fails_before_the_run_on_a_kit_it_cannot_read(tmp_path, monkeypatch
     error = capsys.readouterr().err
     assert error.startswith("crossings: ") and words in error
     assert not argv.exists() and not (root / "doc" / "crossings_sg13g2.rst").exists()
+
+
+PRINTED = """\
+hold ff_slow_passives_hot ramp_us=1 vdd=1.62: su_rest_v=0.0056607, h_least_pct=99.952, late_edges=29
+hold ff_slow_passives_hot ramp_us=1 vdd=1.98: su_rest_v=0.20944, h_least_pct=99.835, late_edges=28
+hold ff_slow_passives_hot ramp_us=1 vdd=1.98 mismatch: su_rest_v=0.091927..0.34377(sigma 0.178), \
+h_least_pct=98.353..99.951(sigma 1.13), late_edges=28..29(sigma 0.707)
+row hold_su, missed on the schematic: 0.20944 V (at least -0.05, at most 0.05) at ff_slow_passives_hot ramp_us=1 \
+vdd=1.98; 2 values from 0.0056607 to 0.20944, 1 outside
+"""
+
+
+def test_parse_reads_the_hold_lines_apart_from_the_sampled_ones():
+    sampled = crossings.parse_sampled(PRINTED)
+    assert sampled == {("hold", "ff_slow_passives_hot", "ramp_us=1 vdd=1.98 mismatch"): {
+        "su_rest_v": (0.091927, 0.34377), "h_least_pct": (98.353, 99.951), "late_edges": (28, 29)}}
+    runs = crossings.parse(output() + PRINTED.replace("ff_slow_passives_hot", "hot"), ["hot", "cold"])
+    assert runs[("hold", "hot", "ramp_us=1 vdd=1.98")] == {"su_rest_v": 0.20944, "h_least_pct": 99.835,
+                                                            "late_edges": 28}
+    assert not [key for key in runs if "mismatch" in key[2]]
+
+
+@pytest.mark.parametrize("value", ["none", "0.09..0.3.4(sigma 0.1)", "0.09..(sigma 0.1)", "1...2(sigma 0.1)",
+                                   "0.09..0.34(sigma)", "x..0.34(sigma 0.1)"])
+def test_a_garbled_range_is_no_figure(value):
+    sampled = crossings.parse_sampled(MISMATCH.replace("0.0056607..0.020944(sigma 0.00412)", value))
+    figures = sampled[("hold", "ff_slow_passives_hot", "ramp_us=1 vdd=1.98 mismatch")]
+    assert "su_rest_v" not in figures and figures["late_edges"] == (28, 29)
+
+
+def test_a_range_without_its_spread_fails():
+    with pytest.raises(crossings.StudyError, match="cannot read 0.09..0.34 as a number"):
+        crossings.parse_sampled(MISMATCH.replace("0.0056607..0.020944(sigma 0.00412)", "0.09..0.34"))
+
+
+def test_equal_samples_give_one_value():
+    sampled = crossings.parse_sampled(MISMATCH.replace("28..29(sigma 0.707)", "28"))
+    assert sampled[("hold", "ff_slow_passives_hot", "ramp_us=1 vdd=1.98 mismatch")]["late_edges"] == (28, 28)
+
+
+def hold_report(hold=None, mismatch=MISMATCH):
+    found = crossings.read_study("sky130")
+    printed = sim_output(hold=hold, mismatch=mismatch)
+    runs = crossings.parse(printed, [corner["name"] for corner in found["corners"]])
+    runs |= crossings.parse_sampled(printed)
+    return crossings.report(found, runs, "x", "abc", crossings.read_hold("sky130"), "y")
+
+
+@pytest.mark.parametrize("figures, row", [
+    ("su_rest_v=0.0501, h_least_pct=99.92, late_edges=38", "hold_su"),
+    ("su_rest_v=0.0499, h_least_pct=99.92, late_edges=38", None),
+    ("su_rest_v=-0.0501, h_least_pct=99.92, late_edges=38", "hold_su"),
+    ("su_rest_v=-0.0499, h_least_pct=99.92, late_edges=38", None),
+    ("su_rest_v=0.0172, h_least_pct=89.99, late_edges=38", "hold_h"),
+    ("su_rest_v=0.0172, h_least_pct=90.01, late_edges=38", None),
+    ("su_rest_v=0.0172, h_least_pct=99.92, late_edges=1", "hold_edges"),
+    ("su_rest_v=0.0172, h_least_pct=99.92, late_edges=2", None),
+    ("su_rest_v=0.0172, h_least_pct=99.92", "hold_edges"),
+    ("su_rest_v=none, h_least_pct=99.92, late_edges=38", "hold_su"),
+])
+def test_a_nominal_hold_figure_past_its_limit_is_missed(figures, row):
+    text, misses = hold_report({("sf", "1.98"): figures})
+    assert misses == ([f"{row} at sf, 1.98 V, 1 us ramp"] if row else [])
+    assert ("The hold rows are missed or give no figure for: " in text) == bool(row)
+
+
+@pytest.mark.parametrize("ranges, row", [
+    ("su_rest_v=0.0056607..0.0501(sigma 0.01), h_least_pct=98.353..99.951(sigma 1.13), late_edges=28", "hold_su_mc"),
+    ("su_rest_v=0.0056607..0.0499(sigma 0.01), h_least_pct=98.353..99.951(sigma 1.13), late_edges=28", None),
+    ("su_rest_v=-0.0501..0.02(sigma 0.01), h_least_pct=98.353..99.951(sigma 1.13), late_edges=28", "hold_su_mc"),
+    ("su_rest_v=-0.0499..0.02(sigma 0.01), h_least_pct=98.353..99.951(sigma 1.13), late_edges=28", None),
+    ("su_rest_v=0.0172, h_least_pct=89.99..99.951(sigma 1.13), late_edges=28", "hold_h_mc"),
+    ("su_rest_v=0.0172, h_least_pct=90.01..99.951(sigma 1.13), late_edges=28", None),
+    ("su_rest_v=0.0172, h_least_pct=98.353..99.951(sigma 1.13), late_edges=1..29(sigma 0.7)", "hold_edges_mc"),
+    ("su_rest_v=0.0172, h_least_pct=98.353..99.951(sigma 1.13), late_edges=2..29(sigma 0.7)", None),
+    ("su_rest_v=0.0172, h_least_pct=98.353..99.951(sigma 1.13), late_edges=1", "hold_edges_mc"),
+    ("su_rest_v=0.0172, h_least_pct=98.353..99.951(sigma 1.13)", "hold_edges_mc"),
+])
+def test_a_sampled_range_past_its_limit_is_missed(ranges, row):
+    text, misses = hold_report(mismatch=f"hold ff_slow_passives_hot ramp_us=1 vdd=1.98 mismatch: {ranges}")
+    assert misses == ([f"{row} at ff_slow_passives_hot, 1.98 V, 1 us ramp, 30 samples"] if row else [])
+
+
+def test_report_gives_the_hold_table_and_the_sampled_ranges():
+    text, misses = hold_report({("ff_slow_passives_hot", "1.98"): "su_rest_v=0.20944, h_least_pct=99.835, "
+                                                                  "late_edges=28"})
+    assert "Run: ``x`` and ``y`` at commit abc," in text
+    assert ".. list-table:: hold bench, SU (V) / least H (%) / late edges" in text
+    assert "   * - Corner\n     - 1.62 V, 1 us ramp\n     - 1.98 V, 1 us ramp\n" in text
+    assert "   * - ff_slow_passives_hot\n     - 0.0172 / 99.92 / 38\n     - 0.2094 / 99.83 / 28\n" in text
+    assert text.index("list-table:: startup bench") < text.index("list-table:: hold bench")
+    assert ("Over 30 mismatch samples at ff_slow_passives_hot, 1.98 V and a 1 us ramp, the ranges are: "
+            "SU 0.0056607 to 0.020944 V, least H 98.353 to 99.951 %, late edges 28 to 29.") in text
+    assert misses == ["hold_su at ff_slow_passives_hot, 1.98 V, 1 us ramp"]
+
+
+def test_a_missing_hold_line_is_missed(tmp_path, monkeypatch):
+    status, report = run_main(tmp_path, monkeypatch, sim_output(hold={("fs", "1.62"): None}), 0)
+    text = report.read_text()
+    assert status == 1 and "   * - fs\n     - none / none / none\n     - 0.0172 / 99.92 / 38\n" in text
+    assert ("The hold rows are missed or give no figure for: hold_su at fs, 1.62 V, 1 us ramp; hold_h at fs, "
+            "1.62 V, 1 us ramp; hold_edges at fs, 1.62 V, 1 us ramp.") in text
+
+
+def test_a_missing_mismatch_line_is_missed(tmp_path, monkeypatch):
+    put_stub(tmp_path, monkeypatch, sim_output(), 0)
+    case = json.loads((tmp_path / "bin" / "case.json").read_text())
+    case["sampled"] = {"printed": sim_output(mismatch=None), "code": 0}
+    (tmp_path / "bin" / "case.json").write_text(json.dumps(case))
+    report = tmp_path / "crossings.rst"
+    assert crossings.main(["--out", str(tmp_path / "run"), "--report", str(report)]) == 1
+    text = report.read_text()
+    assert "Over 30 mismatch samples" not in text
+    assert "hold_h_mc at ff_slow_passives_hot, 1.98 V, 1 us ramp, 30 samples" in text
+
+
+@pytest.mark.parametrize("value, listed", [("0.0056607..0.02.9(sigma 0.004)", True), ("0.0056607..0.02.9", False)])
+def test_a_garbled_mismatch_range_fails(tmp_path, monkeypatch, capsys, value, listed):
+    printed = sim_output(mismatch=MISMATCH.replace("0.0056607..0.020944(sigma 0.00412)", value))
+    status, report = run_main(tmp_path, monkeypatch, printed, 0)
+    assert status == 1
+    if listed:
+        assert "hold_su_mc at ff_slow_passives_hot, 1.98 V, 1 us ramp, 30 samples" in report.read_text()
+    else:
+        assert "crossings: cannot read 0.0056607..0.02.9 as a number" in capsys.readouterr().err
+
+
+def put_sampled(tmp_path, printed, code):
+    case = json.loads((tmp_path / "bin" / "case.json").read_text())
+    (tmp_path / "bin" / "case.json").write_text(json.dumps(dict(case, sampled={"printed": printed, "code": code})))
+
+
+def test_main_runs_both_commands_and_reuses_both(tmp_path, monkeypatch):
+    root = kit_root(tmp_path, monkeypatch)
+    put_stub(tmp_path, monkeypatch, sim_output(mismatch=None), 1)
+    put_sampled(tmp_path, sim_output(hold={("ff_slow_passives_hot", "1.98"): "su_rest_v=0.9"}), 1)
+    assert crossings.main(["--jobs", "3"]) == 0
+    names = ",".join(corner["name"] for corner in crossings.read_study("sky130")["corners"])
+    assert calls(tmp_path) == [
+        ["sim", "studies/crossings_sky130.toml", "osc", "startup", "hold", "--schematic", "--samples", "0",
+         "--corner", names, "-j", "3", "--out", "build/crossings/sky130"],
+        ["sim", "studies/crossings_sky130.toml", "hold", "--schematic", "--corner", "ff_slow_passives_hot", "-j",
+         "3", "--out", "build/crossings/sky130/mismatch"]]
+    out = root / "build" / "crossings" / "sky130"
+    assert all((folder / name).exists() for folder in (out, out / "mismatch")
+               for name in ("sim.txt", "commit.txt", "exit.txt"))
+    text = (root / "doc" / "crossings_sky130.rst").read_text()
+    assert "least H 98.353 to 99.951 %" in text and "0.9000" not in text
+    put_stub(tmp_path, monkeypatch, "", 2)
+    (root / "doc" / "crossings_sky130.rst").unlink()
+    assert crossings.main(["--reuse", "--jobs", "3"]) == 0
+    assert len(calls(tmp_path)) == 2 and (root / "doc" / "crossings_sky130.rst").read_text() == text
+    (out / "mismatch" / "sim.txt").unlink()
+    assert crossings.main(["--reuse"]) == 1
+
+
+@pytest.mark.parametrize("printed, code", [
+    (sim_output(), 2), (sim_output(closing=""), 1), (sim_output(closing=""), 143),
+], ids=["code", "no_closing", "killed"])
+def test_main_fails_when_the_sampled_run_fails(tmp_path, monkeypatch, capsys, printed, code):
+    put_stub(tmp_path, monkeypatch, sim_output(), 0)
+    put_sampled(tmp_path, printed, code)
+    report = tmp_path / "crossings.rst"
+    assert crossings.main(["--out", str(tmp_path / "run"), "--report", str(report)]) == 1
+    assert "crossings: signoff sim exited with" in capsys.readouterr().err and not report.exists()
+    assert len(calls(tmp_path)) == 2
+
+
+def test_main_runs_no_sampled_run_after_a_failed_first(tmp_path, monkeypatch):
+    assert run_main(tmp_path, monkeypatch, sim_output(), 2)[0] == 1
+    assert len(calls(tmp_path)) == 1
+
+
+def test_sg13g2_runs_no_hold_bench(tmp_path, monkeypatch):
+    root = kit_root(tmp_path, monkeypatch)
+    assert crossings.read_hold("sg13g2") is None
+    put_stub(tmp_path, monkeypatch, sim_output(kit="sg13g2") + PRINTED, 1)
+    assert crossings.main(["--kit", "sg13g2"]) == 0
+    assert len(calls(tmp_path)) == 1 and "hold" not in calls(tmp_path)[0]
+    assert not (root / "build" / "crossings" / "sg13g2" / "mismatch").exists()
+    text = (root / "doc" / "crossings_sg13g2.rst").read_text()
+    assert "hold" not in text and "``signoff sim studies/crossings_sg13g2.toml osc startup --schematic" in text
+
+
+HOLD_SU = 'name = "hold_su"\nfigure = "hold.su_rest_v"\nmin = -0.05\nmax = 0.05\n'
+SKY130 = ROOT / "studies" / "crossings_sky130.toml"
+
+
+def test_hold_limits_come_from_the_crossings_file(tmp_path, monkeypatch):
+    assert HOLD_SU in SKY130.read_text()
+    kit_root(tmp_path, monkeypatch, {"studies/crossings_sky130.toml": SKY130.read_text().replace(
+        HOLD_SU, HOLD_SU.replace("max = 0.05", "max = 0.017"))})
+    _, misses = hold_report()
+    assert len(misses) == 16 and misses[0] == "hold_su at ss_cold_low, 1.62 V, 1 us ramp"
+
+
+@pytest.mark.parametrize("old, new, count, words", [
+    (HOLD_SU, HOLD_SU.replace("min = -0.05\nmax = 0.05\n", ""), 1, "the hold_su row of .* sets no min or max"),
+    (HOLD_SU, HOLD_SU.replace("max = 0.05", 'max = "0.05"'), 1, "the hold_su row of .* sets no min or max"),
+    ('corners = ["ff_slow_passives_hot"]\nreason', "reason", 1, "the hold_su_mc row of .* names no corner"),
+    ("at = {vdd = [1.62, 1.98], ramp_us = 1}", "at = {ramp_us = 1}", 1, "the hold_su row of .* sets no vdd"),
+    ('figure = "hold.', 'figure = "other.', -1, "defines a hold bench but no row on it"),
+], ids=["no_limit", "text_limit", "no_corner", "no_vdd", "no_row"])
+def test_hold_rows_must_give_limits_corners_and_supplies(tmp_path, monkeypatch, old, new, count, words):
+    assert old in SKY130.read_text()
+    kit_root(tmp_path, monkeypatch, {"studies/crossings_sky130.toml": SKY130.read_text().replace(old, new, count)})
+    with pytest.raises(crossings.StudyError, match=words):
+        crossings.read_hold("sky130")

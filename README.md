@@ -25,7 +25,7 @@ Two commands set up a fresh machine of this kind and do the work. Each creates t
 
 `make sizes` runs the operating-point sweeps of both kits, fits the hand equations and writes `design/KIT/sizes.toml` and `doc/sizing_KIT.rst`. `make sizes-check` does the same into `build/` and fails when the committed sizes differ from the ones it built, or when a sizing gate does not hold. `make signoff` builds and then runs `signoff run` on the configuration of each kit. `.ci/run` runs the tests, the build and sign-off in that order and prints the open items.
 
-Two studies run outside CI on the schematic of one kit, chosen with `KIT` (sky130 when it is not given). `make mc-full KIT=sg13g2 JOBS=N` runs the osc bench over 300 mismatch samples at tt and writes `doc/mc_full_KIT.rst`. `make crossings KIT=sg13g2 JOBS=N` runs the osc and startup benches at the corners of `studies/crossings_KIT.toml`, which lie beyond the three sign-off corners, and writes `doc/crossings_KIT.rst`. Both scripts take the kit as `--kit` when run directly.
+Two studies run outside CI on the schematic of one kit, chosen with `KIT` (sky130 when it is not given). `make mc-full KIT=sg13g2 JOBS=N` runs the osc bench over 300 mismatch samples at tt and writes `doc/mc_full_KIT.rst`. `make crossings KIT=sg13g2 JOBS=N` runs the osc and startup benches at the corners of `studies/crossings_KIT.toml`, which lie beyond the three sign-off corners, and writes `doc/crossings_KIT.rst`. On SKY130 that file also defines a hold bench of 1 ms, which reads the rest levels of the start-up sense node and the hold node and whether CLK still runs, at every corner and over 30 mismatch samples at ff, 125 C, slow passives and 1.98 V. Both scripts take the kit as `--kit` when run directly.
 
 ## Tools
 
