@@ -1,7 +1,7 @@
 Monte Carlo over 300 samples (SKY130 schematic)
 ===============================================
 
-Run: ``signoff sim signoff/wakeosc_sky130.toml osc --schematic --corner tt --samples 300 -j 4 --out build/mc_full/sky130`` at commit 67478dc, written by ``make mc-full`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.8 V and 27 C; the samples of the mc row are the first 30 of these.
+Run: ``signoff sim signoff/wakeosc_sky130.toml osc --schematic --corner tt --samples 300 -j 8 --out build/mc_full/sky130`` at commit 8fad5e1, written by ``make mc-full`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.8 V and 27 C; the samples of the mc row are the first 30 of these.
 
 .. list-table::
    :header-rows: 1
@@ -11,13 +11,13 @@ Run: ``signoff sim signoff/wakeosc_sky130.toml osc --schematic --corner tt --sam
    * - Samples run
      - 300
    * - Mean frequency
-     - 96.836 kHz
+     - 96.837 kHz
    * - Sigma
      - 1.253 kHz
    * - Sigma / mean
      - 1.294 % (the mc row allows 3 %)
    * - Sample farthest from the mean
-     - sample 218, 100.124 kHz (+3.39 %)
+     - sample 218, 100.125 kHz (+3.40 %)
    * - Samples that did not oscillate
      - 0 (none)
    * - Sigma / mean of samples 1 to 30 alone

@@ -59,7 +59,7 @@ The latch is two NOR gates. The gate that takes comparator A's output and drives
      - 1
    * - startup_sense_a
      - devicerow, nfet_01v8
-     - 5 / 1
+     - 5 / 1, 4 fingers
      - D G S VSS
      - 1
    * - startup_sense_p
@@ -301,28 +301,28 @@ The line row of sign-off read 1.07 % at ff_hot at commit 04703c5, where a bench 
 
 The length is not the cause. Single periods of the short form scatter by about 0.25 % at a 20 ns step, but three periods already give the mean of twenty within 0.04 %. A start from a 1 us ramp is not the cause either, because the startup bench at ff_hot settles at 8.615 and 8.774 us at 1.62 and 1.98 V (``signoff sim signoff/wakeosc_sky130.toml startup --schematic --corner ff_hot``), where the line bench reads 8.61 and 8.78 us. The bench's option set is. With a step of 2 ns or less, or with tolerances ten times tighter, the shift converges to 0.93 %, so the short form reads it 0.11 to 0.14 % high. The remaining gap to 0.79 % lies in the other bench, whose deck and settings are not in the project, and its frequencies lie 0.4 to 0.6 % above the converged ones. The line bench is therefore left as it is.
 
-The option set errs in both directions at the committed sizes (commit 67478dc). The tight runs use ``signoff sim signoff/wakeosc_sky130.toml line temp --schematic --samples 0`` on a copy whose two decks carry reltol 1e-5, abstol 1e-14 and vntol 1e-7.
+The option set errs in both directions at the committed sizes (commit 8fad5e1). The tight runs use ``signoff sim`` of the line and temp benches on a copy of ``signoff/wakeosc_sky130.toml`` whose ``[spice]`` options carry reltol 1e-5, abstol 1e-14 and vntol 1e-7, against ``signoff run signoff/wakeosc_sky130.toml`` at the same commit.
 
-.. list-table:: Rows with the bench's option set and with tighter tolerances, commit 67478dc
+.. list-table:: Rows with the bench's option set and with tighter tolerances, commit 8fad5e1
    :header-rows: 1
 
    * - Row
      - Sign-off
      - Tighter tolerances
    * - line, tt
-     - 0.67 %
+     - 0.53 %
      - 0.53 %
    * - line, ss_cold
      - 0.32 %
      - 0.32 %
    * - line, ff_hot
-     - 0.91 %
+     - 0.96 %
      - 0.93 %
    * - temp, tt
-     - 1.50 % (95.25 kHz at 125 C)
+     - 1.57 % (95.19 kHz at 125 C)
      - 1.84 % (94.91 kHz at 125 C)
 
-The temp row reads 0.34 % low at the bench's option set, and the study above, at a 10 ns step, agrees with the tight runs (1.84 %). Every figure stays far inside its row (3 % and 8 %). The option set is chosen per kit by running every bench at every corner, and a tighter one costs about five times the bench time, so it is not changed here.
+The temp row reads 0.27 % low at the bench's option set, and the study above, at a 10 ns step, agrees with the tight runs (1.84 %). Every figure stays far inside its row (3 % and 8 %). The option set is chosen per kit by running every bench at every corner, and a tighter one costs about five times the bench time, so it is not changed here.
 
 Start-up
 --------

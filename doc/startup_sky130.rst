@@ -22,7 +22,7 @@ Circuit
      - VDD to SU, gate B
      - weak pull-up of SU
    * - xsensen, xsensea
-     - startup_sense_n 0.42 / 4 and startup_sense_a 5 / 1 in series, nfet_01v8
+     - startup_sense_n 0.42 / 4 and startup_sense_a 4 fingers of 5 / 1 in series, nfet_01v8
      - SU to VSS, gates B and A
      - pulls SU low once the follower's gate B and the resistor node A are both up
    * - xholdsrc
@@ -56,7 +56,7 @@ Circuit
 
 H starts at 0 V on power-up, because its capacitor is tied to VSS. Once current flows in the mirror, H charges at half a unit over 0.58 pF, about 43 mV/us at 25 nA. When H passes the trip point of the first inverter (about 0.8 V at 1.8 V), READY rises, the capacitor on the side that Q selects starts to charge, and the first CLK edge follows one half period later. If the injector acts, SU clears H, so the hold is counted from the moment the injector lets go. From the final current the hold lasts about 0.58 pF x 0.8 V / 25 nA = 18.6 us. Because the hold current is a mirror copy, it scales with the unit current, as the period and the loop's time constant do.
 
-In steady state SU rests below 0.05 V, H at VDD and READY high, so the additions draw no static current beyond the sense pull-up, and the osc, line and temp figures are those of the schematic without the hold (96.70 kHz and 0.748 uA at tt in ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc).
+In steady state SU rests below 0.05 V, H at VDD and READY high (hold bench, below), so the additions draw no static current beyond the sense pull-up, and the osc, line and temp figures are those of the schematic without the hold (96.70 kHz and 0.748 uA at tt in ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc).
 
 A probe of the hold at tt, 1.8 V and a 1 us ramp (the startup bench of ``signoff sim signoff/wakeosc_sky130.toml startup --schematic --corner tt --at vdd=1.8 --at ramp_us=1`` with H, SU and READY saved) saw H rise at 42.5 mV/us between 20 and 30 us, against the 43 mV/us of the hand value above, and READY rise at 30.5 us. In that run SU never rose. The supply ramp couples the follower's gate up, so the loop starts by itself and comes up over about 20 us, and the hold counts from the first current. The injector acts where the loop rests in a near-zero state after the ramp, as it did at ff and 125 C and 1.98 V in the probes.
 
@@ -79,10 +79,37 @@ Startup bench
 
 The measurement is held on hand-placed waveforms in ``tests/test_startup.py``: a normal start reads the placed edge within one step, a CLK that follows the supply and a CLK that makes one edge give no figure, an edge whose 10 % point lies 5 ns inside the ramp is skipped while one that starts 5 ns after it counts, periods 6 % off in either direction give no figure and 4 % off give it, and the settling time of a step seen through the window matches its hand value of 23.1 us.
 
+Hold bench
+----------
+
+The sense weighs two currents that follow different things. The pull-down through ``startup_sense_a`` can carry at most a fixed multiple of M1's current, because its gate sits at V_GS1, while the pull-up's drive grows with VDD - B. Their ratio is least where the unit current is least and the supply highest, at ff, 125 C, slow passives and 1.98 V. If the pull-up wins there, SU rises until the injector lifts the loop far enough to balance it, ``hold_discharge`` sinks more than the half unit of the hold source, H drains, READY falls, and CLK stops with both capacitors reset. With four fingers on A, the pull-down at SU = 1.0 V sinks 3.8 times the current of the pull-up at SU = 0.05 V at that corner, and at least 3.3 times over 30 fixed-seed mismatch samples. These figures come from a DC operating point of the reference with the start-up leg and the hold, H held at 1.0 V and every cell's extracted netlist (``signoff extract``) in place of its schematic, a probe outside the repository at commit 8fad5e1. At every other process, temperature and passive corner the ratio is larger, and at the sign-off corner ff_hot and 1.98 V it is 6.4.
+
+``benches/hold.sch`` ramps the supply over 1 us like the startup bench and runs 1 ms, long enough for a hold that drains to stop CLK. ``python3 -m hawkwake.measure hold hold.dat`` prints three figures over the last 200 us of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row of the crossings run
+   * - su_rest_v
+     - mean of SU
+     - within 0.05 V of VSS
+   * - h_least_pct
+     - least level of H, in per cent of the final supply
+     - at least 90 %
+   * - late_edges
+     - full-swing CLK transitions (10 % to 90 % of the final supply, or back) that lie wholly in the window
+     - at least 2
+
+The bench runs only in the crossings run (``doc/crossings_sky130.rst``), at each of its corners at 1.62 and 1.98 V and over 30 mismatch samples at ff, 125 C, slow passives and 1.98 V, because the sign-off corners pair ff with fast passives. In the crossings run at commit 8fad5e1 SU rests at 0.017 V at most, at ff, 125 C, slow passives and 1.98 V, H stays above 99.9 % of the supply and CLK runs at every corner and supply. Over the 30 samples SU lies between 0.016 and 0.018 V.
+
+``tests/test_hold.py`` holds the measurement on placed waveforms: a mean of SU that takes the window alone, a dip of H inside and outside the window, a clock that stops just before and just inside it, a run one step longer than the window against one exactly as long, and a missing column or garbled table, which fail. It also runs the deck with a stand-in block, so that the columns that the measurement reads are the ones the deck writes.
+
 Figures
 -------
 
-From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic at commit 67478dc, first edge / reference settling / settled period, all in us:
+From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic at commit 8fad5e1, first edge / reference settling / settled period, all in us:
 
 .. list-table::
    :header-rows: 1
@@ -93,37 +120,37 @@ From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic at commit 6747
      - Ramp 100 us
    * - tt
      - 1.62
-     - 34.26 / 31.42 / 10.29
-     - 3.68 / 0 / 10.28
+     - 34.10 / 31.22 / 10.28
+     - 3.54 / 0 / 10.28
    * - tt
      - 1.98
-     - 35.42 / 29.96 / 10.40
-     - 5.11 / 0 / 10.40
+     - 35.30 / 29.82 / 10.40
+     - 4.97 / 0 / 10.40
    * - ss_cold
      - 1.62
-     - 38.37 / 32.62 / 12.80
-     - 11.69 / 5.67 / 12.80
+     - 38.29 / 32.54 / 12.80
+     - 11.55 / 5.51 / 12.80
    * - ss_cold
      - 1.98
-     - 38.13 / 29.67 / 12.88
-     - 0.81 / 0 / 12.88
+     - 37.98 / 29.51 / 12.88
+     - 0.65 / 0 / 12.88
    * - ff_hot
      - 1.62
-     - 32.81 / 38.28 / 8.61
-     - 3.75 / 6.45 / 8.60
+     - 32.69 / 38.09 / 8.60
+     - 3.65 / 6.47 / 8.60
    * - ff_hot
      - 1.98
-     - 33.33 / 36.98 / 8.76
-     - 0.20 / 5.84 / 8.77
+     - 37.83 / 38.37 / 8.76
+     - 0.04 / 5.80 / 8.76
 
-The latest first edge is 38.4 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.7 % from the settled period (at ff_hot, from the tables of the run), and at most 3.9 % in the crossings run (``doc/crossings_sky130.rst``). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
+The latest first edge is 38.3 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.95 % from the settled period (at ff_hot, 1.62 V and a 1 us ramp, from the tables of the run), and also at most 2.95 % in the crossings run (``doc/crossings_sky130.rst``, commit 8fad5e1). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
 
 Forced starts
 -------------
 
 ``benches/startup_cases.py`` (the ``startup_cases`` bench of sign-off) runs the startup bench with a 1 us ramp on a copy of the sign-off netlist in which ideal switches of 10 ohm hold nodes of the block to a rail until the ramp ends. The block itself is unchanged. The command fails when a forced node was more than 5 % of the supply from its rail when the ramp ended, because the case was then not exercised. A case that breaks the start-up rule of the startup bench prints no figure, with the reason on stderr, so its row is not measured and its goal fails, while the other cases of the run keep their figures.
 
-.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml`` at commit 67478dc
+.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sky130.toml`` at commit 8fad5e1
    :header-rows: 1
 
    * - Case
@@ -133,35 +160,35 @@ Forced starts
      - ff_hot
    * - caps_high
      - CAPA and CAPB at VDD
-     - 34.75
-     - 37.67
-     - 39.01
+     - 34.61
+     - 37.53
+     - 34.32
    * - latch_q
      - Q at VDD, QB at VSS
-     - 34.75
-     - 37.67
-     - 39.03
+     - 34.62
+     - 37.53
+     - 34.32
    * - latch_qb
      - Q at VSS, QB at VDD
-     - 34.75
-     - 37.67
-     - 39.04
+     - 34.62
+     - 37.53
+     - 34.32
    * - latch_set_reset
      - SA and SB at VDD (S = R = 1)
-     - 34.75
-     - 37.67
-     - 39.04
+     - 34.62
+     - 37.53
+     - 34.32
    * - reference_off
      - GL at VDD, A and B at VSS
-     - 25.78
-     - 28.94
+     - 24.96
+     - 28.05
      - none
 
-The first four cases give the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each has a stretch row and a goal at the row's 50 us. The figures of ``reference_off`` are from ``signoff sim signoff/wakeosc_sky130.toml startup_cases --schematic`` at commit ba07c7b, and the others did not move in that run.
+The first four cases give the startup rule's figure, because the hold resets both capacitors, clears the latch and keeps CLK low until the reference is near its final current. Each has a stretch row and a goal at the row's 50 us.
 
-The case ``reference_off`` starts the reference from its zero-current state, so the injector must start it, which no supply ramp makes it do (design review, finding 31). At tt and ss_cold it meets the row. At ff_hot the loop starts, but the reference overshoots: A stands at 0.359 V 15 us after the ramp and at 0.341 V at 20 us against a final 0.320 V. The hold source takes its gate from GL, so the overshoot charges H faster, READY rises at 22 us instead of the 30 to 35 us of the other starts, and the first period is 7.95 us against the settled 8.68 us, 8.5 % short. The case gives no figure there, its row is printed as not measured, and it carries no goal. It is a listed miss.
+The case ``reference_off`` starts the reference from its zero-current state, so the injector must start it, which no supply ramp makes it do (design review, finding 31). At tt and ss_cold it meets the row. At ff_hot the loop starts, but the reference overshoots: A stands at 0.341 V 15 us after the ramp and at 0.331 V at 20 us against a final 0.321 V. The hold source takes its gate from GL, so the overshoot charges H faster, READY rises at 20.5 us instead of the 30 to 35 us of the other starts, and the first period is 8.21 us against the settled 8.68 us, 5.4 % short (tables of the same run). The case gives no figure there, its row is printed as not measured, and it carries no goal. It is a listed miss.
 
-Three lengths of the start-up limit were tried on copies of the case's run folders, outside the repository, with the cell changed in the netlist:
+Three lengths of the start-up limit were tried on copies of the case's run folders, outside the repository, with the cell changed in the netlist. These runs had the one-finger sense on A of commit ba07c7b, with which the drawn limit left the first period 8.5 % short:
 
 .. list-table:: ``reference_off`` at ff_hot and the startup row, against the start-up limit
    :header-rows: 1
@@ -170,7 +197,7 @@ Three lengths of the start-up limit were tried on copies of the case's run folde
      - reference_off at ff_hot (us)
      - Other effects
    * - 7 (as drawn)
-     - none, first period 8.5 % short
+     - none, first period 8.5 % short (5.4 % with the present sense)
      -
    * - 10
      - none
