@@ -171,7 +171,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - After a 1 us ramp both probes made their first edge before the reference had settled, and the periods that followed were 15 to 85 % short, so the startup bench gives no figure.
      - high
      - The oscillator is held reset until the reference is near its final current, and the sizing's first edge counts the slew, that settling and one half period (case 13). On the schematic a hold charged by half a mirror unit keeps both capacitors reset, the latch cleared and CLK low for about 19 us from full current, and the start-up leg was reworked (cases S1 to S4).
-     - The startup row in ``signoff run signoff/wakeosc_sky130.toml`` gives a figure at all twelve combinations, at most 38.3 us, with the checked periods within 2.95 % (commit 8fad5e1). The crossings run (``doc/crossings_sky130.rst``) holds at every crossing, outside CI.
+     - The startup row in ``signoff run signoff/wakeosc_sky130.toml`` gives a figure at all twelve combinations, at most 38.3 us, with the checked periods within 2.95 % (commit 8fad5e1). The crossings run (``doc/crossings_sky130.rst``), outside CI, holds at the supplies it read (1.62 and 1.98 V), and misses the row between them at ff with slow passives and 125 C (``signoff/pending``).
    * - 18
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
@@ -241,7 +241,7 @@ Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the 
 Block layout and SG13G2 findings
 --------------------------------
 
-The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 hold as built, and the cases 28 to 32 from a transistor-level probe of the SKY130 topology on SG13G2 devices. The block layout is a later step, so the cases 23 to 27 name the step that covers them, and their items stay in ``signoff/pending``.
+The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 hold as built, and the cases 28 to 32 from a transistor-level probe of the SKY130 topology on SG13G2 devices. Case 33 comes from a run of the SKY130 schematic with every cell's extracted netlist in place of its own. The block layout is a later step, so the cases 23 to 27 name the step that covers them, and their items stay in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,11 @@ The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 h
      - medium
      - One option set per kit in the ``[spice]`` of its configuration, chosen by running every bench at every corner; the startup bench gives no figure when Q rises before READY.
      - ``doc/schematic_sg13g2.rst``, section Simulation options; ``tests/test_startup.py`` on the latch check; every SG13G2 bench at every corner in CI.
+   * - 33
+     - With every cell's extracted netlist, the SKY130 frequency at tt falls below the freq row's 90 kHz.
+     - high
+     - None yet; the sizes need refitting for the cells' parasitics.
+     - None; the freq row stays in ``signoff/pending``.
 
 Checks that could not fail
 --------------------------

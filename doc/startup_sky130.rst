@@ -145,6 +145,46 @@ From ``signoff run signoff/wakeosc_sky130.toml`` on the schematic at commit 8fad
 
 The latest first edge is 38.3 us, against the 50 us of the row. With a 100 us ramp the hold ends during the ramp, the oscillator runs before the ramp ends, and the first edge after it falls anywhere within half a period. In these runs the three checked periods after the first edge are at most 2.95 % from the settled period (at ff_hot, 1.62 V and a 1 us ramp, from the tables of the run), and also at most 2.95 % in the crossings run (``doc/crossings_sky130.rst``, commit 8fad5e1). At ff_hot the reference is within 1 % only after the first edge, but within the 5 % that the periods need.
 
+The first edge is latest at a crossing outside sign-off, ff with slow passives and 125 C, and there inside the supply range rather than at its ends, which are the only supplies of the row. ``signoff sim studies/crossings_sky130.toml startup --schematic --corner ff_slow_passives_hot --at ramp_us=1 --at vdd=V``, with V the supplies of the table in one list, gives:
+
+.. list-table:: First edge after a 1 us ramp at ff, 125 C and slow passives, commit 8fad5e1
+   :header-rows: 1
+
+   * - Supply (V)
+     - First edge (us)
+   * - 1.62
+     - 43.78
+   * - 1.66
+     - 44.30
+   * - 1.70
+     - 44.83
+   * - 1.74
+     - 45.38
+   * - 1.78
+     - 45.92
+   * - 1.80
+     - 46.20
+   * - 1.82
+     - 46.49
+   * - 1.84
+     - 46.95
+   * - 1.86
+     - 48.78
+   * - 1.88
+     - 50.14
+   * - 1.90
+     - 50.90
+   * - 1.92
+     - 51.17
+   * - 1.94
+     - 50.53
+   * - 1.96
+     - 49.26
+   * - 1.98
+     - 47.75
+
+The row is missed from 1.88 to 1.94 V, by up to 1.2 us, and the miss is listed in ``signoff/pending``. At this corner the unit current is least, so after the ramp the follower's current pulls the gate line down from the supply slowly, the reference droops, SU rises and the injector acts until about 18 us. The hold then takes about 25 us at this corner's unit current before the first half period of 7 us. These times are from probes of the same start at 1.9 and 1.98 V with SU, H and READY saved, outside the repository.
+
 Forced starts
 -------------
 
