@@ -102,7 +102,7 @@ The sense weighs two currents that follow different things. The pull-down throug
      - full-swing CLK transitions (10 % to 90 % of the final supply, or back) that lie wholly in the window
      - at least 2
 
-The bench runs only in the crossings run (``doc/crossings_sky130.rst``), at each of its corners at 1.62 and 1.98 V and over 30 mismatch samples at ff, 125 C, slow passives and 1.98 V, because the sign-off corners pair ff with fast passives. In the crossings run at commit 8fad5e1 SU rests at 0.017 V at most, at ff, 125 C, slow passives and 1.98 V, H stays above 99.9 % of the supply and CLK runs at every corner and supply. Over the 30 samples SU lies between 0.016 and 0.018 V.
+The bench runs only in the crossings run (``doc/crossings_sky130.rst``), at each of its corners at 1.62 and 1.98 V and over 30 mismatch samples at ff, 125 C, slow passives and 1.98 V, because the sign-off corners pair ff with fast passives. In the crossings run at commit 8fad5e1 SU rests at 0.017 V at most, at ff, 125 C, slow passives and 1.98 V, H stays above 99.9 % of the supply and CLK runs at every corner and supply. Over the 30 samples SU lies between 0.016 and 0.018 V. At the three sign-off corners the same bench, run by ``signoff sim studies/crossings_sky130.toml hold --schematic --samples 0 --corner tt,ss_cold,ff_hot`` at commit 021db34, gives SU at most 0.011 V (ff_hot, 1.98 V), H above 99.9 % and CLK running.
 
 ``tests/test_hold.py`` holds the measurement on placed waveforms: a mean of SU that takes the window alone, a dip of H inside and outside the window, a clock that stops just before and just inside it, a run one step longer than the window against one exactly as long, and a missing column or garbled table, which fail. It also runs the deck with a stand-in block, so that the columns that the measurement reads are the ones the deck writes.
 
