@@ -8,6 +8,10 @@ what the runs print.  A run that printed no figure is written as such, and the
 study exits 1 when signoff sim failed, an osc run gave no frequency above 0, or
 a startup run gave no first edge or one over 50 us.
 
+Rows of that file on startup figures (startup_between for sky130) are read from
+the same run at every corner of the study, and the study also exits 1 when one
+of their figures is missing or lies outside its row's limits.
+
 When that file defines a bench named hold, the same run includes it, a second
 run takes the file's sampled hold rows at their own corners, and the study also
 exits 1 when a hold figure is missing or lies outside its row's limits.
@@ -29,6 +33,7 @@ LINE = re.compile(r"^(osc|startup|hold) (\w+)((?: \w+=[\d.]+)*)( mismatch)?: (.*
 FIGURE = re.compile(r"(\w+)=([-+\d.eE]+)(?:,|$)")
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]\d+)?"
 RANGE = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma{NUMBER}\)(?:,|$)")
+STARTUP = ("first_edge_us", "settle_us", "period_us")
 HOLD = (("su_rest_v", "SU", 4), ("h_least_pct", "least H", 2), ("late_edges", "late edges", 0))
 CLOSING = re.compile(r"^Not a sign-off\.", re.M)
 
@@ -70,25 +75,43 @@ def read_study(kit):
             "ramps": _values(rows[0].get("at", {}), "ramp_us", "startup", path)}
 
 
+def _own_rows(own, bench, path):
+    """The rows of the crossings file on figures of bench, each with its name and its (ramp, vdd) points."""
+    rows = [row for row in own.get("spec", []) if str(row.get("figure", "")).startswith(f"{bench}.")]
+    for row in rows:
+        name = row.setdefault("name", row["figure"])
+        limits = [row[key] for key in ("min", "max") if key in row]
+        if not limits or not all(isinstance(limit, (int, float)) for limit in limits):
+            raise StudyError(f"the {name} row of {path} sets no min or max")
+        at = row.get("at", {})
+        row["points"] = [(ramp, vdd) for ramp in _values(at, "ramp_us", name, path)
+                         for vdd in _values(at, "vdd", name, path)]
+    return rows
+
+
 def read_hold(kit):
     """The crossings file's own rows on figures of its hold bench, or None when it defines no hold bench."""
     path = config_path(kit)
     own = read_tables(path, ROOT)[0]
     if not any(bench.get("name") == "hold" for bench in own.get("bench", [])):
         return None
-    rows = [row for row in own.get("spec", []) if str(row.get("figure", "")).startswith("hold.")]
+    rows = _own_rows(own, "hold", path)
     if not rows:
         raise StudyError(f"{path} defines a hold bench but no row on it")
     for row in rows:
-        name = row.setdefault("name", row["figure"])
-        limits = [row[key] for key in ("min", "max") if key in row]
-        if not limits or not all(isinstance(limit, (int, float)) for limit in limits):
-            raise StudyError(f"the {name} row of {path} sets no min or max")
         if row.get("samples") and not row.get("corners"):
-            raise StudyError(f"the {name} row of {path} has samples but names no corner")
-        at = row.get("at", {})
-        row["points"] = [(ramp, vdd) for ramp in _values(at, "ramp_us", name, path)
-                         for vdd in _values(at, "vdd", name, path)]
+            raise StudyError(f"the {row['name']} row of {path} has samples but names no corner")
+    return rows
+
+
+def read_startup(kit):
+    """The crossings file's own rows on startup figures, which may be none."""
+    path = config_path(kit)
+    rows = _own_rows(read_tables(path, ROOT)[0], "startup", path)
+    for row in rows:
+        # the study runs the startup bench with --samples 0, which leaves a sampled row out
+        if row.get("samples"):
+            raise StudyError(f"the {row['name']} row of {path} has samples, which the study does not run")
     return rows
 
 
@@ -144,6 +167,27 @@ def _cell(figures, name, digits):
     return f"{figures[name]:.{digits}f}" if name in figures else "none"
 
 
+def _missed(row, value):
+    least, greatest = value if isinstance(value, tuple) else (value, value)
+    return value is None or least < row.get("min", -math.inf) or greatest > row.get("max", math.inf)
+
+
+def _startup_table(caption, names, points, runs):
+    supplies = list(dict.fromkeys(vdd for _, vdd in points))
+    ramps = list(dict.fromkeys(ramp for ramp, _ in points))
+    lines = ["", f".. list-table:: {caption}, first edge / reference settling / settled period (us)",
+             "   :header-rows: 1", "", "   * - Corner", "     - Supply (V)"]
+    lines += [f"     - Ramp {ramp} us" for ramp in ramps]
+    for name in names:
+        for vdd in supplies:
+            lines += [f"   * - {name}", f"     - {vdd}"]
+            for ramp in ramps:
+                figures = runs.get(("startup", name, f"ramp_us={ramp} vdd={vdd}"), {})
+                cells = " / ".join(_cell(figures, figure, 2) for figure in STARTUP)
+                lines.append(f"     - {cells}" if (ramp, vdd) in points else "     -")
+    return lines
+
+
 def _passives(corner):
     resistor, capacitor = corner.get("res", "typical"), corner.get("cap", "typical")
     return resistor if resistor == capacitor else f"{resistor} resistor, {capacitor} capacitor"
@@ -164,17 +208,16 @@ def _hold(study, runs, rows):
     misses, ranges = [], {}
     for row in rows:
         figure, samples = row["figure"].removeprefix("hold."), row.get("samples")
-        least_allowed, greatest_allowed = row.get("min", -math.inf), row.get("max", math.inf)
         for name in row["corners"] if samples else found:
             for ramp, vdd in row["points"]:
                 key = ("hold", name, f"ramp_us={ramp} vdd={vdd}" + " mismatch" * bool(samples))
                 value = runs.get(key, {}).get(figure)
-                least, greatest = value if isinstance(value, tuple) else (value, value)
                 where = f"{row['name']} at {name}, {vdd} V, {ramp} us ramp"
                 where += f", {samples} samples" * bool(samples)
-                if value is None or least < least_allowed or greatest > greatest_allowed:
+                if _missed(row, value):
                     misses.append(where)
                 if samples and value is not None:
+                    least, greatest = value if isinstance(value, tuple) else (value, value)
                     unit = f" {row['unit']}" if row.get("unit") else ""
                     ranges.setdefault((samples, name, vdd, ramp), {})[figure] = (
                         f"{words.get(figure, figure)} {least:g} to {greatest:g}{unit}")
@@ -187,8 +230,37 @@ def _hold(study, runs, rows):
     return table, notes, misses
 
 
-def report(study, runs, command, commit, hold=None, sampled=None):
-    """The report and what it finds missed, with the rows of read_hold and the command of the sampled run if any."""
+def _own_startup(study, runs, rows):
+    """The table of the crossings file's own startup rows, the sentences on them and the points they miss."""
+    found = [corner["name"] for corner in study["corners"]]
+    points = list(dict.fromkeys(point for row in rows for point in row["points"]))
+    names = ", ".join(row["name"] for row in rows)
+    table = _startup_table(f"startup bench at the points of {names}", found, points, runs)
+    misses, latest = [], []
+    for row in rows:
+        figure, worst = row["figure"].removeprefix("startup."), None
+        for name in found:
+            for ramp, vdd in row["points"]:
+                value = runs.get(("startup", name, f"ramp_us={ramp} vdd={vdd}"), {}).get(figure)
+                where = f"{name}, {vdd} V, {ramp} us ramp"
+                if _missed(row, value):
+                    misses.append(f"{row['name']} at {where}")
+                elif figure == "first_edge_us" and (worst is None or value > worst[0]):
+                    worst = (value, where)
+        if worst is not None:
+            latest.append(f"The latest first edge that meets the {row['name']} row is {worst[0]:.2f} us, "
+                          f"at {worst[1]}.")
+    notes = [f"The startup rows of {config_path(study['kit'])} ({names}) are the project's, not the specification's."]
+    if misses:
+        notes.append("Those rows are missed or give no figure for: " + "; ".join(misses) + ".")
+    return table, notes + latest, misses
+
+
+def report(study, runs, command, commit, hold=None, sampled=None, startup=None):
+    """The report and what it finds missed.
+
+    hold and startup are the rows of read_hold and read_startup, and sampled the command of the sampled run, if any.
+    """
     found, supplies, ramps = study["corners"], study["supplies"], study["ramps"]
     title = f"Crossings run on {KITS[study['kit']]}"
     script = "python3 studies/crossings.py"
@@ -218,26 +290,21 @@ def report(study, runs, command, commit, hold=None, sampled=None):
         lines += [f"   * - {corner['name']}", f"     - {_cell(figures, 'freq_khz', 2)}",
                   f"     - {_cell(figures, 'duty_pct', 2)}", f"     - {_cell(figures, 'idd_ua', 3)}",
                   f"     - {_cell(figures, 'ich_na', 1)}"]
-    lines += ["", ".. list-table:: startup bench, first edge / reference settling / settled period (us)",
-              "   :header-rows: 1", "", "   * - Corner", "     - Supply (V)"] + [f"     - Ramp {ramp} us"
-                                                                              for ramp in ramps]
+    points = [(ramp, vdd) for ramp in ramps for vdd in supplies]
+    lines += _startup_table("startup bench", [corner["name"] for corner in found], points, runs)
     worst, misses = None, []
     for corner in found:
         for vdd in supplies:
-            cells = []
             for ramp in ramps:
-                figures = runs.get(("startup", corner["name"], f"ramp_us={ramp} vdd={vdd}"), {})
-                cells.append(" / ".join(_cell(figures, name, 2) for name in ("first_edge_us", "settle_us",
-                                                                              "period_us")))
+                first = runs.get(("startup", corner["name"], f"ramp_us={ramp} vdd={vdd}"), {}).get("first_edge_us")
                 where = f"{corner['name']}, {vdd} V, {ramp} us ramp"
-                first = figures.get("first_edge_us")
                 if first is None or first > FIRST_EDGE_MAX:
                     misses.append(where)
                 elif worst is None or first > worst[0]:
                     worst = (first, where)
-            lines += [f"   * - {corner['name']}", f"     - {vdd}"] + [f"     - {cell}" for cell in cells]
+    own, own_notes, own_misses = _own_startup(study, runs, startup) if startup else ([], [], [])
     table, notes, held = _hold(study, runs, hold) if hold else ([], [], [])
-    lines += table + [""]
+    lines += own + table + [""]
     oscs = [runs[("osc", corner["name"], "")] for corner in found]
     for name, words, unit in (("freq_khz", "The frequency", "kHz"), ("idd_ua", "the supply current", "uA")):
         values = [figures[name] for figures in oscs if name in figures]
@@ -251,8 +318,8 @@ def report(study, runs, command, commit, hold=None, sampled=None):
                      + "; ".join(misses) + ".")
     if worst is not None:
         lines.append(f"The latest first edge that meets the row is {worst[0]:.2f} us, at {worst[1]}.")
-    lines += notes + [""]
-    return "\n".join(lines), [f"{name}, osc bench" for name in stopped] + misses + held
+    lines += own_notes + notes + [""]
+    return "\n".join(lines), [f"{name}, osc bench" for name in stopped] + misses + own_misses + held
 
 
 def main(argv=None):
@@ -266,7 +333,7 @@ def main(argv=None):
     args.out = args.out or f"build/crossings/{args.kit}"
     args.report = args.report or f"doc/crossings_{args.kit}.rst"
     try:
-        study, hold = read_study(args.kit), read_hold(args.kit)
+        study, hold, startup = read_study(args.kit), read_hold(args.kit), read_startup(args.kit)
         names = [corner["name"] for corner in study["corners"]]
         config = config_path(args.kit)
         commands = [(f"signoff sim {config} osc startup{' hold' * bool(hold)} --schematic --samples 0 "
@@ -293,7 +360,8 @@ def main(argv=None):
         runs = parse(outputs[0], names)
         for output in outputs[1:]:
             runs |= parse_sampled(output)
-        text, misses = report(study, runs, commands[0][0], commit, hold, commands[1][0] if sampled else None)
+        text, misses = report(study, runs, commands[0][0], commit, hold, commands[1][0] if sampled else None,
+                              startup)
     except (StudyError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

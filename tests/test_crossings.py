@@ -92,19 +92,27 @@ MISMATCH = ("hold ff_slow_passives_hot ramp_us=1 vdd=1.98 mismatch: su_rest_v=0.
             "h_least_pct=98.353..99.951(sigma 1.13), late_edges=28..29(sigma 0.707)")
 
 
-def sim_output(osc=None, closing=CLOSING, kit="sky130", hold=None, mismatch=MISMATCH):
-    """What signoff sim prints for every corner of the study, with the osc lines in osc and the hold lines in
-    hold (by corner and supply) put in; the hold lines are those of a kit with a hold bench."""
-    osc, hold = osc or {}, hold or {}
+STARTUP_FIGURES = "first_edge_us=31.2, period_us=10.4, settle_us=28.3"
+
+
+def sim_output(osc=None, closing=CLOSING, kit="sky130", hold=None, mismatch=MISMATCH, between=None):
+    """What signoff sim prints for every corner of the study, with the osc lines in osc, and the hold lines in
+    hold and the startup lines at the points of the crossings file's own startup rows in between (both by corner
+    and supply) put in; None leaves a line out."""
+    osc, hold, between = osc or {}, hold or {}, between or {}
     lines = []
     found, hold_bench = crossings.read_study(kit), crossings.read_hold(kit)
+    points = dict.fromkeys(point for row in crossings.read_startup(kit) for point in row["points"])
     for corner in found["corners"]:
         name = corner["name"]
         lines.append(f"osc {name}: " + osc.get(name, "freq_khz=96.5, duty_pct=49.99, idd_ua=0.72, ich_na=48.1"))
         for ramp in found["ramps"]:
             for vdd in found["supplies"]:
-                lines.append(f"startup {name} ramp_us={ramp} vdd={vdd}: first_edge_us=31.2, period_us=10.4, "
-                             "settle_us=28.3")
+                lines.append(f"startup {name} ramp_us={ramp} vdd={vdd}: {STARTUP_FIGURES}")
+        for ramp, vdd in points:
+            figures = between.get((name, vdd), STARTUP_FIGURES)
+            if figures is not None:
+                lines.append(f"startup {name} ramp_us={ramp} vdd={vdd}: {figures}")
         if hold_bench:
             for vdd in ("1.62", "1.98"):
                 text = hold.get((name, vdd), HOLD_FIGURES)
@@ -150,6 +158,7 @@ def test_main_passes_a_run_that_holds(tmp_path, monkeypatch, code):
     assert first[:5] == ["sim", "studies/crossings_sky130.toml", "osc", "startup", "hold"]
     assert second[:3] == ["sim", "studies/crossings_sky130.toml", "hold"]
     assert "The latest first edge that meets the row is 31.20 us" in report.read_text()
+    assert ".. list-table:: startup bench at the points of startup_between," in report.read_text()
     assert (ROOT / "doc" / "crossings_sky130.rst").stat().st_mtime_ns == committed
 
 
@@ -541,6 +550,7 @@ def test_sg13g2_runs_no_hold_bench(tmp_path, monkeypatch):
     assert not (root / "build" / "crossings" / "sg13g2" / "mismatch").exists()
     text = (root / "doc" / "crossings_sg13g2.rst").read_text()
     assert "hold" not in text and "``signoff sim studies/crossings_sg13g2.toml osc startup --schematic" in text
+    assert crossings.read_startup("sg13g2") == [] and "startup bench at the points of" not in text
 
 
 HOLD_SU = 'name = "hold_su"\nfigure = "hold.su_rest_v"\nmin = -0.05\nmax = 0.05\n'
@@ -567,3 +577,101 @@ def test_hold_rows_must_give_limits_corners_and_supplies(tmp_path, monkeypatch, 
     kit_root(tmp_path, monkeypatch, {"studies/crossings_sky130.toml": SKY130.read_text().replace(old, new, count)})
     with pytest.raises(crossings.StudyError, match=words):
         crossings.read_hold("sky130")
+
+
+BETWEEN = 'name = "startup_between"\nfigure = "startup.first_edge_us"\nmax = 50\n'
+BETWEEN_AT = "at = {vdd = [1.70, 1.80, 1.86, 1.90, 1.94], ramp_us = 1}"
+
+
+def between_report(between=None):
+    found = crossings.read_study("sky130")
+    printed = sim_output(between=between)
+    runs = crossings.parse(printed, [corner["name"] for corner in found["corners"]])
+    return crossings.report(found, runs, "x", "abc", startup=crossings.read_startup("sky130"))
+
+
+def test_sky130_reads_its_startup_row_between_the_supplies():
+    assert BETWEEN in SKY130.read_text() and BETWEEN_AT in SKY130.read_text()
+    (row,) = crossings.read_startup("sky130")
+    assert (row["name"], row["figure"], row["max"], "min" in row) == ("startup_between", "startup.first_edge_us",
+                                                                       50, False)
+    assert row["points"] == [("1", "1.7"), ("1", "1.8"), ("1", "1.86"), ("1", "1.9"), ("1", "1.94")]
+
+
+@pytest.mark.parametrize("corner", ["ff_slow_passives_hot", "sf"])
+@pytest.mark.parametrize("first, missed", [("50.01", True), ("49.99", False)])
+def test_an_in_between_first_edge_past_the_limit_is_missed(corner, first, missed):
+    text, misses = between_report({(corner, "1.9"): f"first_edge_us={first}, period_us=14.2, settle_us=48.5"})
+    where = f"{corner}, 1.9 V, 1 us ramp"
+    assert misses == ([f"startup_between at {where}"] if missed else [])
+    assert f"   * - {corner}\n     - 1.9\n     - {first} / 48.50 / 14.20\n" in text
+    assert ("Those rows are missed or give no figure for: startup_between at " in text) == missed
+    latest = "31.20 us, at ss_cold_low, 1.7 V, 1 us ramp" if missed else f"49.99 us, at {where}"
+    assert f"The latest first edge that meets the startup_between row is {latest}." in text
+
+
+@pytest.mark.parametrize("figures", [None, "period_us=14.2, settle_us=48.5", "first_edge_us=none, period_us=14.2"],
+                         ids=["no_line", "no_figure", "none"])
+def test_a_missing_in_between_first_edge_is_missed(tmp_path, monkeypatch, figures):
+    status, report = run_main(tmp_path, monkeypatch, sim_output(between={("fs", "1.86"): figures}), 0)
+    text = report.read_text()
+    assert status == 1 and "   * - fs\n     - 1.86\n     - none / " in text
+    assert "Those rows are missed or give no figure for: startup_between at fs, 1.86 V, 1 us ramp." in text
+
+
+def test_a_garbled_in_between_line_fails(tmp_path, monkeypatch, capsys):
+    printed = sim_output(between={("fs", "1.86"): "first_edge_us=4.9.1, period_us=14.2, settle_us=48.5"})
+    status, report = run_main(tmp_path, monkeypatch, printed, 0)
+    assert status == 1 and not report.exists()
+    assert "crossings: cannot read 4.9.1 as a number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("late, early", [(("ff_slow_passives_hot", "1.9"), ("sf", "1.7")),
+                                         (("sf", "1.7"), ("ff_slow_passives_hot", "1.9"))],
+                         ids=["hot_late", "sf_late"])
+def test_report_names_the_latest_in_between_first_edge_either_way(late, early):
+    text, misses = between_report({late: "first_edge_us=48.5, period_us=14.2, settle_us=48.5",
+                                   early: "first_edge_us=47.2, period_us=14.2, settle_us=48.5"})
+    assert not misses
+    assert (f"The latest first edge that meets the startup_between row is 48.50 us, at {late[0]}, {late[1]} V, "
+            "1 us ramp.") in text
+    assert "The latest first edge that meets the row is 31.20 us, at ss_cold_low, 1.62 V, 1 us ramp." in text
+
+
+PERIOD_ROW = """
+[[spec]]
+name = "startup_period"
+figure = "startup.period_us"
+min = 10
+unit = "us"
+about = "settled period after a slow ramp"
+at = {vdd = 1.84, ramp_us = 100}
+"""
+
+
+@pytest.mark.parametrize("period, missed", [("9.99", True), ("10.01", False)])
+def test_a_second_startup_row_gets_its_own_points_and_limit(tmp_path, monkeypatch, period, missed):
+    kit_root(tmp_path, monkeypatch, {"studies/crossings_sky130.toml": SKY130.read_text() + PERIOD_ROW})
+    text, misses = between_report({("sf", "1.84"): f"first_edge_us=51.0, period_us={period}, settle_us=28.3"})
+    assert misses == (["startup_period at sf, 1.84 V, 100 us ramp"] if missed else [])
+    assert ".. list-table:: startup bench at the points of startup_between, startup_period," in text
+    assert "   * - Corner\n     - Supply (V)\n     - Ramp 1 us\n     - Ramp 100 us\n" in text
+    assert "   * - sf\n     - 1.84\n     -\n     - 51.00 / 28.30 / " in text
+    assert "   * - sf\n     - 1.7\n     - 31.20 / 28.30 / 10.40\n     -\n" in text
+    assert "meets the startup_period row" not in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (BETWEEN, BETWEEN.replace("max = 50\n", ""), "the startup_between row of .* sets no min or max"),
+    (BETWEEN, BETWEEN.replace("max = 50", 'max = "50"'), "the startup_between row of .* sets no min or max"),
+    (BETWEEN_AT, "at = {ramp_us = 1}", "the startup_between row of .* sets no vdd"),
+    (BETWEEN_AT, "at = {vdd = [1.70, 1.80, 1.86, 1.90, 1.94]}", "the startup_between row of .* sets no ramp_us"),
+    (BETWEEN, BETWEEN + "samples = 30\n", "the startup_between row of .* has samples"),
+], ids=["no_limit", "text_limit", "no_vdd", "no_ramp", "samples"])
+def test_startup_rows_must_give_limits_and_supplies(tmp_path, monkeypatch, capsys, old, new, words):
+    kit_root(tmp_path, monkeypatch, {"studies/crossings_sky130.toml": SKY130.read_text().replace(old, new)})
+    with pytest.raises(crossings.StudyError, match=words):
+        crossings.read_startup("sky130")
+    argv = put_stub(tmp_path, monkeypatch, sim_output(kit="sg13g2"), 0)
+    assert crossings.main([]) == 1 and not argv.exists()
+    assert capsys.readouterr().err.startswith("crossings: the startup_between row of ")
