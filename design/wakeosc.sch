@@ -211,7 +211,7 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=CLK}
 C {startup_limit.sym} 0 950.0 0 0 {name=xlimit}
 C {lab_pin.sym} -120 940 0 0 {name=l159 sig_type=std_logic lab=IL}
-C {lab_pin.sym} -120 960 0 0 {name=l160 sig_type=std_logic lab=SU}
+C {lab_pin.sym} -120 960 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 940 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 960 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {startup_sense_a.sym} 0 1070.0 0 0 {name=xsensea}

@@ -320,6 +320,16 @@ def test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock(design):
     assert gates == {"Q", "READY"}
 
 
+def test_start_up_limit_sits_below_the_injector_with_its_gates_at_vdd(design):
+    devices = _devices(design[0])
+    injector = next(nets for cell, nets in devices.values() if cell == "startup_injector")
+    limit = next(nets for cell, nets in devices.values() if cell == "startup_limit")
+    assert injector["D"] == "GL" and injector["G"] == "SU"
+    assert limit["D"] == injector["S"] and limit["G"] == "VDD" and limit["S"] == "VSS"
+    # SU has a weak pull-up, so it carries only the two small gates
+    assert {cell for cell, nets in devices.values() if nets.get("G") == "SU"} == {"startup_injector", "hold_discharge"}
+
+
 def driven_by_gate(devices, gate):
     outputs = {nets["D"] for cell, nets in devices.values()
                if cell in ("logic_n", "logic_p", "hold_inv_n", "hold_inv_p") and nets["G"] == gate}
