@@ -232,7 +232,7 @@ C {lab_pin.sym} 3480 140 0 1 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 160 0 1 {name=l174 sig_type=std_logic lab=VSS}
 C {hold_discharge.sym} 3360 270.0 0 0 {name=xholddis}
 C {lab_pin.sym} 3240 260 0 0 {name=l175 sig_type=std_logic lab=H}
-C {lab_pin.sym} 3240 280 0 0 {name=l176 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3240 280 0 0 {name=l176 sig_type=std_logic lab=CLEAR}
 C {lab_pin.sym} 3480 260 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 280 0 1 {name=l178 sig_type=std_logic lab=VSS}
 C {hold_inv_p.sym} 3360 390.0 0 0 {name=xholdinvp}
@@ -290,3 +290,23 @@ C {lab_pin.sym} 3240 1580 0 0 {name=l219 sig_type=std_logic lab=NCB}
 C {lab_pin.sym} 3240 1600 0 0 {name=l220 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 3480 1580 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3480 1600 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 1710.0 0 0 {name=xclearinvp}
+C {lab_pin.sym} 3240 1700 0 0 {name=l223 sig_type=std_logic lab=SUB}
+C {lab_pin.sym} 3240 1720 0 0 {name=l224 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3480 1700 0 1 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 1720 0 1 {name=l226 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 1830.0 0 0 {name=xclearinvn}
+C {lab_pin.sym} 3240 1820 0 0 {name=l227 sig_type=std_logic lab=SUB}
+C {lab_pin.sym} 3240 1840 0 0 {name=l228 sig_type=std_logic lab=SU}
+C {lab_pin.sym} 3480 1820 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1840 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {logic_p.sym} 3360 1950.0 0 0 {name=xclearp}
+C {lab_pin.sym} 3240 1940 0 0 {name=l231 sig_type=std_logic lab=CLEAR}
+C {lab_pin.sym} 3240 1960 0 0 {name=l232 sig_type=std_logic lab=SUB}
+C {lab_pin.sym} 3480 1940 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 1960 0 1 {name=l234 sig_type=std_logic lab=VDD}
+C {logic_n.sym} 3360 2070.0 0 0 {name=xclearn}
+C {lab_pin.sym} 3240 2060 0 0 {name=l235 sig_type=std_logic lab=CLEAR}
+C {lab_pin.sym} 3240 2080 0 0 {name=l236 sig_type=std_logic lab=SUB}
+C {lab_pin.sym} 3480 2060 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 2080 0 1 {name=l238 sig_type=std_logic lab=VSS}

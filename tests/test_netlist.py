@@ -311,7 +311,9 @@ def test_hold_resets_both_switches_clears_the_latch_and_gates_the_clock(design):
     outputs = {nets["D"] for cell, nets in devices.values() if cell.startswith("logic") and nets["G"] == inverse}
     assert hold["G"] == "GL" and outputs == {"READY", "Q"}
     assert any(cell == "hold_cap" and nets["G"] == hold["D"] for cell, nets in devices.values())
-    assert any(cell == "hold_discharge" and nets["D"] == hold["D"] and nets["G"] == "SU"
+    # the discharge follows SU through two inverters, so a partial rise of SU leaves H alone
+    clear = driven_by_gate(devices, driven_by_gate(devices, "SU"))
+    assert any(cell == "hold_discharge" and nets["D"] == hold["D"] and nets["G"] == clear
                for cell, nets in devices.values())
     # while H is low its inverse pulls Q down
     assert any(cell == "logic_n" and nets["D"] == "Q" and nets["G"] == inverse for cell, nets in devices.values())
@@ -326,8 +328,9 @@ def test_start_up_limit_sits_below_the_injector_with_its_gates_at_vdd(design):
     limit = next(nets for cell, nets in devices.values() if cell == "startup_limit")
     assert injector["D"] == "GL" and injector["G"] == "SU"
     assert limit["D"] == injector["S"] and limit["G"] == "VDD" and limit["S"] == "VSS"
-    # SU has a weak pull-up, so it carries only the two small gates
-    assert {cell for cell, nets in devices.values() if nets.get("G") == "SU"} == {"startup_injector", "hold_discharge"}
+    # SU has a weak pull-up, so it carries only the injector's gate and an inverter
+    assert sorted(cell for cell, nets in devices.values() if nets.get("G") == "SU") \
+        == ["logic_n", "logic_p", "startup_injector"]
 
 
 def driven_by_gate(devices, gate):
