@@ -1,7 +1,7 @@
 Crossings run on SG13G2
 =======================
 
-Run: ``signoff sim studies/crossings_sg13g2.toml osc startup --schematic --samples 0 --corner ss_cold_low,ff_hot_low,ss_fast_passives_cold,ss_fast_passives_hot,ff_slow_passives_cold,ff_slow_passives_hot,sf,fs,tt_hot_high -j 3 --out build/crossings/sg13g2`` at commit 02e6ae9, written by ``python3 studies/crossings.py --kit sg13g2``. The benches are those of sign-off on the schematic netlist; the corners combine the ranges of the specification (process, -40 to 125 C, 1.08 to 1.32 V, resistor and capacitor corners) beyond its three sign-off corners. The freq and idd rows are set at tt and 27 C only, so their figures here are for information.
+Run: ``signoff sim studies/crossings_sg13g2.toml osc startup --schematic --samples 0 --corner ss_cold_low,ff_hot_low,ss_fast_passives_cold,ss_fast_passives_hot,ff_slow_passives_cold,ff_slow_passives_hot,sf,fs,tt_hot_high -j 6 --out build/crossings/sg13g2`` at commit 4b36705, written by ``python3 studies/crossings.py --kit sg13g2``. The benches are those of sign-off on the schematic netlist; the corners combine the ranges of the specification (process, -40 to 125 C, 1.08 to 1.32 V, resistor and capacitor corners) beyond its three sign-off corners. The freq and idd rows are set at tt and 27 C only, so their figures here are for information.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -73,42 +73,42 @@ Run: ``signoff sim studies/crossings_sg13g2.toml osc startup --schematic --sampl
    * - ff_hot_low
      - 134.49
      - 49.99
-     - 0.780
+     - 0.833
      - 47.4
    * - ss_fast_passives_cold
      - 142.47
      - 49.99
-     - 0.763
+     - 0.764
      - 80.8
    * - ss_fast_passives_hot
      - 155.99
      - 49.99
-     - 0.914
+     - 0.919
      - 93.4
    * - ff_slow_passives_cold
      - 72.26
      - 50.00
-     - 0.389
+     - 0.404
      - 31.1
    * - ff_slow_passives_hot
-     - 68.28
+     - 68.27
      - 49.99
-     - 0.832
+     - 0.995
      - 17.8
    * - sf
      - 102.84
      - 49.99
-     - 0.560
+     - 0.565
      - 55.2
    * - fs
      - 100.65
      - 49.99
-     - 0.480
+     - 0.494
      - 44.4
    * - tt_hot_high
      - 101.08
      - 49.99
-     - 0.623
+     - 0.654
      - 45.8
 
 .. list-table:: startup bench, first edge / reference settling / settled period (us)
@@ -120,77 +120,77 @@ Run: ``signoff sim studies/crossings_sg13g2.toml osc startup --schematic --sampl
      - Ramp 100 us
    * - ss_cold_low
      - 1.08
-     - 41.21 / 40.57 / 13.56
-     - 4.86 / 0.00 / 13.56
+     - 31.18 / 27.12 / 13.56
+     - 4.58 / 0.00 / 13.56
    * - ss_cold_low
      - 1.32
-     - 25.67 / 26.34 / 13.59
-     - 4.38 / 0.00 / 13.59
+     - 23.82 / 18.90 / 13.59
+     - 4.14 / 0.00 / 13.59
    * - ff_hot_low
      - 1.08
-     - 30.38 / 63.81 / 7.44
-     - 3.28 / 4.86 / 7.44
+     - 30.36 / 65.23 / 7.44
+     - 3.28 / 4.85 / 7.44
    * - ff_hot_low
      - 1.32
-     - 29.84 / 33.77 / 7.37
-     - 2.14 / 7.85 / 7.37
+     - 30.35 / 38.13 / 7.37
+     - 2.14 / 7.84 / 7.37
    * - ss_fast_passives_cold
      - 1.08
-     - 24.48 / 25.58 / 7.00
-     - 2.04 / 0.00 / 7.00
+     - 24.45 / 25.56 / 7.00
+     - 1.47 / 0.00 / 7.00
    * - ss_fast_passives_cold
      - 1.32
-     - 21.16 / 17.53 / 7.03
-     - 1.59 / 0.00 / 7.03
+     - 16.79 / 13.30 / 7.03
+     - 1.23 / 0.00 / 7.03
    * - ss_fast_passives_hot
      - 1.08
-     - 26.73 / 37.30 / 6.38
+     - 26.73 / 37.29 / 6.38
      - 2.40 / 0.00 / 6.38
    * - ss_fast_passives_hot
      - 1.32
-     - 25.96 / 31.43 / 6.43
-     - 3.04 / 1.98 / 6.43
+     - 23.00 / 28.58 / 6.43
+     - 3.04 / 1.99 / 6.43
    * - ff_slow_passives_cold
      - 1.08
-     - 26.06 / 28.60 / 13.83
-     - 5.90 / 5.01 / 13.83
+     - 26.20 / 20.61 / 13.83
+     - 5.89 / 5.01 / 13.83
    * - ff_slow_passives_cold
      - 1.32
-     - 24.21 / 27.05 / 13.84
-     - 1.80 / 6.88 / 13.84
+     - 25.88 / 23.73 / 13.84
+     - 1.78 / 6.88 / 13.84
    * - ff_slow_passives_hot
      - 1.08
-     - 40.07 / 90.87 / 15.03
-     - 17.63 / 51.91 / 15.03
+     - 41.53 / 85.53 / 15.03
+     - 17.54 / 51.97 / 15.03
    * - ff_slow_passives_hot
      - 1.32
-     - 42.87 / 71.67 / 14.28
-     - 21.06 / 19.31 / 14.30
+     - 44.40 / 68.12 / 14.29
+     - 20.88 / 19.16 / 14.31
    * - sf
      - 1.08
-     - 29.31 / 29.77 / 9.70
+     - 25.41 / 26.31 / 9.70
      - 2.24 / 0.00 / 9.70
    * - sf
      - 1.32
-     - 23.85 / 18.60 / 9.74
-     - 3.31 / 2.63 / 9.74
+     - 23.73 / 18.00 / 9.74
+     - 3.30 / 2.63 / 9.74
    * - fs
      - 1.08
-     - 25.84 / 20.42 / 9.92
+     - 24.50 / 25.25 / 9.92
      - 2.37 / 2.95 / 9.92
    * - fs
      - 1.32
-     - 22.29 / 24.98 / 9.95
+     - 22.91 / 13.61 / 9.95
      - 1.04 / 5.60 / 9.95
    * - tt_hot_high
      - 1.08
-     - 32.01 / 41.08 / 9.88
+     - 31.77 / 43.24 / 9.88
      - 4.32 / 1.69 / 9.88
    * - tt_hot_high
      - 1.32
-     - 30.36 / 23.42 / 9.89
+     - 30.92 / 33.55 / 9.89
      - 0.73 / 8.53 / 9.89
 
-The frequency ranges from 68.276 to 155.99 kHz over these corners.
-The supply current ranges from 0.38872 to 0.91444 uA over these corners.
-The latest first edge that meets the row is 42.87 us, at ff_slow_passives_hot, 1.32 V, 1 us ramp.
+The frequency ranges from 68.265 to 155.99 kHz over these corners.
+The supply current ranges from 0.40423 to 0.99471 uA over these corners.
+The latest first edge that meets the row is 44.40 us, at ff_slow_passives_hot, 1.32 V, 1 us ramp.

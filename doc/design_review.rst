@@ -16,7 +16,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - The NOR latch powers up with S = R = 1, both capacitors are released and charge above the threshold, and the loop holds CLK low for ever. This is the only DC operating point, so a bench started from ``.op`` begins locked.
      - high
      - Reset switch A is driven by the inverse of Q̄ and reset switch B by the inverse of Q, so S = R = 1 resets both capacitors and the latch resolves. Benches start from a supply ramp or an initial condition.
-     - The osc, line and temp benches start from an initial condition that sets the latch and discharges one capacitor, and ``tests/test_netlist.py`` fails with the two reset switches' drives swapped. In ``signoff run signoff/wakeosc_sky130.toml`` the ``startup_cases`` bench holds both capacitors at the supply until a 1 us ramp ends, and the block starts with a first edge of 34.6, 37.5 and 34.3 us at tt, ss_cold and ff_hot (goal 50 us, commit 8fad5e1). The hold now resets both capacitors until the reference is near its final current (``doc/startup_sky130.rst``).
+     - The osc, line and temp benches start from an initial condition that sets the latch and discharges one capacitor, and ``tests/test_netlist.py`` fails with the two reset switches' drives swapped. In ``signoff run signoff/wakeosc_sky130.toml`` the ``startup_cases`` bench holds both capacitors at the supply until a 1 us ramp ends, and the block starts with a first edge of 34.6, 37.6 and 34.3 us at tt, ss_cold and ff_hot (goal 50 us, commit 4b36705). The hold now resets both capacitors until the reference is near its final current (``doc/startup_sky130.rst``).
    * - 2
      - Schematic and extracted runs of a free-running oscillator never compare, because the edges drift apart by more than half a step and inner nets are renamed.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - On a 100 us ramp the first edge falls before the ramp ends, and a CLK that follows the supply can pass a search that starts after the ramp.
      - high
      - Only a transition whose 10 % and 90 % crossings both lie after the ramp counts, and a stuck-CLK case must give no figure. R2 adds a run-on condition.
-     - ``tests/test_startup.py``: a CLK that follows the supply gives no figure, an edge whose 10 % point lies 5 ns inside the ramp is skipped and one that starts 5 ns after it counts, and a normal start reads the placed edge within one step. The startup row gives a figure at all twelve combinations in ``signoff run signoff/wakeosc_sky130.toml``, the latest 38.3 us at ss_cold, 1.62 V and a 1 us ramp (commit 8fad5e1).
+     - ``tests/test_startup.py``: a CLK that follows the supply gives no figure, an edge whose 10 % point lies 5 ns inside the ramp is skipped and one that starts 5 ns after it counts, and a normal start reads the placed edge within one step. The startup row gives a figure at all twelve combinations in ``signoff run signoff/wakeosc_sky130.toml``, the latest 38.1 us at ss_cold, 1.62 V and a 1 us ramp (commit 4b36705).
    * - 9
      - A doubled charging mirror adds about 0.1 uA and cannot fail the 1.0 uA supply row.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed twice before design work. The first review found the eleve
      - A block that makes one CLK edge and then stops passes the startup row, because the bench reports the first edge only.
      - high
      - The startup bench must give ``first_edge_us`` only when several whole periods follow the first edge, each near the settled period at that corner and supply, and no figure otherwise.
-     - ``python3 -m hawkwake.measure startup`` prints ``first_edge_us`` only when the three whole periods after the first edge are each within 5 % of the settled period, the mean of the last two of the run. ``tests/test_startup.py`` holds it on hand-placed clocks: one edge and then none gives no figure, periods 6 % long or short in the first or third place give none, and 4 % give the figure. In ``signoff run signoff/wakeosc_sky130.toml`` the checked periods lie within 2.95 % at every combination (commit 8fad5e1).
+     - ``python3 -m hawkwake.measure startup`` prints ``first_edge_us`` only when the three whole periods after the first edge are each within 5 % of the settled period, the mean of the last two of the run. ``tests/test_startup.py`` holds it on hand-placed clocks: one edge and then none gives no figure, periods 6 % long or short in the first or third place give none, and 4 % give the figure. In ``signoff run signoff/wakeosc_sky130.toml`` the checked periods lie within 2.93 % at every combination (commit 4b36705).
    * - R3
      - The SKY130 design is centred on res_xhigh_po_0p35 as the combined library models it (737 kohm per 100 um, flat over temperature). If silicon follows the kit's other library (572 kohm, -1.2e-3/K), the clock runs near 127 kHz and drifts about 11 %, while every sign-off row passes.
      - high
@@ -171,7 +171,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - After a 1 us ramp both probes made their first edge before the reference had settled, and the periods that followed were 15 to 85 % short, so the startup bench gives no figure.
      - high
      - The oscillator is held reset until the reference is near its final current, and the sizing's first edge counts the slew, that settling and one half period (case 13). On the schematic a hold charged by half a mirror unit keeps both capacitors reset, the latch cleared and CLK low for about 19 us from full current, and the start-up leg was reworked (cases S1 to S4).
-     - The startup row in ``signoff run signoff/wakeosc_sky130.toml`` gives a figure at all twelve combinations, at most 38.3 us, with the checked periods within 2.95 % (commit 8fad5e1). The crossings run (``doc/crossings_sky130.rst``), outside CI, holds at the supplies it read (1.62 and 1.98 V), and misses the row between them at ff with slow passives and 125 C (``signoff/pending``).
+     - The startup row in ``signoff run signoff/wakeosc_sky130.toml`` gives a figure at all twelve combinations, at most 38.1 us, with the checked periods within 2.93 % (commit 4b36705). The crossings run (``doc/crossings_sky130.rst``), outside CI, meets it at every crossing at 1.62 and 1.98 V and, through its row ``startup_between``, at five supplies from 1.70 to 1.94 V.
    * - 18
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
@@ -201,7 +201,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
 Start-up findings
 -----------------
 
-Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the forced starts of the ``startup_cases`` bench, found the cases S1 to S4, and the hold bench of the crossings run found S5. ``doc/startup_sky130.rst`` gives the probes' figures.
+Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the forced starts of the ``startup_cases`` bench, found the cases S1 to S4, the hold bench of the crossings run found S5, and a sweep of the startup bench between the supplies of its row found S6. ``doc/startup_sky130.rst`` gives the probes' figures.
 
 .. list-table::
    :header-rows: 1
@@ -215,13 +215,13 @@ Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the 
    * - S1
      - The 0.42 / 5 injector pulled the gate line about 1 V/us and let go only after B rose, so the line went 0.38 V past its final level and the first period after the ramp was 55 to 86 % short.
      - high
-     - A stack of seven 0.42 / 10 devices in series with the injector (``startup_limit``), and the hold of case 17, cleared while the injector acts.
-     - The startup row in ``signoff run signoff/wakeosc_sky130.toml``, whose checked periods lie within 2.95 % of the settled period at every combination (commit 8fad5e1).
+     - A stack of seven 0.42 / 10 devices with their gates at VDD in series with the injector (``startup_limit``), and the hold of case 17, cleared while the injector acts.
+     - The startup row in ``signoff run signoff/wakeosc_sky130.toml``, whose checked periods lie within 2.93 % of the settled period at every combination (commit 4b36705).
    * - S2
      - At ff, 125 C and 1.98 V the sense inverter left SU at 0.66 V in operation, so the injector stayed partly on and the period settled 9.7 % shorter than at 1.62 V after a ramp, while the line bench, started from an operating point, saw 1.1 %.
      - high
      - SU is pulled low through B and A in series (``startup_sense_n`` and ``startup_sense_a``) against a pull-up of ten 0.42 / 10 devices in series, so it rests below 0.05 V (row S5).
-     - The startup row at ff_hot and 1.98 V settles at 8.76 us against 8.60 us at 1.62 V (1.9 %), in line with the line bench's 0.96 % from 1.8 V, in ``signoff run signoff/wakeosc_sky130.toml`` at commit 8fad5e1.
+     - The startup row at ff_hot and 1.98 V settles at 8.76 us against 8.60 us at 1.62 V (1.8 %), in line with the line bench's 0.90 % from 1.8 V, in ``signoff run signoff/wakeosc_sky130.toml`` at commit 4b36705.
    * - S3
      - A hold charged from the mirror from power-up ends early when the loop overshoots, and before the loop is up when it starts slowly.
      - medium
@@ -237,6 +237,11 @@ Transient probes of the first SKY130 schematic from a 1 us supply ramp, and the 
      - high
      - Four fingers on A.
      - Hold rows of ``make crossings`` (``doc/crossings_sky130.rst``), outside CI.
+   * - S6
+     - At ff, 125 C, slow passives and 1.88 to 1.94 V, a partial rise of SU delayed the first edge past 50 us.
+     - medium
+     - Limit gates at VDD, and H cleared through two inverters.
+     - Row ``startup_between`` of ``make crossings``.
 
 Block layout and SG13G2 findings
 --------------------------------
@@ -280,7 +285,7 @@ The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 h
      - A SKY130-scale hold released the SG13G2 oscillator before its reference had settled at ff and 125 C.
      - high
      - Six 5 / 5 fingers of hold capacitor, a ratioed first inverter on cells of its own (``hold_inv_p`` and ``hold_inv_n``, which keep the logic sizes on SKY130), and a start-up pull-up of eight 0.3 / 10 pMOS in series, strong enough to keep the injector on until the reference is near its current and weak enough to lose to the sense at ff, 125 C, slow passives and 1.32 V (``doc/startup_sg13g2.rst`` gives the three other pull-ups tried).
-     - The SG13G2 startup row in ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9 (twelve figures, the latest 41.2 us, checked periods within 3.4 %); ``doc/startup_sg13g2.rst``. The crossings run (``doc/crossings_sg13g2.rst``) starts at every crossing, tt at 125 C and 1.32 V among them (30.36 us), the latest at 42.87 us.
+     - The SG13G2 startup row in ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 4b36705 (twelve figures, the latest 31.2 us, checked periods within 4.23 %); ``doc/startup_sg13g2.rst``. The crossings run (``doc/crossings_sg13g2.rst``) starts at every crossing, tt at 125 C and 1.32 V among them (30.92 us), the latest at 44.40 us.
    * - 29
      - Thin-oxide devices on the gate line, the hold node and the starved stage leak at ff and 125 C.
      - high
@@ -295,7 +300,7 @@ The cases 23 to 27 come from a reading of the block-layout plan and the SKY130 h
      - No bench made the start-up injector act.
      - high
      - The forced start ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, on both kits.
-     - ``startup_cases`` in sign-off. On SG13G2 it starts at 14.1 and 26.3 us at tt and ff_hot, but at ss_cold its first period is 5.0 % short; with a pull-up of four devices it met the row at all three corners and the oscillator did not start at one crossing (``doc/startup_sg13g2.rst``). On SKY130 it starts at tt and ss_cold, but at ff_hot the first period is 8.5 % short. On each kit the case gives no figure at that corner and carries no goal, a listed miss (``doc/startup_sky130.rst``).
+     - ``startup_cases`` in sign-off, with a goal of 50 us on each kit. At tt, ss_cold and ff_hot it starts at 13.6, 11.0 and 26.5 us on SG13G2 and at 20.3, 22.0 and 20.4 us on SKY130, its first period at most 3.78 % and 3.89 % short (commit 4b36705, ``doc/startup_sg13g2.rst`` and ``doc/startup_sky130.rst``).
    * - 32
      - SG13G2 runs stopped on a too small step, and one started with the latch flipped before READY.
      - medium

@@ -70,7 +70,7 @@ Every SG13G2 bench takes ``method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7`` fro
 Rows
 ----
 
-The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9, on the schematic netlist. The predictions are those of Sizing on ihp-sg13g2, sections Predicted rows and Corners.
+The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 4b36705, on the schematic netlist. The predictions are those of Sizing on ihp-sg13g2, sections Predicted rows and Corners.
 
 .. list-table:: Corners at 1.2 V
    :header-rows: 1
@@ -82,17 +82,17 @@ The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6
      - Duty (%)
    * - tt, 27 C
      - 102.02 / 99.94
-     - 0.519
+     - 0.526
      - 49.8
      - 49.99
    * - ss_cold
      - 73.63 / 72.86
-     - 0.426
+     - 0.427
      - 44.8
      - 50.00
    * - ff_hot
-     - 134.89 / 134.80
-     - 0.871
+     - 134.88 / 134.80
+     - 0.949
      - 48.0
      - 49.99
 
@@ -106,7 +106,7 @@ The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6
      - 102.0 kHz
      - 90 to 110 kHz
    * - idd, tt
-     - 0.519 uA
+     - 0.526 uA
      - at most 1.0 uA
    * - mc, tt
      - 1.10 % sigma/mean over 30 samples
@@ -118,13 +118,13 @@ The figures come from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6
      - +0.12 % at 1.08 V, -0.05 % at 1.32 V
      - at most 3 %
    * - line, ff_hot
-     - -0.30 % at 1.08 V, +0.54 % at 1.32 V
+     - -0.29 % at 1.08 V, +0.54 % at 1.32 V
      - at most 3 %
    * - temp, tt
-     - -3.73 / -1.19 / +0.57 / -0.93 % at -40 / 0 / 85 / 125 C
+     - -3.73 / -1.53 / +0.57 / -0.93 % at -40 / 0 / 85 / 125 C
      - within 8 %
    * - startup
-     - at most 41.2 us (ss_cold, 1.08 V, 1 us ramp)
+     - at most 31.2 us (ss_cold, 1.08 V, 1 us ramp)
      - at most 50 us
 
-Every row holds at schematic level. The frequency lies 2.1 % above its prediction at tt and within 1.1 % at the other two corners. The temperature shift is largest at -40 C (-3.73 %), where the sizing predicted a period 3.52 % longer, or -3.40 % in frequency. The rhigh resistor falls by about 2300 ppm/K, and the densities of M1 and M2 cancel it to within the curvature of rhigh and of V_GS1 in weak inversion (``signoff/pending``, row ``sizing:sg13g2``). At ff_hot the supply current is 0.871 uA, which the 1.0 uA row, set at tt only, does not bound. The line shift is largest at ff_hot. It was 0.27 % there with the start-up pull-up of four devices (commit ba07c7b) and is 0.54 % with eight, so the start-up sense, which now rests a little further from VSS, is part of it. The idd row holds at tt only.
+Every row holds at schematic level. The frequency lies 2.1 % above its prediction at tt and within 1.1 % at the other two corners. The temperature shift is largest at -40 C (-3.73 %), where the sizing predicted a period 3.52 % longer, or -3.40 % in frequency. The rhigh resistor falls by about 2300 ppm/K, and the densities of M1 and M2 cancel it to within the curvature of rhigh and of V_GS1 in weak inversion (``signoff/pending``, row ``sizing:sg13g2``). At ff_hot the supply current is 0.949 uA, which the 1.0 uA row, set at tt only, does not bound. Of it, 50 nA is gate current of the start-up limit, whose thin-oxide gates sit at VDD, and 28 nA is leakage of the two inverters that drive the hold discharge (a probe of the osc deck at ff_hot with the two branches measured, outside the repository). At tt the two add 7.7 nA. At 0 C the DC operating point of the temp bench does not converge on this netlist, and the transient operating point that ngspice falls back to leaves H at 0.27 V, so the hold runs again in the first 10 us of the run and the periods of the window spread by about 1 %. The -1.53 % at 0 C therefore lies 0.34 % below the -1.19 % of a converged start (the same bench on the schematic of commit 6df77ae). The row's figure is set at -40 C. The line shift is largest at ff_hot. It was 0.27 % there with the start-up pull-up of four devices (commit ba07c7b) and is 0.54 % with eight, so the start-up sense, which now rests a little further from VSS, is part of it. The idd row holds at tt only.

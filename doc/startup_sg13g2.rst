@@ -13,8 +13,8 @@ Circuit
      - Cell and size (um)
      - Function
    * - xinject, xlimit
-     - startup_injector 2 x 0.3 / 1 sg13_hv_nmos in series, and startup_limit 4 x 0.3 / 10 sg13_lv_nmos in series
-     - pulls the gate line down while SU is high; the thick-oxide device on GL leaks picoamperes at 125 C
+     - startup_injector 2 x 0.3 / 1 sg13_hv_nmos in series, and startup_limit 4 x 0.3 / 10 sg13_lv_nmos in series with its gates at VDD
+     - pulls the gate line down while SU is high; the thick-oxide device on GL leaks picoamperes at 125 C, and the limit's thin gates leak 50 nA from VDD at ff_hot
    * - xsensep
      - startup_sense_p, 8 x 0.3 / 10 sg13_lv_pmos in series
      - pull-up of SU, strong enough to keep SU high while B and A are low, weak enough to lose once they are up
@@ -29,7 +29,10 @@ Circuit
      - hold capacitor
    * - xholddis
      - hold_discharge 0.3 / 1 sg13_hv_nmos
-     - clears H while SU is high, and leaks picoamperes hot
+     - clears H while CLEAR is high, and leaks picoamperes hot
+   * - xclearinvp/n, xclearp/n
+     - logic_p and logic_n, 0.3 / 0.5
+     - two inverters from SU to CLEAR, so that H is cleared only once SU passes their trip point; they leak 28 nA at ff_hot
    * - xholdinvp/n
      - hold_inv_p 1.2 / 0.5 against hold_inv_n 0.3 / 1
      - first inverter after H, ratioed to trip near half the supply
@@ -40,7 +43,7 @@ Circuit
 Startup row
 -----------
 
-From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9 on the schematic, first edge / reference settling / settled period, all in us:
+From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 4b36705 on the schematic, first edge / reference settling / settled period, all in us:
 
 .. list-table::
    :header-rows: 1
@@ -51,37 +54,37 @@ From ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9 on the schema
      - Ramp 100 us
    * - tt
      - 1.08
-     - 27.10 / 23.50 / 9.78
+     - 25.03 / 26.20 / 9.78
      - 3.24 / 1.59 / 9.78
    * - tt
      - 1.32
-     - 23.10 / 21.99 / 9.81
-     - 2.96 / 3.92 / 9.81
+     - 23.36 / 14.82 / 9.81
+     - 2.96 / 3.93 / 9.81
    * - ss_cold
      - 1.08
-     - 41.21 / 40.57 / 13.56
-     - 4.86 / 0 / 13.56
+     - 31.18 / 27.12 / 13.56
+     - 4.58 / 0 / 13.56
    * - ss_cold
      - 1.32
-     - 25.67 / 26.34 / 13.59
-     - 4.38 / 0 / 13.59
+     - 23.82 / 18.90 / 13.59
+     - 4.14 / 0 / 13.59
    * - ff_hot
      - 1.08
-     - 30.38 / 63.81 / 7.44
-     - 3.28 / 4.86 / 7.44
+     - 30.36 / 65.23 / 7.44
+     - 3.28 / 4.85 / 7.44
    * - ff_hot
      - 1.32
-     - 29.84 / 33.77 / 7.37
-     - 2.14 / 7.85 / 7.37
+     - 30.35 / 38.13 / 7.37
+     - 2.14 / 7.84 / 7.37
 
-The latest first edge is 41.2 us, against the 50 us of the row. The three checked periods after the first edge lie within 3.4 % of the settled period (at ff_hot, 1.08 V and a 1 us ramp, from the tables of the run). In every run Q stays low until READY rises, and READY leads the first rise of Q by at least 3.7 us, so the latch keeps its cleared state through the hold (design review, finding 32). A settling time longer than the first edge means that the reference node, averaged over a period, is still outside 1 % of its final mean, while the periods are already within the 5 % of the rule.
+The latest first edge is 31.2 us, against the 50 us of the row. The three checked periods after the first edge lie within 4.23 % of the settled period (at ff_hot, 1.08 V and a 1 us ramp, from the tables of the run), where the reference is within 1 % only 65 us after the ramp. The startup bench gives no figure when Q rises before READY, so in every run the latch keeps its cleared state through the hold (design review, finding 32). A settling time longer than the first edge means that the reference node, averaged over a period, is still outside 1 % of its final mean, while the periods are already within the 5 % of the rule.
 
 Forced starts
 -------------
 
-``benches/startup_cases.py`` runs the same forced starts as on SKY130. The case ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, so the reference starts from its zero-current state and the injector must start it. It is the only case in which the injector acts on its own, because in a supply ramp the ramp couples B and A up (design review, finding 31).
+``benches/startup_cases.py`` runs the same forced starts as on SKY130. The case ``reference_off`` holds GL at VDD and A and B at VSS until the ramp ends, so the reference starts from its zero-current state and the injector must start it alone (design review, finding 31). In a supply ramp the ramp couples B and A up, and the injector, where SU rises after the ramp, only completes the start. At 1.08 V and a 1 us ramp SU rises to 0.85 V at tt, 1.0 V at ss_cold and 0.60 V at ff_hot (probes of the runs above with SU saved, outside the repository).
 
-.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 02e6ae9
+.. list-table:: First edge (us), from ``signoff run signoff/wakeosc_sg13g2.toml`` at commit 4b36705
    :header-rows: 1
 
    * - Case
@@ -91,31 +94,31 @@ Forced starts
      - ff_hot
    * - caps_high
      - CAPA and CAPB at VDD
-     - 24.34
-     - 32.75
-     - 29.60
+     - 23.78
+     - 25.62
+     - 29.88
    * - latch_q
      - Q at VDD, QB at VSS
-     - 24.21
-     - 32.57
-     - 29.59
+     - 23.67
+     - 25.53
+     - 29.86
    * - latch_qb
      - Q at VSS, QB at VDD
-     - 24.21
-     - 32.57
-     - 29.59
+     - 23.67
+     - 25.53
+     - 29.86
    * - latch_set_reset
      - SA and SB at VDD (S = R = 1)
-     - 24.21
-     - 32.57
-     - 29.59
+     - 23.67
+     - 25.53
+     - 29.86
    * - reference_off
      - GL at VDD, A and B at VSS
-     - 14.14
-     - none
-     - 26.28
+     - 13.61
+     - 10.98
+     - 26.51
 
-The first four cases give the startup rule's figure, and each has a stretch row and a goal at the row's 50 us. The case ``reference_off`` meets the row at tt and ff_hot, but at ss_cold its first period after the first edge is 12.90 us against the settled 13.58 us, 5.0 % short, so it gives no figure there and carries no goal. It is a listed miss.
+Every case gives the startup rule's figure and has a stretch row and a goal at the row's 50 us. The case ``reference_off`` starts earliest, because the reference overshoots a little once the injector lets go and the overshoot charges H faster, and its first period is the shortest of the checked ones, 3.78 % short of the settled period at ss_cold (tables of the same run).
 
 Changes found on the way
 ------------------------
@@ -134,6 +137,6 @@ The pull-up of the start-up sense is the one size that no corner leaves alone. A
    * - 6 or 7 in series
      - At ff, 125 C, slow passives and 1.08 V the reference still moved 90 us after the ramp and the start gave no figure (6), and SU rested at 0.27 to 0.33 V at 1.32 V; the forced start of the reference at ss_cold failed as with 8.
    * - 8 in series (drawn)
-     - Every start of sign-off and of the crossings run meets the row (``doc/crossings_sg13g2.rst``, commit 02e6ae9, latest 42.87 us at ff, 125 C, slow passives and 1.32 V). The forced start of the reference misses at ss_cold by a first period 5.0 % short.
+     - Every start of sign-off and of the crossings run meets the row (``doc/crossings_sg13g2.rst``, commit 4b36705, latest 44.40 us at ff, 125 C, slow passives and 1.32 V), and so does every forced start, since the limit's gates sit at VDD and the hold discharge follows SU through two inverters.
 
-At ff, 125 C and slow passives SU still rests above VSS in operation, and the settled period is 15.03 us at 1.08 V and 14.28 us at 1.32 V against 14.65 us at 1.2 V (crossings run), a line shift of about 2.6 %. That is inside the 3 % of the line row, but far above the 0.54 % that the row reads at its own three corners. A sense that compares A with a copy of its own final value, or an SU that drives the injector and the hold discharge through an inverter, would take the start-up decision away from weak inversion. That change concerns both kits and is left for the next change of the start-up leg.
+At ff, 125 C and slow passives SU still rests above VSS in operation, and the settled period is 15.03 us at 1.08 V and 14.29 us at 1.32 V against 14.65 us at 1.2 V (crossings run), a line shift of about 2.6 %. That is inside the 3 % of the line row, but far above the 0.54 % that the row reads at its own three corners. In a probe of the hold bench at that crossing, outside the repository, SU rests at 0.058 V at 1.08 V and 0.111 V at 1.32 V, below the trip point of the clear inverters, and H stays above 98.7 % of the supply. The injector still takes SU directly. A sense that compares A with a copy of its own final value would take the start-up decision away from weak inversion. It is not built.
