@@ -176,7 +176,7 @@ The plan as changed by the rows above was reviewed again and probed at transisto
      - The sizing's delay model was 0.56 us at tt on SKY130 against 0.40 us in the probe, and the probe's delay grew from 0.31 to 0.68 us over -40 to 125 C, which set the drift at 4.8 % against the 0.59 % predicted.
      - high
      - The delay model now follows the pair's push into its output node, the reverse current near the pair's common source, the channel charge of the starved source and the latch input's rise, and the drift fit includes it. Against a transient of one comparator with its output stage it is within 20 % at tt over -40, 27 and 125 C, at ff and 125 C on both kits, and at ss and -40 C on SG13G2, and it predicts the growth of ``t_d`` from -40 to 125 C within 2 % on SKY130 (0.460 against 0.465 us) and 5 % on SG13G2. At SKY130 ss and -40 C it is 22 % long. On the refitted sizes the SKY130 delay is 8.8 % of the half period at tt and 21.7 % at ff_hot, over the plan's 10 %.
-     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench measures a largest shift of 1.50 % at tt in ``signoff run signoff/wakeosc_sky130.toml``, and 1.84 % with ten times tighter solver tolerances (``doc/schematic_sky130.rst``).
+     - ``tests/test_delaybench.py`` holds the model against the transient at tt and 27 C on both kits. The SKY130 ss and -40 C case is a listed miss, after three recorded attempts (+41, +22 and +21.5 %). The delay aim is listed in ``sizing:sky130``. The temp bench measures a largest shift of 1.48 % at tt in ``signoff run signoff/wakeosc_sky130.toml``, and 1.84 % with ten times tighter solver tolerances (``doc/schematic_sky130.rst``, both at commit 4b36705).
    * - 19
      - At ff and 125 C the SKY130 pair's output peaked at 0.50 V and the output stage barely tripped, and the headroom gate read the first slow corner only.
      - high

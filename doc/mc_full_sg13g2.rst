@@ -1,7 +1,7 @@
 Monte Carlo over 300 samples (SG13G2 schematic)
 ===============================================
 
-Run: ``signoff sim signoff/wakeosc_sg13g2.toml osc --schematic --corner tt --samples 300 -j 3 --out build/mc_full/sg13g2`` at commit 02e6ae9, written by ``make mc-full KIT=sg13g2`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.2 V and 27 C; the samples of the mc row are the first 30 of these.
+Run: ``signoff sim signoff/wakeosc_sg13g2.toml osc --schematic --corner tt --samples 300 -j 6 --out build/mc_full/sg13g2`` at commit 4b36705, written by ``make mc-full KIT=sg13g2`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.2 V and 27 C; the samples of the mc row are the first 30 of these.
 
 .. list-table::
    :header-rows: 1

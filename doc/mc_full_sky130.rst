@@ -1,7 +1,7 @@
 Monte Carlo over 300 samples (SKY130 schematic)
 ===============================================
 
-Run: ``signoff sim signoff/wakeosc_sky130.toml osc --schematic --corner tt --samples 300 -j 8 --out build/mc_full/sky130`` at commit 8fad5e1, written by ``make mc-full`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.8 V and 27 C; the samples of the mc row are the first 30 of these.
+Run: ``signoff sim signoff/wakeosc_sky130.toml osc --schematic --corner tt --samples 300 -j 6 --out build/mc_full/sky130`` at commit 4b36705, written by ``make mc-full`` (studies/mc_full.py). Each sample is one of sign-off's fixed-seed mismatch draws on the osc bench at tt, 1.8 V and 27 C; the samples of the mc row are the first 30 of these.
 
 .. list-table::
    :header-rows: 1

@@ -301,9 +301,9 @@ The line row of sign-off read 1.07 % at ff_hot at commit 04703c5, where a bench 
 
 The length is not the cause. Single periods of the short form scatter by about 0.25 % at a 20 ns step, but three periods already give the mean of twenty within 0.04 %. A start from a 1 us ramp is not the cause either, because the startup bench at ff_hot settles at 8.615 and 8.774 us at 1.62 and 1.98 V (``signoff sim signoff/wakeosc_sky130.toml startup --schematic --corner ff_hot``), where the line bench reads 8.61 and 8.78 us. The bench's option set is. With a step of 2 ns or less, or with tolerances ten times tighter, the shift converges to 0.93 %, so the short form reads it 0.11 to 0.14 % high. The remaining gap to 0.79 % lies in the other bench, whose deck and settings are not in the project, and its frequencies lie 0.4 to 0.6 % above the converged ones. The line bench is therefore left as it is.
 
-The option set errs in both directions at the committed sizes (commit 8fad5e1). The tight runs use ``signoff sim`` of the line and temp benches on a copy of ``signoff/wakeosc_sky130.toml`` whose ``[spice]`` options carry reltol 1e-5, abstol 1e-14 and vntol 1e-7, against ``signoff run signoff/wakeosc_sky130.toml`` at the same commit.
+The option set errs in both directions at the committed sizes (commit 4b36705). The tight runs use ``signoff sim`` of the line and temp benches on a copy of ``signoff/wakeosc_sky130.toml`` whose ``[spice]`` options carry reltol 1e-5, abstol 1e-14 and vntol 1e-7, against ``signoff run signoff/wakeosc_sky130.toml`` at the same commit.
 
-.. list-table:: Rows with the bench's option set and with tighter tolerances, commit 8fad5e1
+.. list-table:: Rows with the bench's option set and with tighter tolerances, commit 4b36705
    :header-rows: 1
 
    * - Row
@@ -316,13 +316,13 @@ The option set errs in both directions at the committed sizes (commit 8fad5e1). 
      - 0.32 %
      - 0.32 %
    * - line, ff_hot
-     - 0.96 %
+     - 0.90 %
      - 0.93 %
    * - temp, tt
-     - 1.57 % (95.19 kHz at 125 C)
+     - 1.48 % (95.30 kHz at 125 C)
      - 1.84 % (94.91 kHz at 125 C)
 
-The temp row reads 0.27 % low at the bench's option set, and the study above, at a 10 ns step, agrees with the tight runs (1.84 %). Every figure stays far inside its row (3 % and 8 %). The option set is chosen per kit by running every bench at every corner, and a tighter one costs about five times the bench time, so it is not changed here.
+The temp row reads 0.36 % low at the bench's option set, and the study above, at a 10 ns step, agrees with the tight runs (1.84 %). Every figure stays far inside its row (3 % and 8 %). The option set is chosen per kit by running every bench at every corner, and a tighter one costs about five times the bench time, so it is not changed here.
 
 Start-up
 --------
